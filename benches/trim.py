@@ -1,0 +1,345 @@
+#!/usr/bin/env python3
+# Trim search bench
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from keelgap.measure import box_tc_ppm, choose_trim  # noqa: E402
+from keelgap.wrdata import read_sweep, read_table  # noqa: E402
+
+TOP = ROOT / "spice" / "keelgap.spice"
+CODES = np.arange(32)
+SAMPLED_CODES = (0, 16, 31)
+MID_CODE = 16
+NOMINAL = {1: 1.2, 0: 0.9}
+WINDOW_PCT = 0.4
+FAR_PCT = 10.0
+PIN_OHMS = 1e3
+SUPPLY_OHMS = 1.0
+BITS = ("trim4", "trim3", "trim2", "trim1", "trim0")
+
+# Every DC point of the reference costs about 0.1 s, so the sampled codes other
+# than the middle one are swept at 15 C steps, which serve the prediction alone.
+FULL_STEP = 5.0
+COARSE_STEP = 15.0
+TEMPS = np.arange(-40.0, 125.1, FULL_STEP)
+COARSE_TEMPS = np.arange(-40.0, 125.1, COARSE_STEP)
+
+DECK = "trim.sp"
+LOG = "ngspice.log"
+OPERATING_POINTS = "op_27c.txt"
+CHECKED = "checked.txt"
+FINAL = "final.txt"
+SCRIPT = "stage{}.ngs"
+
+# Lines of the ngspice log that void the search. A transient operating point
+# counts as a failure because the core can settle there in its off state.
+FAILURE = re.compile(r"^\s*(error\b|error:)|simulation\(s\) aborted|timestep too small|no convergence|"
+                     r"could not be simulated|dc solution failed|transient op started|no such vector|"
+                     r"unable to open|undefined parameter|too (few|many) parameters|traceback", re.I)
+
+# Buffer ngspice by line so that its messages stay beside the point that they belong to
+LINE_BUFFERED = ["stdbuf", "-oL"] if shutil.which("stdbuf") else []
+
+
+class SearchFailed(Exception):
+    pass
+
+
+def sweep_file(range_high, code, coarse=False):
+    return f"{'coarse' if coarse else 'sweep'}_r{int(range_high)}_c{code:02d}.txt"
+
+
+# Deck and control commands
+
+def netlist(header, cells, vdd):
+    lines = ["* Keelgap trim search", f".include {header}", f".include {cells}", f".include {TOP}", "",
+             f"vsupply supply 0 dc {vdd}", f"rsupply supply vdd {SUPPLY_OHMS}",
+             f"ven en_drive 0 dc {vdd}", f"ren en_drive en {PIN_OHMS}",
+             f"vrange range_drive 0 dc {vdd}", f"rrange range_drive range {PIN_OHMS}"]
+    for bit in BITS:
+        lines += [f"v{bit} {bit}_drive 0 dc 0", f"r{bit} {bit}_drive {bit} {PIN_OHMS}"]
+    lines += ["xtop vdd 0 vout en range trim4 trim3 trim2 trim1 trim0 keelgap", "cload vout 0 10p", ""]
+    return lines
+
+
+def setting(range_high, code, vdd):
+    lines = [f"alter vrange dc={vdd if range_high else 0}"]
+    for position, bit in enumerate(BITS):
+        high = (code >> (len(BITS) - 1 - position)) & 1
+        lines.append(f"alter v{bit} dc={vdd if high else 0}")
+    return lines
+
+
+def operating_point(range_high, code, vdd):
+    where = f"point range {int(range_high)} code {code}"
+    return [f"echo trim {where}", *setting(range_high, code, vdd), "destroy all", "option temp=27", "op",
+            *stop_unless_done(where), f"let point = {100 * int(range_high) + code}",
+            f"wrdata {OPERATING_POINTS} point v(vout)"]
+
+
+def temperature_sweep(range_high, code, vdd, coarse=False):
+    step = COARSE_STEP if coarse else FULL_STEP
+    where = f"sweep range {int(range_high)} code {code}"
+    return [f"echo trim {where}", *setting(range_high, code, vdd), "destroy all",
+            f"dc temp {TEMPS[0]:g} {TEMPS[-1]:g} {step:g}", *stop_unless_done(where),
+            f"wrdata {sweep_file(range_high, code, coarse)} v(vout)"]
+
+
+def stop_unless_done(where):
+    # Quit at the first analysis that made no plot, so that a circuit that
+    # never converges costs one failed point and not all of them.
+    return ["strcmp trim_done $curplot const", "if $trim_done = 0",
+            f"echo error: the {where} did not converge", "quit 1", "end"]
+
+
+def call_back(folder, stage):
+    # Decide the next sweeps from what is on disk, then run them in this same
+    # circuit so that a mismatch sample keeps its draw.
+    return [f"shell {sys.executable} {Path(__file__).resolve()} --stage {stage} {folder}",
+            f"source {folder / SCRIPT.format(stage)}"]
+
+
+def stage_one(vdd, folder):
+    # Skip the direct Newton attempt at each point. It fails on this circuit
+    # before every gmin stepping and costs 40 % of the run, and skipping it
+    # moves no result by more than 0.1 uV.
+    lines = [".control", "set appendwrite", "set wr_singlescale", "option noopiter"]
+    for range_high in (1, 0):
+        for code in CODES:
+            lines += operating_point(range_high, int(code), vdd)
+    for code in SAMPLED_CODES:
+        lines += temperature_sweep(1, code, vdd, coarse=code != MID_CODE)
+    return lines + call_back(folder, 2) + [".endc", ".end"]
+
+
+# Results on disk
+
+def error_pct(value, nominal):
+    return (value / nominal - 1) * 100
+
+
+def read_operating_points(folder):
+    # The first column is the scale of an operating point and carries nothing
+    table = read_table(folder / OPERATING_POINTS, 3, increasing=False)
+    found = {}
+    for point, value in table[:, 1:]:
+        key = (int(point) // 100, int(point) % 100)
+        if key in found:
+            raise SearchFailed(f"operating point range {key[0]} code {key[1]} was written twice")
+        found[key] = value
+    missing = [(r, c) for r in (1, 0) for c in CODES if (r, c) not in found]
+    if missing:
+        raise SearchFailed(f"{len(missing)} operating points are missing, first range {missing[0][0]} code {missing[0][1]}")
+    return {r: np.array([found[(r, c)] for c in CODES]) for r in (1, 0)}
+
+
+def read_curve(folder, range_high, code, coarse=False):
+    path = folder / sweep_file(range_high, code, coarse)
+    expected = COARSE_TEMPS if coarse else TEMPS
+    temps, values = read_sweep(path)
+    if temps.size != expected.size or not np.allclose(temps, expected, atol=1e-6):
+        raise SearchFailed(f"{path.name} holds {temps.size} temperatures, expected {expected.size} from -40 to 125 C")
+    return values
+
+
+def read_codes(path):
+    if not path.exists():
+        raise SearchFailed(f"the search step before wrote no {path.name}")
+    return [int(word) for word in path.read_text().split()]
+
+
+def sampled_curves(folder):
+    on_coarse = np.isin(TEMPS, COARSE_TEMPS)
+    return {code: read_curve(folder, 1, code)[on_coarse] if code == MID_CODE else read_curve(folder, 1, code, coarse=True)
+            for code in SAMPLED_CODES}
+
+
+def predicted_curves(sampled):
+    # Interpolate in code by a quadratic through the three nearest sampled codes,
+    # because the trim step grows with code
+    codes = np.array(sorted(sampled))
+    curves = {}
+    for code in CODES:
+        nearest = codes[np.argsort(np.abs(codes - code), kind="stable")[:3]]
+        weights = [np.prod([(code - other) / (node - other) for other in nearest if other != node]) for node in nearest]
+        curves[int(code)] = sum(weight * sampled[int(node)] for weight, node in zip(weights, nearest))
+    return curves
+
+
+def predict(folder):
+    outputs = read_operating_points(folder)
+    predicted = {code: box_tc_ppm(COARSE_TEMPS, curve) for code, curve in predicted_curves(sampled_curves(folder)).items()}
+    choice = choose_trim(CODES, outputs[1], outputs[0], [predicted[int(code)] for code in CODES],
+                         NOMINAL[1], NOMINAL[0], WINDOW_PCT)
+
+    # Sweep only the neighbours that could still be chosen
+    neighbours = [code for code in (choice.code - 1, choice.code + 1) if CODES[0] <= code <= CODES[-1]]
+    checked = sorted([choice.code] + [code for code in neighbours if choice.qualified and inside(outputs, code)])
+    return outputs, predicted, choice, checked
+
+
+def inside(outputs, code):
+    return all(abs(error_pct(outputs[r][code], NOMINAL[r])) <= WINDOW_PCT for r in (1, 0))
+
+
+def settle(folder, outputs, checked):
+    tcs = [box_tc_ppm(TEMPS, read_curve(folder, 1, code)) for code in checked]
+    choice = choose_trim(checked, outputs[1][checked], outputs[0][checked], tcs, NOMINAL[1], NOMINAL[0], WINDOW_PCT)
+    return choice, tcs
+
+
+def write_stage(folder, stage, vdd):
+    lines = ["*ng_script"]
+    if stage == 2:
+        *_, checked = predict(folder)
+        (folder / CHECKED).write_text(" ".join(map(str, checked)) + "\n")
+        for code in checked:
+            if not (folder / sweep_file(1, code)).exists():
+                lines += temperature_sweep(1, code, vdd)
+        lines += call_back(folder, 3)
+    else:
+        outputs = read_operating_points(folder)
+        choice, _ = settle(folder, outputs, read_codes(folder / CHECKED))
+        (folder / FINAL).write_text(f"{choice.code}\n")
+        lines += temperature_sweep(0, choice.code, vdd)
+    (folder / SCRIPT.format(stage)).write_text("\n".join(lines) + "\n")
+
+
+# Search
+
+def log_failures(folder):
+    try:
+        text = (folder / LOG).read_text(errors="replace")
+    except FileNotFoundError:
+        return ["no ngspice log"]
+    failures, where = [], "before the first point"
+    for line in text.splitlines():
+        if line.startswith("trim point") or line.startswith("trim sweep"):
+            where = line[5:]
+        elif FAILURE.search(line):
+            failures.append(f"{where}: {line.strip()[:160]}")
+    return failures
+
+
+def run_ngspice(folder, header, cells, vdd):
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
+    (folder / DECK).write_text("\n".join(netlist(header, cells, vdd) + stage_one(vdd, folder)) + "\n")
+    stale = [OPERATING_POINTS, CHECKED, FINAL, SCRIPT.format(2), SCRIPT.format(3)]
+    for path in [*(folder / name for name in stale), *folder.glob("sweep_r*.txt"), *folder.glob("coarse_r*.txt")]:
+        path.unlink(missing_ok=True)
+
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    with open(folder / LOG, "w") as log:
+        done = subprocess.run([*LINE_BUFFERED, "ngspice", "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, env=environment)
+    failures = log_failures(folder)
+    if failures:
+        raise SearchFailed(f"ngspice reported {len(failures)} failures, first at {failures[0]}")
+    if done.returncode != 0:
+        raise SearchFailed(f"ngspice exited with code {done.returncode}")
+
+
+def search(folder, header, cells, vdd):
+    run_ngspice(folder, header, cells, vdd)
+
+    # Report the sampled curves and the prediction
+    outputs, predicted, first, checked = predict(folder)
+    if read_codes(folder / CHECKED) != checked:
+        raise SearchFailed("the checked codes on disk differ from the prediction")
+    sampled = sampled_curves(folder)
+    for code in SAMPLED_CODES:
+        print(f"sampled code {code:2d}: {outputs[1][code]:.6f} V at 27 C, "
+              f"box TC {box_tc_ppm(COARSE_TEMPS, sampled[code]):.2f} ppm/C at {COARSE_STEP:g} C steps")
+    print(f"predicted code {first.code}: box TC {predicted[first.code]:.2f} ppm/C, checking codes {' '.join(map(str, checked))}")
+
+    # Keep the best of the checked codes on their full curves
+    final, tcs = settle(folder, outputs, checked)
+    for code, tc in zip(checked, tcs):
+        print(f"checked code {code:2d}: box TC {tc:.2f} ppm/C, 27 C error {error_pct(outputs[1][code], NOMINAL[1]):+.3f} % "
+              f"and {error_pct(outputs[0][code], NOMINAL[0]):+.3f} %")
+    code = final.code
+    if read_codes(folder / FINAL) != [code]:
+        raise SearchFailed("the final code on disk differs from the checked curves")
+    if not final.qualified:
+        print(f"no trim code puts both ranges within {WINDOW_PCT} % of nominal at 27 C, "
+              f"so code {code} is taken as the nearest on the 1.2 V range")
+
+    # Warn of outputs far from nominal, as the core gives in its zero-current state
+    for range_high in (1, 0):
+        far = [int(c) for c in CODES if abs(error_pct(outputs[range_high][c], NOMINAL[range_high])) > FAR_PCT]
+        if far:
+            print(f"warning: {len(far)} codes on the {NOMINAL[range_high]:g} V range lie more than {FAR_PCT:g} % "
+                  f"from nominal at 27 C, first code {far[0]} at {outputs[range_high][far[0]]:.4f} V")
+
+    steps_mv = np.diff(outputs[1]) * 1e3
+    figures = {
+        "trim_code": code,
+        "tc_1v2_ppm": tcs[checked.index(code)],
+        "tc_0v9_ppm": box_tc_ppm(TEMPS, read_curve(folder, 0, code)),
+        "err_1v2_pct": error_pct(outputs[1][code], NOMINAL[1]),
+        "err_0v9_pct": error_pct(outputs[0][code], NOMINAL[0]),
+        "err_untrimmed_1v2_pct": error_pct(outputs[1][MID_CODE], NOMINAL[1]),
+        "tc_untrimmed_1v2_ppm": box_tc_ppm(TEMPS, read_curve(folder, 1, MID_CODE)),
+        "trim_step_min_mv": steps_mv.min(),
+        "trim_step_max_mv": steps_mv.max(),
+        "trim_span_low_pct": (outputs[1][0] / outputs[1][MID_CODE] - 1) * 100,
+        "trim_span_high_pct": (outputs[1][-1] / outputs[1][MID_CODE] - 1) * 100,
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise SearchFailed(f"{name} is not a number")
+    for name, value in figures.items():
+        print(f"{name} = {value}" if name == "trim_code" else f"{name} = {value:.6g}")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(argv):
+    # Write the next stage when called back from inside the ngspice run
+    if argv[:1] == ["--stage"]:
+        try:
+            write_stage(Path(argv[2]), int(argv[1]), float(os.environ["SIGNOFF_VDD"]))
+        except (SearchFailed, ValueError, KeyError) as error:
+            print(f"error: trim stage {argv[1]} failed: {error}")
+            return 1
+        return 0
+
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"trim: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
+    print(f"trim search at corner {corner}, mismatch seed {seed}, supply {vdd} V")
+
+    try:
+        search(folder, header, cells, vdd)
+    except (SearchFailed, ValueError) as error:
+        print(f"trim search failed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        print(f"cpu time {cpu_seconds():.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

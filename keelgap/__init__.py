@@ -1,0 +1,1 @@
+# Keelgap measurement package
