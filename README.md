@@ -18,15 +18,17 @@ The design is at its first cut. Every block is transistors on the kit's models a
 
 ## Results
 
-The figures below are from the schematic at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors). Each row gives the worst corner. TC and accuracy figures are after trim unless marked untrimmed.
+The figures below come from the CI run, `signoff run signoff/keelgap.toml` in `make check`, on the schematic at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors). Each row gives the worst value over the corners, and over 30 fixed-seed mismatch samples a corner where the row has samples. TC and accuracy figures are after trim unless marked untrimmed.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical | 1.188 V to 1.212 V | 1.2003 V | tt | met |
 | function_1v2 | 1.164 V to 1.236 V | 1.1972 V | ss_cold | met |
 | function_0v9 | 0.873 V to 0.927 V | 0.8981 V | ss_cold | met |
-| tc_1v2 | at most 50 ppm/C | 16.5 ppm/C | ss_cold | met on the schematic |
-| tc_0v9 | at most 50 ppm/C | 16.4 ppm/C | ss_cold | met on the schematic |
+| tc_1v2 | at most 50 ppm/C | 16.5 ppm/C | ss_cold | met on the schematic, extracted core pending |
+| tc_0v9 | at most 50 ppm/C | 16.4 ppm/C | ss_cold | met on the schematic, extracted core pending |
+| accuracy_1v2 | within ±0.5 % | -0.391 % | ff_hot, sample 30 | met |
+| accuracy_0v9 | within ±0.5 % | -0.399 % | ss_cold, sample 15 | met |
 | noise_1v2 | at most 120 uV | 102.9 uV | ff_hot | met, 14 % margin |
 | psrr | at least 45 dB | 59.1 dB | ss_cold, 1.2 V range | met |
 | startup | at most 50 us | 0.92 us | ss_cold, 1.2 V range | met |
@@ -34,8 +36,13 @@ The figures below are from the schematic at the corners tt (1.8 V, 27 C), ss_col
 | pm_buffer | at least 55 deg | 66.2 deg | ff_hot, 1.2 V range | met |
 | supply_current | at most 200 uA | 148.9 uA | tt, 1.2 V range | met |
 | model_agreement | at most 1.5 mV | not measured | | pending, no model yet |
+| tc_1v2_stretch, tc_0v9_stretch | at most 25 ppm/C at tt | 15.9 ppm/C | tt | met (stretch) |
+| noise_1v2_stretch | at most 60 uV at tt | 93.4 uV | tt | missed (stretch) |
+| tc_1v2_mismatch | at most 50 ppm/C | 33.4 ppm/C | ff_hot, sample 15 | met (reported) |
+| untrimmed_error_1v2 | reported | -1.79 % to +1.40 % | over 90 samples | reported |
+| untrimmed_tc_1v2 | reported | 14.7 to 64.6 ppm/C | over 90 samples | reported |
 
-These figures come from `signoff sim signoff/keelgap.toml BENCH --corner C`, one bench at one corner, on the schematic.
+The project adds rows of its own. The trim steps between neighbouring codes lie between 2.19 mV and 2.90 mV (limits 1.5 mV and 3.0 mV), codes 0 and 31 reach -3.11 % and +3.33 % of the code 16 output (limits -3 % and +3 %), and the output with EN low is 0.71 mV at ff_hot (limit 10 mV).
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints after every run.
 
@@ -82,5 +89,4 @@ The benches are plain ngspice decks in `benches/`. The trim search is a command 
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, the fix for each finding and the run that covers it.
-- `doc/failures.rst`: the design failures met so far, with their causes and fixes.
+The folder `doc` holds the Design review (each finding on the plan, its fix and the run that covers it, with the results of the review runs) and Design failures (each failure met so far, with its cause and fix).
