@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each failure met while the design was built is kept here with its cause and
-its fix, so that the same slip is not made twice.
+its fix, so that the same slip is not made twice. The figures in the table come
+from the design runs made while each block was sized, plain ngspice decks and
+``signoff sim`` runs of single benches that are not kept in the project. The
+figures of the finished first cut are those of the CI run in the README.
 
 .. list-table::
    :header-rows: 1
