@@ -243,4 +243,7 @@ a sigma of 0.87 % to 0.89 %, about three times the amplifier offset in the
 budget, and the trimmed box TC reaches 33.4 ppm/C. The CI run,
 ``signoff run signoff/keelgap.toml``, draws the same 90 samples and gives
 -0.391 % to +0.346 % on the 1.2 V range and -0.399 % to +0.358 % on the 0.9 V
-range, against the ±0.5 % of accuracy_1v2 and accuracy_0v9.
+range, against the ±0.5 % of accuracy_1v2 and accuracy_0v9. The buffer's own
+offset, from 200 samples of the buffer alone outside signoff and without a
+fixed seed, is about 0.79 mV sigma at its input (1.2 mV at vout), over its
+0.8 mV budget line at vout.
