@@ -196,7 +196,8 @@ code 16 and 11 % at code 31, under the 15 % at which the plan moves the core
 to 2 and 16 pnp units or a higher branch current. That change is not made
 yet and stays on the pending list. The ladder and tree add 21 to 22 uV at
 code 16, over their 15 uV budget line. The switch tree's on resistance at
-ss_cold is 2.4 kOhm, so ladder and tree stay under 4 kOhm.
+ss_cold is 2.4 kOhm in the design run that sized the tree (a plain ngspice
+deck outside signoff, not kept), so ladder and tree stay under 4 kOhm.
 
 R6, core loop phase margin (``make review-stab``, stab_amp at codes 0, 16 and
 31 at each corner). The limit is 55 degrees.

@@ -78,3 +78,9 @@ figures of the finished first cut are those of the CI run in the README.
    * - The published inflection formula put the inflection above 500 C.
      - The inflection in Explicit Characterization of Bandgap References (section III, equation 36) drops the -1 of dV/dT = b + c(ln(T0/T) - 1).
      - The curvature fit uses T_INF = T0·exp(b/c - 1), and a test checks it.
+   * - A trim code given to a bench had no effect, and every run used code 16.
+     - The shared pin include set its own default for the code parameter after the deck's, and ngspice keeps the last definition.
+     - The include sets no default, and each deck defines the code before it includes the pin drive.
+   * - A bench read the range and supply as zero inside its control block.
+     - ngspice does not expand ``{param}`` inside .control.
+     - The bench reads the range from v(range) and the supply from v(vdd) after the analysis.
