@@ -81,6 +81,6 @@ figures of the finished first cut are those of the CI run in the README.
    * - A trim code given to a bench had no effect, and every run used code 16.
      - The shared pin include set its own default for the code parameter after the deck's, and ngspice keeps the last definition.
      - The include sets no default, and each deck defines the code before it includes the pin drive.
-   * - A bench read the range and supply as zero inside its control block.
+   * - The buffer benches could not use the range and supply parameters inside their control blocks.
      - ngspice does not expand ``{param}`` inside .control.
-     - The bench reads the range from v(range) and the supply from v(vdd) after the analysis.
+     - The benches read the range from v(range) and the supply from v(vdd) after the analysis.
