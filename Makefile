@@ -9,8 +9,13 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/keelgap.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN := kg_pnp_array kg_core_res kg_error_amp
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+LAYOUT_PLOTS := $(DRAWN:%=doc/layout_%.png)
+MAGIC_ERRORS := Error|Unrecognized|couldn't|No such|not found|[Uu]nknown
 
-.PHONY: all netlist check test signoff clean review review-core review-noise review-stab review-enable
+.PHONY: all netlist layout layout-plots check test signoff clean review review-core review-noise review-stab review-enable
 .DELETE_ON_ERROR:
 
 # main job: the whole reference at typical
@@ -25,6 +30,25 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/check_ports.py
 	@echo "netlisting $*"
 	@$(XSCHEM) -o build/netlist $< > build/netlist/$*.xschem.log 2>&1 || { cat build/netlist/$*.xschem.log; exit 1; }
 	@$(PYTHON) scripts/check_ports.py $@ $*
+
+# draw every cell listed in DRAWN
+layout: $(LAYOUTS)
+
+# Magic exits 0 even when its script stops, and goes on after most failed commands,
+# so remove the GDS first, insist on it after, and refuse a log with an error in it.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "drawing $*"
+	@PDK_ROOT=$(PDK_ROOT) $(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@if grep -E "$(MAGIC_ERRORS)" build/layout/$*.log; then echo "magic failed on $* (log in build/layout/$*.log)"; exit 1; fi
+	@test -s $@ || { echo "magic wrote no $@ (log in build/layout/$*.log)"; exit 1; }
+
+# plot every drawn cell for the documents
+layout-plots: $(LAYOUT_PLOTS)
+
+doc/layout_%.png: build/layout/%.gds scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py $* $< $@
 
 test:
 	$(PYTHON) -m pytest -q tests

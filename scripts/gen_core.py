@@ -11,19 +11,29 @@ CELLS = {
     "kg_core_res": "vbg e1 e8 inp inn vtap trim4 trim3 trim2 trim1 trim0 vdd vss",
 }
 
-# core resistors, one width except the ladder
-UNIT = "res_high_po_1p41"
-LADDER_UNIT = "res_high_po_5p73"
-R1_UNIT_L = 8.35
+# core resistors, widest units so that their heads add little mismatch
+UNIT = "res_high_po_5p73"
+R1_UNIT_L = 24.6
 R1_UNITS_ABOVE = 8
 R1_UNITS_BELOW = 2
-SEGMENT_L = 1.66
-R2_L = 10.57
-LADDER_L = 0.5
+COPY_L = 0.5
+SEGMENT_L = 2.425
+R2_L = 29.95
 LADDER_UNITS = 32
-DIVIDER_L = 29.06
-DIVIDER_UNITS = 35
-DIVIDER_TAP = 23
+DIVIDER_UNIT = "res_high_po_1p41"
+DIVIDER_L = 35.2
+DIVIDER_UNITS = 29
+DIVIDER_TAP = 19
+
+# The ladder units shorten from code 0 to code 31 so that every code moves the
+# output by the same step. A uniform ladder gives steps that grow by a third
+# along the codes, because the Q1 branch current moves away from the Q2 one.
+LADDER_LONGEST = 1.07
+LADDER_SHORTEST = 0.5
+
+# pnp units
+Q1_UNITS = 2
+Q2_UNITS = 16
 
 # trim switch tree
 BITS = 5
@@ -105,13 +115,6 @@ def pnp(sheet, name, x, y, emitter, note=None):
                 {"e": emitter, "b": "vss", "c": "vss"}, note)
 
 
-def wire_load(sheet, name, value, x, y, net):
-    sheet.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} value={value}}}")
-    sheet.label(x, y - 30, net)
-    sheet.label(x, y + 30, "vss")
-    sheet.text(x + 20, y - 10, "wire load, estimated")
-
-
 def symbol(cell, path):
     pins = CELLS[cell].split()
     half = 10 * len(pins) + 10
@@ -136,11 +139,18 @@ def symbol(cell, path):
 
 def pnp_array(folder):
     sheet = Sheet("kg_pnp_array")
-    pnp(sheet, "Q1", 0, 0, "e1", note="Q1, one unit")
-    for k in range(8):
-        pnp(sheet, f"Q{k + 2}", 150 * (k + 1), 0, "e8",
-            note="Q2, eight units for the 1:8 ratio" if k == 0 else None)
+    for k in range(Q1_UNITS):
+        pnp(sheet, f"QA{k + 1}", 150 * k, 0, "e1",
+            note="Q1, two units for half the base-current flicker noise" if k == 0 else None)
+    for k in range(Q2_UNITS):
+        pnp(sheet, f"QB{k + 1}", 150 * (k % 8), 200 + 200 * (k // 8), "e8",
+            note="Q2, sixteen units for the 1:8 ratio" if k == 0 else None)
     sheet.write(folder / "kg_pnp_array.sch")
+
+
+def ladder_lengths():
+    step = (LADDER_LONGEST - LADDER_SHORTEST) / (LADDER_UNITS - 1)
+    return [round(LADDER_LONGEST - step * k, 2) for k in range(LADDER_UNITS)]
 
 
 def chain(sheet, prefix, model, length, nets, x, y, note=None):
@@ -151,17 +161,16 @@ def chain(sheet, prefix, model, length, nets, x, y, note=None):
 
 def branch_q1(sheet, y):
     above = ["vbg"] + [f"q1_a{k}" for k in range(1, R1_UNITS_ABOVE)] + ["q1_s0"]
-    chain(sheet, "RA", UNIT, R1_UNIT_L, above, 0, y, "R1 upper, Q1 branch")
+    chain(sheet, "RA", UNIT, R1_UNIT_L, above, 0, y, "R1 upper, Q1 branch, 1.47k units")
 
-    # split the segment copy at inp, four parallel units a half
+    # split the segment copy at inp
     x = 100 * R1_UNITS_ABOVE
-    for k in range(4):
-        resistor(sheet, f"RAS{k + 1}", UNIT, SEGMENT_L, x + 100 * k, y, "q1_s0", "inp",
-                 "segment copy, matches the trimmed branch" if k == 0 else None)
-        resistor(sheet, f"RAS{k + 5}", UNIT, SEGMENT_L, x + 100 * k, y + 150, "inp", "q1_s1")
+    resistor(sheet, "RAS1", UNIT, COPY_L, x, y, "q1_s0", "inp",
+             "segment copy, two 101 Ohm units, equal to the trimmed segment")
+    resistor(sheet, "RAS2", UNIT, COPY_L, x + 100, y, "inp", "q1_s1")
 
     below = ["q1_s1"] + [f"q1_b{k}" for k in range(1, R1_UNITS_BELOW)] + ["e1"]
-    chain(sheet, "RAB", UNIT, R1_UNIT_L, below, x + 500, y, "R1 lower")
+    chain(sheet, "RAB", UNIT, R1_UNIT_L, below, x + 200, y, "R1 lower, tap at x = 0.2")
 
 
 def branch_q2(sheet, y):
@@ -170,31 +179,29 @@ def branch_q2(sheet, y):
 
     # shunt the trimmed segment with the ladder
     x = 100 * R1_UNITS_ABOVE
-    for k in range(2):
-        resistor(sheet, f"RBS{k + 1}", UNIT, SEGMENT_L, x + 100 * k, y,
-                 "ladder0", f"ladder{LADDER_UNITS}",
-                 "segment, 300 Ohm with the ladder across it" if k == 0 else None)
+    resistor(sheet, "RBS1", UNIT, SEGMENT_L, x, y, "ladder0", f"ladder{LADDER_UNITS}",
+             "segment, 202 Ohm with the ladder across it")
 
     below = [f"ladder{LADDER_UNITS}"] + [f"q2_b{k}" for k in range(1, R1_UNITS_BELOW)]
     below += ["q2_r2"]
-    chain(sheet, "RBB", UNIT, R1_UNIT_L, below, x + 300, y, "R1 lower")
-    resistor(sheet, "R2", UNIT, R2_L, x + 300 + 100 * R1_UNITS_BELOW, y, "q2_r2", "e8",
+    chain(sheet, "RBB", UNIT, R1_UNIT_L, below, x + 200, y, "R1 lower")
+    resistor(sheet, "R2", UNIT, R2_L, x + 200 + 100 * R1_UNITS_BELOW, y, "q2_r2", "e8",
              "R2, sets the zero TC at code 16")
 
 
 def ladder(sheet, y):
-    nets = [f"ladder{k}" for k in range(LADDER_UNITS + 1)]
-    chain(sheet, "RL", LADDER_UNIT, LADDER_L, nets, 0, y,
-          "trim ladder, widest units for a low tap resistance")
-    wire_load(sheet, "CW1", "10f", 3400, y, "ladder0")
-    wire_load(sheet, "CW2", "10f", 3500, y, f"ladder{LADDER_UNITS}")
+    for index, length in enumerate(ladder_lengths()):
+        resistor(sheet, f"RL{index + 1}", UNIT, length, 100 * index, y, f"ladder{index}",
+                 f"ladder{index + 1}",
+                 "trim ladder, widest units shortening along the codes for equal steps"
+                 if index == 0 else None)
 
 
 def divider(sheet, y):
     top_units = DIVIDER_UNITS - DIVIDER_TAP
     nets = ["vbg"] + [f"div{k}" for k in range(1, top_units)] + ["vtap"]
     nets += [f"div{k}" for k in range(top_units + 1, DIVIDER_UNITS)] + ["vss"]
-    chain(sheet, "RD", UNIT, DIVIDER_L, nets, 0, y,
+    chain(sheet, "RD", DIVIDER_UNIT, DIVIDER_L, nets, 0, y,
           f"vtap divider, tap {DIVIDER_TAP} of {DIVIDER_UNITS} units from vss")
 
 
@@ -239,7 +246,6 @@ def switch_tree(sheet, y):
             transmission_gate(sheet, f"{bit}_{2 * k + 1}", x + 60, row, inputs[2 * k + 1], out,
                               high, low)
         inputs = outputs
-    wire_load(sheet, "CW3", "5f", 120 * column + 100, y + 250 * (BITS - 1), "sel3_1")
 
 
 def core_res(folder):

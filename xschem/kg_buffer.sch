@@ -24,19 +24,19 @@ T {lvt mirror load, 80 um2
 for offset and low gm} 80 -305 0 0 0.2 0.2 {}
 T {lvt pair, 200 um2,
 headroom at 0.8 V} 400 -25 0 0 0.2 0.2 {}
-T {tail, two 5 uA nbias units} 240 100 0 0 0.2 0.2 {}
+T {tail, two 5 uA nbias units of 10 um} 240 100 0 0 0.2 0.2 {}
 T {estimated wire load} 455 -140 0 0 0.2 0.2 {}
 T {output device off
 when disabled} 550 -285 0 0 0.2 0.2 {}
 T {lvt output, 9x load W/L
-for 45 uA} 790 -285 0 0 0.2 0.2 {}
-T {nulling resistor, 8.1k} 655 -68 0 0 0.2 0.2 {}
-T {Miller cap, 6.1 pF,
+for 25 uA} 790 -285 0 0 0.2 0.2 {}
+T {nulling resistor, 11.9k} 655 -68 0 0 0.2 0.2 {}
+T {Miller cap, 8.5 pF,
 bottom plate on vout} 655 40 0 0 0.2 0.2 {}
-T {sink, seven 5 uA nbias units} 790 100 0 0 0.2 0.2 {}
+T {sink, four 5 uA nbias units of 10 um} 790 100 0 0 0.2 0.2 {}
 T {vout to vss when disabled} 1690 280 0 0 0.2 0.2 {}
-T {string, nine 12.8k units,
-10 uA at 1.2 V} 2110 -295 0 0 0.2 0.2 {}
+T {string, nine 25.5k units,
+5 uA at 1.2 V} 2110 -295 0 0 0.2 0.2 {}
 N -2000 -420 800 -420 {lab=vdd}
 N -2000 440 2000 440 {lab=vss}
 N -1840 -420 -1840 -110 {lab=vdd}
@@ -125,9 +125,6 @@ N 180 340 740 340 {lab=nbi}
 N 740 340 860 340 {lab=nbi}
 N 860 340 980 340 {lab=nbi}
 N 980 340 1100 340 {lab=nbi}
-N 1100 340 1220 340 {lab=nbi}
-N 1220 340 1340 340 {lab=nbi}
-N 1340 340 1460 340 {lab=nbi}
 N 300 -160 400 -160 {lab=x}
 N 400 -160 540 -160 {lab=x}
 N 540 -160 640 -160 {lab=x}
@@ -154,23 +151,14 @@ N 780 150 780 210 {lab=vout}
 N 900 150 900 210 {lab=vout}
 N 1020 150 1020 210 {lab=vout}
 N 1140 150 1140 210 {lab=vout}
-N 1260 150 1260 210 {lab=vout}
-N 1380 150 1380 210 {lab=vout}
-N 1500 150 1500 210 {lab=vout}
 N 780 270 780 440 {lab=vss}
 N 900 270 900 440 {lab=vss}
 N 1020 270 1020 440 {lab=vss}
 N 1140 270 1140 440 {lab=vss}
-N 1260 270 1260 440 {lab=vss}
-N 1380 270 1380 440 {lab=vss}
-N 1500 270 1500 440 {lab=vss}
 N 740 240 740 340 {lab=nbi}
 N 860 240 860 340 {lab=nbi}
 N 980 240 980 340 {lab=nbi}
 N 1100 240 1100 340 {lab=nbi}
-N 1220 240 1220 340 {lab=nbi}
-N 1340 240 1340 340 {lab=nbi}
-N 1460 240 1460 340 {lab=nbi}
 N 1680 150 1680 210 {lab=vout}
 N 1680 270 1680 440 {lab=vss}
 N 1900 -360 2000 -360 {lab=fb}
@@ -392,7 +380,7 @@ mult=1}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l10 sig_type=std_logic lab=dm}
 C {devices/lab_wire.sym} 100 80 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/nfet3_01v8.sym} 80 240 0 0 {name=MT1
-W=2
+W=10
 L=2
 nf=1
 body=vss
@@ -404,7 +392,7 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 200 240 0 0 {name=MT2
-W=2
+W=10
 L=2
 nf=1
 body=vss
@@ -428,7 +416,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 760 240 0 0 {name=MS1
-W=2
+W=10
 L=2
 nf=1
 body=vss
@@ -440,7 +428,7 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 880 240 0 0 {name=MS2
-W=2
+W=10
 L=2
 nf=1
 body=vss
@@ -452,7 +440,7 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 1000 240 0 0 {name=MS3
-W=2
+W=10
 L=2
 nf=1
 body=vss
@@ -464,7 +452,7 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 1120 240 0 0 {name=MS4
-W=2
+W=10
 L=2
 nf=1
 body=vss
@@ -475,46 +463,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/nfet3_01v8.sym} 1240 240 0 0 {name=MS5
-W=2
-L=2
-nf=1
-body=vss
-ad="'W*0.29'" as="'W*0.29'"
-pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/nfet3_01v8.sym} 1360 240 0 0 {name=MS6
-W=2
-L=2
-nf=1
-body=vss
-ad="'W*0.29'" as="'W*0.29'"
-pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/nfet3_01v8.sym} 1480 240 0 0 {name=MS7
-W=2
-L=2
-nf=1
-body=vss
-ad="'W*0.29'" as="'W*0.29'"
-pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 640 -100 0 0 {name=RZ L=16 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 640 -100 0 0 {name=RZ L=24 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 -50 0 0 {name=l13 sig_type=std_logic lab=cz}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 0 0 0 {name=CC model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 0 0 0 {name=CC model=cap_mim_m3_1 W=65 L=65 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 150 0 0 {name=CV model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 180 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 520 -320 0 0 {name=MXU
@@ -543,15 +495,15 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1640 240 0 0 {name=l16 sig_type=std_logic lab=enb}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2000 -280 0 0 {name=RF1 L=111 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2000 -200 0 0 {name=RF2 L=111 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2000 -120 0 0 {name=RF3 L=111 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2000 -40 0 0 {name=RF4 L=111 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2000 40 0 0 {name=RF5 L=111 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2000 120 0 0 {name=RF6 L=111 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2000 200 0 0 {name=RF7 L=111 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2000 280 0 0 {name=RF8 L=111 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2000 360 0 0 {name=RF9 L=111 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2000 -280 0 0 {name=RF1 L=222 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2000 -200 0 0 {name=RF2 L=222 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2000 -120 0 0 {name=RF3 L=222 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2000 -40 0 0 {name=RF4 L=222 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2000 40 0 0 {name=RF5 L=222 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2000 120 0 0 {name=RF6 L=222 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2000 200 0 0 {name=RF7 L=222 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2000 280 0 0 {name=RF8 L=222 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2000 360 0 0 {name=RF9 L=222 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1980 -280 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 -120 0 0 {name=l19 sig_type=std_logic lab=vss}

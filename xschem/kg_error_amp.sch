@@ -9,24 +9,22 @@ T {local enable inverters} -700 -200 0 0 0.2 0.2 {}
 T {balances the inn tap,
 ladder and tree lag
 at code 16} -330 200 0 0 0.2 0.2 {}
-T {estimated
-wire load} -160 -145 0 0 0.2 0.2 {}
-T {LVT load keeps the pair
-out of triode when cold} 80 -285 0 0 0.2 0.2 {}
+T {LVT load, 56 fingers at L = 4 um,
+keeps the pair out of triode when cold
+and halves the offset of L = 2 um} 80 -285 0 0 0.2 0.2 {}
 T {pair, 800 um2 each for flicker noise,
 weak inversion} 400 -25 0 0 0.2 0.2 {}
-T {tail, 5 uA a unit} 200 100 0 0 0.2 0.2 {}
-T {estimated wire load} 1095 170 0 0 0.2 0.2 {}
+T {tail, seven two-finger units, 70 uA for the pair noise,
+10 um fingers keep 50 mV of headroom at ss_hot} 200 100 0 0 0.2 0.2 {}
 T {off: kick to vdd} 550 -265 0 0 0.2 0.2 {}
-T {output, 18 fingers
-at the load density} 905 -320 0 0 0.2 0.2 {}
-T {Miller cap, 38 um square} 990 -205 0 0 0.2 0.2 {}
-T {estimated wire load} 1115 -125 0 0 0.2 0.2 {}
+T {output, 52 fingers at the load density,
+saturated at 1.62 V and 125 C at code 31} 905 -320 0 0 0.2 0.2 {}
+T {Miller cap, 66 um square} 990 -205 0 0 0.2 0.2 {}
 T {nulling resistor,
-about 19 kOhm} 915 -40 0 0 0.2 0.2 {}
-T {replica, 3 um fingers
-as in load and output} 1350 -265 0 0 0.2 0.2 {}
-T {nbias diode, 5 uA} 1350 275 0 0 0.2 0.2 {}
+about 4.9 kOhm} 915 -40 0 0 0.2 0.2 {}
+T {replica, 4 of the output fingers,
+5 uA of nbias} 1350 -265 0 0 0.2 0.2 {}
+T {nbias diode, one 10 um finger, 5 uA} 1350 275 0 0 0.2 0.2 {}
 T {off: nbias to vss} 1570 275 0 0 0.2 0.2 {}
 N -900 -400 1560 -400 {lab=vdd}
 N -900 400 1560 400 {lab=vss}
@@ -57,7 +55,6 @@ N 20 -240 60 -240 {lab=mirror}
 N 20 -270 20 -240 {lab=mirror}
 N 20 -240 20 -160 {lab=mirror}
 N 20 -160 20 -30 {lab=mirror}
-N -60 -160 20 -160 {lab=mirror}
 N 20 30 20 80 {lab=tail}
 N 300 30 300 80 {lab=tail}
 N 20 80 160 80 {lab=tail}
@@ -70,8 +67,6 @@ N 340 150 460 150 {lab=tail}
 N 460 150 580 150 {lab=tail}
 N 580 150 700 150 {lab=tail}
 N 700 150 820 150 {lab=tail}
-N 820 150 940 150 {lab=tail}
-N 940 150 1040 150 {lab=tail}
 N 100 150 100 210 {lab=tail}
 N 220 150 220 210 {lab=tail}
 N 340 150 340 210 {lab=tail}
@@ -79,7 +74,6 @@ N 460 150 460 210 {lab=tail}
 N 580 150 580 210 {lab=tail}
 N 700 150 700 210 {lab=tail}
 N 820 150 820 210 {lab=tail}
-N 940 150 940 210 {lab=tail}
 N 100 270 100 400 {lab=vss}
 N 220 270 220 400 {lab=vss}
 N 340 270 340 400 {lab=vss}
@@ -87,7 +81,6 @@ N 460 270 460 400 {lab=vss}
 N 580 270 580 400 {lab=vss}
 N 700 270 700 400 {lab=vss}
 N 820 270 820 400 {lab=vss}
-N 940 270 940 400 {lab=vss}
 N 60 240 60 330 {lab=nbias}
 N 180 240 180 330 {lab=nbias}
 N 300 240 300 330 {lab=nbias}
@@ -95,7 +88,6 @@ N 420 240 420 330 {lab=nbias}
 N 540 240 540 330 {lab=nbias}
 N 660 240 660 330 {lab=nbias}
 N 780 240 780 330 {lab=nbias}
-N 900 240 900 330 {lab=nbias}
 N 60 330 180 330 {lab=nbias}
 N 180 330 300 330 {lab=nbias}
 N 300 330 420 330 {lab=nbias}
@@ -124,7 +116,7 @@ N 900 -240 1160 -240 {lab=vbg}
 N 900 -240 900 -230 {lab=vbg}
 N 900 -170 900 -145 {lab=zero}
 N 900 -145 900 -130 {lab=zero}
-N 900 -145 1060 -145 {lab=zero}
+N 900 -145 1000 -145 {lab=zero}
 N 900 -70 900 -50 {lab=kick}
 N 1340 -400 1340 -330 {lab=vdd}
 N 1340 -270 1340 60 {lab=nbias}
@@ -223,9 +215,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 40 -300 0 1 {name=M3
-W=24
+W=168
 L=4
-nf=8
+nf=56
 body=vdd
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -235,9 +227,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 280 -300 0 0 {name=M4
-W=24
+W=168
 L=4
-nf=8
+nf=56
 body=vdd
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -246,14 +238,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -60 -160 0 0 {name=l4 sig_type=std_logic lab=mirror}
-C {devices/capa.sym} -60 -130 0 0 {name=CW1 value=5f}
-C {devices/lab_pin.sym} -60 -100 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 100 80 0 0 {name=l6 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/nfet3_01v8.sym} 80 240 0 0 {name=M5a
-W=2
+W=20
 L=2
-nf=1
+nf=2
 body=vss
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -263,9 +252,9 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 200 240 0 0 {name=M5b
-W=2
+W=20
 L=2
-nf=1
+nf=2
 body=vss
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -275,9 +264,9 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 320 240 0 0 {name=M5c
-W=2
+W=20
 L=2
-nf=1
+nf=2
 body=vss
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -287,9 +276,9 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 440 240 0 0 {name=M5d
-W=2
+W=20
 L=2
-nf=1
+nf=2
 body=vss
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -299,9 +288,9 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 560 240 0 0 {name=M5e
-W=2
+W=20
 L=2
-nf=1
+nf=2
 body=vss
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -311,9 +300,9 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 680 240 0 0 {name=M5f
-W=2
+W=20
 L=2
-nf=1
+nf=2
 body=vss
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -323,9 +312,9 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 800 240 0 0 {name=M5g
-W=2
+W=20
 L=2
-nf=1
+nf=2
 body=vss
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -334,24 +323,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/nfet3_01v8.sym} 920 240 0 0 {name=M5h
-W=2
-L=2
-nf=1
-body=vss
-ad="'W*0.29'" as="'W*0.29'"
-pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-mult=1}
-C {devices/capa.sym} 1040 180 0 0 {name=CW2 value=5f}
-C {devices/lab_pin.sym} 1040 210 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 760 -300 0 0 {name=M7
-W=54
-L=4
-nf=18
+W=156
+L=2
+nf=52
 body=vdd
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -361,9 +336,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1320 -300 0 0 {name=M8
-W=6
-L=4
-nf=2
+W=12
+L=2
+nf=4
 body=vdd
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -373,7 +348,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 1320 240 0 0 {name=M9
-W=2
+W=10
 L=2
 nf=1
 body=vss
@@ -384,12 +359,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=CC model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_1p41.sym} 900 -100 0 0 {name=RZ L=80 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=CC model=cap_mim_m3_1 W=66 L=66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 -100 0 0 {name=RZ L=20 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 1000 -145 0 0 {name=l9 sig_type=std_logic lab=zero}
-C {devices/capa.sym} 1060 -115 0 0 {name=CW3 value=5f}
-C {devices/lab_pin.sym} 1060 -85 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 520 -300 0 0 {name=M10
 W=1
 L=0.15
