@@ -238,6 +238,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 mult=1}
+C {devices/lab_wire.sym} 160 -300 0 0 {name=l4 sig_type=std_logic lab=mirror}
 C {devices/lab_wire.sym} 100 80 0 0 {name=l6 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/nfet3_01v8.sym} 80 240 0 0 {name=M5a
 W=20
