@@ -8,6 +8,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/keelgap.toml
+CONFIGS := signoff/keelgap.toml signoff/keelgap_core.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := kg_pnp_array kg_core_res kg_error_amp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -15,11 +16,11 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 LAYOUT_PLOTS := $(DRAWN:%=doc/layout_%.png)
 MAGIC_ERRORS := Error|Unrecognized|couldn't|No such|not found|[Uu]nknown
 
-.PHONY: all netlist layout layout-plots check test signoff clean review review-core review-noise review-stab review-enable
+.PHONY: all netlist layout layout-plots check test signoff clean review review-core review-noise review-stab review-enable review-spread crossings
 .DELETE_ON_ERROR:
 
 # main job: the whole reference at typical
-all: netlist
+all: netlist layout
 	signoff sim $(CONFIG) func --corner tt
 
 netlist: $(NETLISTS)
@@ -53,8 +54,9 @@ doc/layout_%.png: build/layout/%.gds scripts/plot_layout.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
-	signoff run $(CONFIG)
+# run every configuration whole, and fail if any of them fails
+signoff: netlist layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
@@ -62,26 +64,34 @@ check: test signoff
 REVIEW := build/review
 SIM := signoff sim $(CONFIG)
 
-review: review-core review-noise review-stab review-enable
+review: review-core review-noise review-stab review-enable review-spread
 
-review-core: netlist
+review-core: netlist layout
 	@mkdir -p $(REVIEW)
 	for corner in tt ss_cold ff_hot; do $(SIM) core_sweep --corner $$corner; done 2>&1 | tee $(REVIEW)/core.txt
 
-review-noise: netlist
+review-noise: netlist layout
 	@mkdir -p $(REVIEW)
 	for corner in tt ff_hot; do \
 	  $(SIM) noise_devices --corner $$corner --at code=0,16,31 && \
 	  for run in build/signoff/keelgap.sim.noise_devices/spec/noise_devices/*/; do echo "== $$run"; cat $$run/post.log; done; \
 	done 2>&1 | tee $(REVIEW)/noise.txt
 
-review-stab: netlist
+review-stab: netlist layout
 	@mkdir -p $(REVIEW)
 	for corner in tt ss_cold ff_hot; do $(SIM) stab_amp --corner $$corner --at code=0,16,31; done 2>&1 | tee $(REVIEW)/stab.txt
 
-review-enable: netlist
+review-enable: netlist layout
 	@mkdir -p $(REVIEW)
 	$(SIM) func --corner ff_hot --at en_level=0.8,1 2>&1 | tee $(REVIEW)/enable.txt
+
+# each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst
+crossings: netlist
+	$(PYTHON) scripts/crossings.py --out doc/crossings.rst
+
+review-spread: netlist layout
+	@mkdir -p $(REVIEW)
+	for corner in tt ss_cold ff_hot ss_hot; do $(SIM) spread --corner $$corner --samples 60; done 2>&1 | tee $(REVIEW)/spread.txt
 
 clean:
 	rm -rf build spec

@@ -6,7 +6,8 @@ set gds build/layout/kg_pnp_array.gds
 
 # The kit's own step, 0.26 um under the unit size, makes neighbouring collector rings abut.
 set pitch 6.44
-set size [expr {4 * $pitch + $unit_size}]
+set width [expr {7 * $pitch + $unit_size}]
+set height [expr {4 * $pitch + $unit_size}]
 
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -32,19 +33,20 @@ cellname create kg_pnp_array
 load kg_pnp_array
 
 # Place the units, bottom row first
-# Q1 (e1) sits in the centre and Q2 to Q9 (e8) surround it, so both devices
-# share one centroid and linear gradients cancel. The outer ring of dummies (D)
+# QA1 and QA2 (e1) take the two middle places of the middle row and QB1 to
+# QB16 (e8) fill the rest of the 3 x 6 block, so both devices share one
+# centroid in x and y and linear gradients cancel. The ring of dummies (D)
 # gives every active unit the same neighbours.
 set plan {
-    {D  D  D  D  D}
-    {D  Q2 Q3 Q4 D}
-    {D  Q5 Q1 Q6 D}
-    {D  Q7 Q8 Q9 D}
-    {D  D  D  D  D}
+    {D  D    D    D    D    D    D    D}
+    {D  QB1  QB2  QB3  QB4  QB5  QB6  D}
+    {D  QB7  QB8  QA1  QA2  QB9  QB10 D}
+    {D  QB11 QB12 QB13 QB14 QB15 QB16 D}
+    {D  D    D    D    D    D    D    D}
 }
 set dummies 0
 for {set row 0} {$row < 5} {incr row} {
-    for {set column 0} {$column < 5} {incr column} {
+    for {set column 0} {$column < 8} {incr column} {
         set name [lindex $plan $row $column]
         set x [expr {$column * $pitch}]
         set y [expr {$row * $pitch}]
@@ -62,30 +64,42 @@ for {set row 0} {$row < 5} {incr row} {
     }
 }
 
-# Join the e8 emitters with a metal1 ring through their pads
-set low [centre 1]
-set high [centre 3]
-track metal1 $low $low $high $low 1.0
-track metal1 $low $high $high $high 1.0
-track metal1 $low $low $low $high 1.0
-track metal1 $high $low $high $high 1.0
+# Join the e8 emitters with a metal1 loop through their pads
+set left [centre 1]
+set right [centre 6]
+set bottom [centre 1]
+set middle [centre 2]
+set top [centre 3]
+track metal1 $left $bottom $right $bottom 1.0
+track metal1 $left $top $right $top 1.0
+track metal1 $left $bottom $left $top 1.0
+track metal1 $right $bottom $right $top 1.0
+track metal1 $left $middle [centre 2] $middle 1.0
+track metal1 [centre 5] $middle $right $middle 1.0
 
-# Bring e1 from Q1 and e8 from Q9 to the top edge on metal2
-foreach {port index place} {e1 1 2 e8 2 3} {
-    set x [centre $place]
-    track via1 $x $x $x $x 0.8
-    track metal2 $x $x $x [expr {$size - 0.5}] 1.0
-    pin $port metal2 $index [expr {$x - 0.5}] [expr {$size - 1.0}] [expr {$x + 0.5}] $size
-}
+# Join the two e1 emitters
+track metal1 [centre 3] $middle [centre 4] $middle 1.0
+
+# Take e1 up and e8 down the centre line on metal2
+# Both nets leave on the array's axis, so every e1 and e8 wire is mirrored
+# left to right about the shared centroid.
+set axis [expr {$width / 2.0}]
+track via1 $axis $middle $axis $middle 0.8
+track metal2 $axis $middle $axis [expr {$height - 0.5}] 1.0
+pin e1 metal2 1 [expr {$axis - 0.5}] [expr {$height - 1.0}] [expr {$axis + 0.5}] $height
+track via1 $axis $bottom $axis $bottom 0.8
+track metal2 $axis 0.5 $axis $bottom 1.0
+pin e8 metal2 2 [expr {$axis - 0.5}] 0 [expr {$axis + 0.5}] 1.0
 
 # Contact the outer collector ring as the vss ring
 set near 0.375
-set far [expr {$size - $near}]
-track mcon $near $near $far $near 0.35
-track mcon $near $far $far $far 0.35
-track mcon $near $near $near $far 0.35
-track mcon $far $near $far $far 0.35
-pin vss metal1 3 0.17 0.17 [expr {$size - 0.17}] 0.58
+set right_edge [expr {$width - $near}]
+set top_edge [expr {$height - $near}]
+track mcon $near $near $right_edge $near 0.35
+track mcon $near $top_edge $right_edge $top_edge 0.35
+track mcon $near $near $near $top_edge 0.35
+track mcon $right_edge $near $right_edge $top_edge 0.35
+pin vss metal1 3 0.17 0.17 0.58 [expr {$height - 0.17}]
 
 # Write the GDS
 file mkdir [file dirname $gds]

@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+# Untrimmed spread by block
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "keelgap.spice"
+BLOCKS = {
+    "pnp": "kg_pnp_array",
+    "res": "kg_core_res",
+    "amp": "kg_error_amp",
+    "buf": "kg_buffer",
+    "start": "kg_startup",
+}
+SUBCKT = re.compile(r"^(\.subckt\s+(\S+).*(?:\n\+.*)*)", re.I | re.M)
+VOUT = re.compile(r"^\s*v\(vout\)\s*=\s*(\S+)", re.M)
+
+
+def silence_others(cells, keep):
+    # A local mismatch_factor of zero switches off the draw of every kit device
+    # below that subcircuit. The draws are still made, so the other blocks keep
+    # the same values as in the run with every block on.
+    def edit(match):
+        if keep == "all" or match.group(2).lower() == BLOCKS.get(keep, "").lower():
+            return match.group(1)
+        if match.group(2).lower() not in {cell.lower() for cell in BLOCKS.values()}:
+            return match.group(1)
+        return match.group(1) + "\n.param mismatch_factor=0"
+    return SUBCKT.sub(edit, cells)
+
+
+def deck(header, cells, vdd):
+    code = 16
+    lines = ["* Keelgap output at code 16 with mismatch in one block", f".include {header}", f".include {cells}",
+             f".include {TOP}", f"vsupply vdd 0 dc {vdd}", "ren vdd en 1k", "rrange vdd range 1k"]
+    for position, bit in enumerate(("trim4", "trim3", "trim2", "trim1", "trim0")):
+        high = (code >> (4 - position)) & 1
+        lines.append(f"v{bit} {bit} 0 dc {vdd if high else 0}")
+    lines += ["xtop vdd 0 vout en range trim4 trim3 trim2 trim1 trim0 keelgap", "cload vout 0 10p",
+              ".control", "option temp=27", "op", "print v(vout)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, OSError) as error:
+        print(f"spread: {error}", file=sys.stderr)
+        return 2
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+
+    for keep in ["all", *BLOCKS]:
+        print(f"running with mismatch in {keep}", flush=True)
+        (folder / f"cells_{keep}.spice").write_text(silence_others(cells, keep))
+        (folder / f"spread_{keep}.sp").write_text(deck(header, folder / f"cells_{keep}.spice", vdd))
+        done = subprocess.run(["ngspice", "-b", f"spread_{keep}.sp"], cwd=folder, capture_output=True, text=True,
+                              env=environment)
+        (folder / f"spread_{keep}.log").write_text(done.stdout + done.stderr)
+        found = VOUT.findall(done.stdout)
+        if done.returncode != 0 or len(found) != 1 or re.search(r"^\s*error", done.stdout, re.I | re.M):
+            print(f"spread: the run with mismatch in {keep} failed, see spread_{keep}.log", file=sys.stderr)
+            return 1
+        print(f"vout_{keep}_v = {float(found[0]):.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Crossing runs of the specification's ranges."""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "review/crossings.toml"
+CROSSINGS = {
+    "ss_cold": "ss, 1.62 V, -40 C, passives high",
+    "ff_hot_low": "ff, 1.62 V, 125 C, passives low",
+    "ss_reslow_cold": "ss, 1.62 V, -40 C, passives low",
+    "ss_reslow_hot": "ss, 1.62 V, 125 C, passives low",
+    "ff_reshigh_cold": "ff, 1.98 V, -40 C, passives high",
+    "ff_reshigh_hot": "ff, 1.98 V, 125 C, passives high",
+    "fs_hot_low": "fs, 1.62 V, 125 C, passives low",
+    "sf_hot_low": "sf, 1.62 V, 125 C, passives low",
+}
+SKEWED = ("fs_hot_low", "sf_hot_low")
+
+# bench, sweep, figures with their limits (low, high), run at every crossing unless skewed only
+RUNS = [
+    ("func", [], {"vout_1v2_v": (1.164, 1.236), "vout_0v9_v": (0.873, 0.927), "vout_disabled_v": (None, 0.01)}),
+    ("startup", ["range=0,1"], {"t_settle_us": (None, 50)}),
+    ("stab_amp", ["code=0,16,31"], {"pm_deg": (55, None)}),
+    ("stab_buf", ["range=0,1"], {"pm_deg": (55, None)}),
+    ("psrr", ["code=0,16,31", "range=0,1"], {"psrr_1k_db": (45, None)}),
+    ("noise", ["code=0,16,31"], {"vn_uvrms": (None, 120)}),
+]
+SKEWED_RUNS = [("psrr", ["code=0,16,31", "range=0,1"], {"psrr_1k_db": (45, None)})]
+NOISE_MARGIN_UV = 102.0
+
+LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[-+.\w]+)*): (.*)$")
+FIGURE = re.compile(r"(\w+)=([-+.0-9eE]+)")
+
+
+def run(bench, corner, sweep, jobs):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(jobs)]
+    for values in sweep:
+        command += ["--at", values]
+    print(f"running {bench} at {corner} {' '.join(sweep)}", flush=True)
+    done = subprocess.run(command, capture_output=True, text=True)
+    results = []
+    for line in done.stdout.splitlines():
+        match = LINE.match(line)
+        if not match or match.group(1) != bench or match.group(2) != corner:
+            continue
+        where = match.group(3).strip().replace(".0 ", " ").removesuffix(".0")
+        results.append((where, dict(FIGURE.findall(match.group(4)))))
+    if done.returncode != 0 or not results:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+        return None, " / ".join(tail) or f"exit {done.returncode}"
+    return results, None
+
+
+def judge(value, limits):
+    low, high = limits
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Bench and setting",
+             "     - Figure", "     - Value", "     - Limit", "     - Result"]
+    for row in rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def limit_text(limits):
+    low, high = limits
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run each block's shortest bench at the crossings.")
+    parser.add_argument("--out", default="doc/crossings.rst")
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    args = parser.parse_args()
+
+    rows, misses, failures = [], [], []
+    for corner, words in CROSSINGS.items():
+        for bench, sweep, figures in (SKEWED_RUNS if corner in SKEWED else RUNS):
+            results, error = run(bench, corner, sweep, args.jobs)
+            if error:
+                failures.append(f"{bench} at {corner} did not run: {error}")
+                rows.append([corner, bench, "", "", "", "did not run"])
+                continue
+            for where, values in results:
+                for name, limits in figures.items():
+                    if name not in values:
+                        failures.append(f"{bench} at {corner} {where} printed no {name}")
+                        rows.append([corner, f"{bench} {where}".strip(), name, "", limit_text(limits), "not printed"])
+                        continue
+                    value = float(values[name])
+                    met = judge(value, limits)
+                    result = "met" if met else "missed"
+                    if name == "vn_uvrms" and met and value > NOISE_MARGIN_UV:
+                        result = "met, under 15 % margin"
+                    if not met:
+                        misses.append(f"{bench} at {corner} {where}: {name} = {value:g}")
+                    rows.append([corner, f"{bench} {where}".strip(), name, f"{value:.4g}", limit_text(limits), result])
+
+    text = [
+        "Crossings",
+        "=========",
+        "",
+        "Each block's shortest bench is run once at the crossings of the",
+        "specification's ranges, outside CI, by ``make crossings``, which calls",
+        f"``scripts/crossings.py`` on the configuration ``{CONFIG}``. The crossings are:",
+        "",
+    ]
+    text += [f"- {corner}: {words}" for corner, words in CROSSINGS.items()]
+    text += [
+        "",
+        "The skewed crossings run the PSRR bench alone. The noise limit is the",
+        f"specification's 120 uV, and the plan's 15 % margin puts the target at {NOISE_MARGIN_UV:g} uV.",
+        "Every figure below comes from the last run of this script and is rewritten by it.",
+        "",
+    ]
+    text += table(rows)
+    text += ["", "Summary", "-------", ""]
+    text += [f"{len(misses)} figures missed their limit and {len(failures)} runs failed."]
+    text += [""] + [f"- {line}" for line in misses + failures]
+    Path(args.out).write_text("\n".join(text).rstrip() + "\n")
+    print(f"wrote {args.out}: {len(rows)} figures, {len(misses)} missed, {len(failures)} failed")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
