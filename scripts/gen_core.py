@@ -16,7 +16,7 @@ UNIT = "res_high_po_5p73"
 R1_UNIT_L = 24.6
 R1_UNITS_ABOVE = 8
 R1_UNITS_BELOW = 2
-COPY_L = 0.5
+COPY_L = 0.52
 SEGMENT_L = 2.425
 R2_L = 29.95
 LADDER_UNITS = 32
@@ -28,8 +28,8 @@ DIVIDER_TAP = 19
 # The ladder units shorten from code 0 to code 31 so that every code moves the
 # output by the same step. A uniform ladder gives steps that grow by a third
 # along the codes, because the Q1 branch current moves away from the Q2 one.
-LADDER_LONGEST = 1.07
-LADDER_SHORTEST = 0.5
+LADDER_LONGEST = 1.08
+LADDER_SHORTEST = 0.52
 
 # pnp units
 Q1_UNITS = 2
@@ -166,7 +166,7 @@ def branch_q1(sheet, y):
     # split the segment copy at inp
     x = 100 * R1_UNITS_ABOVE
     resistor(sheet, "RAS1", UNIT, COPY_L, x, y, "q1_s0", "inp",
-             "segment copy, two 101 Ohm units, equal to the trimmed segment")
+             "segment copy, two 102 Ohm units, equal to the trimmed segment")
     resistor(sheet, "RAS2", UNIT, COPY_L, x + 100, y, "inp", "q1_s1")
 
     below = ["q1_s1"] + [f"q1_b{k}" for k in range(1, R1_UNITS_BELOW)] + ["e1"]

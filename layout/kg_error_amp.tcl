@@ -1,0 +1,501 @@
+# kg_error_amp layout
+
+set gds build/layout/kg_error_amp.gds
+
+# The rows are centred on x = 75 um, NMOS below and PMOS in one n-well above.
+# Metal2 tracks over each row end on metal1 lines in a channel at each edge,
+# every net at the same slot on both sides. Both MIM caps cover the devices,
+# so nothing under them uses metal3 or via2.
+set centre 75.0
+
+# Matching
+# M1 (A) and M2 (B) are each cut into four pieces of ten 5 um fingers, set in
+# four rows of two as the columns ABBA and BAAB, so both share one centroid.
+# Each row ends in a dummy finger on vss, and every piece takes its drain and
+# gate to its own side in the same way, so the two drains and the two gates
+# are wired alike. The load rows alternate M3 and M4 drain by drain (AABB,
+# since each drain serves two fingers), starting with the other device in
+# the next row, between dummies on vdd. M7 and M8 share one row at the same
+# finger, with M8's four fingers split over both ends to keep the centroid
+# of each. M9 and the tail units share one row with a dummy at each end.
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc track {layer x1 y1 x2 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+}
+
+proc cut {layer x y size} {
+    track $layer $x $y $x $y $size
+}
+
+# Via1 with metal pads wide enough for the cut's enclosure rules
+proc via12 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    cut via1 $x $y 0.26
+}
+
+proc pin {name layer index x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# Place one generated device with its origin at (x, y)
+# Each parameter set is generated once and then reused.
+set cells [dict create]
+proc device {name type params x y {orient ""}} {
+    global cells
+    set key [list $type $params]
+    if {![dict exists $cells $key]} {
+        box values 0 0 0 0
+        magic::gencell sky130::$type scratch {*}$params
+        dict set cells $key [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    box values 0 0 0 0
+    if {$orient eq ""} {
+        getcell [dict get $cells $key] child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell [dict get $cells $key] $orient child 0 0 parent [um $x] [um $y]
+    }
+    identify $name
+}
+
+# Substrate or well tap under a metal1 rail
+proc tap_rail {kind x1 y1 x2 y2} {
+    set middle [expr {($y1 + $y2) / 2.0}]
+    rect ${kind}d $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect ${kind}c [expr {$x1 + 0.12}] [expr {$middle - 0.085}] [expr {$x2 - 0.12}] [expr {$middle + 0.085}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$middle - 0.085}] [expr {$x2 - 0.12}] [expr {$middle + 0.085}]
+    rect metal1 $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]
+}
+
+# Channel line positions, slot 0 nearest the rows
+proc slot {side index} {
+    if {$side eq "left"} {
+        return [expr {7.8 - $index}]
+    }
+    return [expr {142.2 + $index}]
+}
+
+proc channel {side index y1 y2} {
+    set x [slot $side $index]
+    rect metal1 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+}
+
+# Horizontal metal2 from a via at x to a channel line, with a via1 on the line
+proc to_slot {side index x y width} {
+    set target [slot $side $index]
+    set half [expr {$width / 2.0}]
+    if {$side eq "left"} {
+        rect metal2 [expr {$target - 0.25}] [expr {$y - $half}] [expr {$x + 0.2}] [expr {$y + $half}]
+    } else {
+        rect metal2 [expr {$x - 0.2}] [expr {$y - $half}] [expr {$target + 0.25}] [expr {$y + $half}]
+    }
+    via12 $target $y
+}
+
+# Metal2 track across a row between the two lines of one slot
+proc span {index y width} {
+    set half [expr {$width / 2.0}]
+    rect metal2 [expr {[slot left $index] - 0.25}] [expr {$y - $half}] [expr {[slot right $index] + 0.25}] [expr {$y + $half}]
+    via12 [slot left $index] $y
+    via12 [slot right $index] $y
+}
+
+# Strip x of a multi-finger device centred on the centre line
+proc strip {fingers pitch index} {
+    return [expr {$::centre + ($index - $fingers / 2.0) * $pitch}]
+}
+
+# Centre of a separate dummy finger, one diffusion space beyond a row
+proc beside {fingers pitch length} {
+    return [expr {$fingers / 2.0 * $pitch + 0.145 + 0.27 + $length / 2.0 + 0.29}]
+}
+
+# Origin y of a device whose diffusion starts at bottom
+# With gate contacts on one side only, the generator centres the poly rather
+# than the diffusion on the origin.
+proc origin {bottom width contacts} {
+    set shift [dict get {ntop 0.155 ptop 0.18 pbottom -0.18} $contacts]
+    return [expr {$bottom + $width / 2.0 + $shift}]
+}
+
+# Tie a dummy finger's gate pad to its strips: strips from the diffusion top
+# to the pad top, and a bar across at pad height.
+proc dummy_tie {x1 x2 top pad} {
+    rect metal1 [expr {$x1 - 0.115}] $top [expr {$x1 + 0.115}] [expr {$top + $pad + 0.23}]
+    rect metal1 [expr {$x2 - 0.115}] $top [expr {$x2 + 0.115}] [expr {$top + $pad + 0.23}]
+    rect metal1 [expr {$x1 - 0.115}] [expr {$top + $pad}] [expr {$x2 + 0.115}] [expr {$top + $pad + 0.23}]
+}
+
+cellname create kg_error_amp
+load kg_error_amp
+
+# Draw the supply rails
+tap_rail ps 0.5 0.4 149.5 1.2
+rect metal1 0.2 0.2 149.8 1.4
+tap_rail ns 7.55 69.55 142.45 70.15
+
+# Place the tail row, M9 and the units as one 15-finger device
+# Strip 0 is M9's drain (nbias), odd strips are sources (vss) and the other
+# even strips are the units' drains (tail). Every gate is on nbias.
+set tail_fingers 15
+set tail_pitch 2.29
+set tail_bottom 1.8
+set tail_top [expr {$tail_bottom + 10.0}]
+set tail_y [origin $tail_bottom 10 ntop]
+device XM5 sky130_fd_pr__nfet_01v8 {w 10 l 2 nf 15 guard 0 botc 0} $centre $tail_y
+set dummy_offset [beside $tail_fingers $tail_pitch 2]
+device DT1 sky130_fd_pr__nfet_01v8 {w 10 l 2 nf 1 guard 0 botc 0} [expr {$centre - $dummy_offset}] $tail_y
+device DT2 sky130_fd_pr__nfet_01v8 {w 10 l 2 nf 1 guard 0 botc 0} [expr {$centre + $dummy_offset}] $tail_y
+foreach x [list [expr {$centre - $dummy_offset}] [expr {$centre + $dummy_offset}]] {
+    set left [expr {$x - 1.145}]
+    set right [expr {$x + 1.145}]
+    dummy_tie $left $right $tail_top 0.16
+    rect metal1 [expr {$left - 0.115}] 1.4 [expr {$left + 0.115}] $tail_bottom
+    rect metal1 [expr {$right - 0.115}] 1.4 [expr {$right + 0.115}] $tail_bottom
+}
+set tail_track 2.9
+for {set index 0} {$index <= $tail_fingers} {incr index} {
+    set x [strip $tail_fingers $tail_pitch $index]
+    if {$index % 2} {
+        rect metal1 [expr {$x - 0.115}] 1.4 [expr {$x + 0.115}] $tail_bottom
+    } elseif {$index > 0} {
+        via12 $x $tail_track
+    }
+}
+span 6 $tail_track 1.0
+
+# Tie M9's drain to the gate strip and take nbias out at both ends
+set first [strip $tail_fingers $tail_pitch 0]
+set last [strip $tail_fingers $tail_pitch $tail_fingers]
+set gate_low [expr {$tail_top + 0.16}]
+set gate_high [expr {$tail_top + 0.56}]
+rect metal1 [expr {$first - 0.115}] $gate_low [expr {$last - 0.165}] $gate_high
+rect metal1 [expr {$first - 0.115}] $tail_top [expr {$first + 0.115}] $gate_high
+set gate_y [expr {$tail_top + 0.36}]
+via12 [expr {$first + 0.4}] $gate_y
+via12 [expr {$last - 0.4}] $gate_y
+to_slot left 3 [expr {$first + 0.4}] $gate_y 0.4
+to_slot right 3 [expr {$last - 0.4}] $gate_y 0.4
+
+# Place the input pair, each row a 20-finger device between two dummies
+# Even strips are tail and odd strips drains. Fingers 0 to 9 form the left
+# piece and 10 to 19 the right piece.
+set pair_fingers 20
+set pair_pitch 4.29
+set pair_plan {{A B} {B A} {B A} {A B}}
+set pair_dummy [beside $pair_fingers $pair_pitch 4]
+set inp_reach {left 0 right 0}
+set inn_reach {left 0 right 0}
+set mirror_reach {left 999 right 999}
+for {set row 0} {$row < 4} {incr row} {
+    set rail [expr {15.0 + 7.0 * $row}]
+    set bottom [expr {$rail + 0.95}]
+    set top [expr {$bottom + 5.0}]
+    tap_rail ps 7.55 $rail 142.45 [expr {$rail + 0.6}]
+    set y [origin $bottom 5 ntop]
+    device XP[expr {$row + 1}] sky130_fd_pr__nfet_01v8_lvt {w 5 l 4 nf 20 guard 0 botc 0} $centre $y
+    foreach side {left right} sign {-1 1} {
+        set x [expr {$centre + $sign * $pair_dummy}]
+        device DP[expr {$row + 1}]$side sky130_fd_pr__nfet_01v8_lvt {w 5 l 4 nf 1 guard 0 botc 0} $x $y
+        dummy_tie [expr {$x - 2.145}] [expr {$x + 2.145}] $top 0.16
+        foreach strip_x [list [expr {$x - 2.145}] [expr {$x + 2.145}]] {
+            rect metal1 [expr {$strip_x - 0.115}] [expr {$rail + 0.6}] [expr {$strip_x + 0.115}] $bottom
+        }
+    }
+
+    # Strap every source to the tail track
+    set source_y [expr {$bottom + 1.6}]
+    for {set index 0} {$index <= $pair_fingers} {incr index 2} {
+        via12 [strip $pair_fingers $pair_pitch $index] $source_y
+    }
+    span 6 $source_y 1.0
+    set tail_reach [expr {$source_y + 0.5}]
+
+    # Take each piece's drain and gate out to its own side
+    set drain_y [expr {$bottom + 3.4}]
+    set gate_low [expr {$top + 0.16}]
+    set gate_high [expr {$top + 0.56}]
+    set gate_y [expr {$top + 0.36}]
+    foreach side {left right} piece [lindex $pair_plan $row] first {0 10} {
+        set last [expr {$first + 10}]
+        set x1 [strip $pair_fingers $pair_pitch $first]
+        set x2 [strip $pair_fingers $pair_pitch $last]
+        for {set index [expr {$first + 1}]} {$index < $last} {incr index 2} {
+            via12 [strip $pair_fingers $pair_pitch $index] $drain_y
+        }
+        rect metal1 [expr {$x1 + 0.165}] $gate_low [expr {$x2 - 0.165}] $gate_high
+        if {$piece eq "A"} {
+            set drain_slot 1
+            set gate_slot 4
+            dict set inp_reach $side [expr {max([dict get $inp_reach $side], $gate_y)}]
+        } else {
+            set drain_slot 2
+            set gate_slot 5
+            dict set inn_reach $side [expr {max([dict get $inn_reach $side], $gate_y)}]
+            dict set mirror_reach $side [expr {min([dict get $mirror_reach $side], $drain_y)}]
+        }
+        if {$side eq "left"} {
+            to_slot left $drain_slot [strip $pair_fingers $pair_pitch [expr {$last - 1}]] $drain_y 1.0
+            via12 [expr {$x1 + 0.365}] $gate_y
+            to_slot left $gate_slot [expr {$x1 + 0.365}] $gate_y 0.4
+        } else {
+            to_slot right $drain_slot [strip $pair_fingers $pair_pitch [expr {$first + 1}]] $drain_y 1.0
+            via12 [expr {$x2 - 0.365}] $gate_y
+            to_slot right $gate_slot [expr {$x2 - 0.365}] $gate_y 0.4
+        }
+    }
+}
+tap_rail ps 7.55 43.0 142.45 43.6
+
+# Join the two sides' inn and inp lines below the pair
+set inn_y 13.15
+set inp_y 14.15
+rect metal2 [expr {[slot left 5] - 0.25}] [expr {$inn_y - 0.25}] [expr {[slot right 5] + 0.25}] [expr {$inn_y + 0.25}]
+via12 [slot left 5] $inn_y
+via12 [slot right 5] $inn_y
+rect metal2 1.3 [expr {$inp_y - 0.25}] [expr {[slot right 4] + 0.25}] [expr {$inp_y + 0.25}]
+via12 [slot left 4] $inp_y
+via12 [slot right 4] $inp_y
+
+# Draw the n-well for the load and output rows
+rect nwell 6.0 44.0 144.0 70.5
+
+# Place the mirror load, four rows of 30 fingers with dummies 0 and 29
+# Even strips 2 to 28 are drains, A (mirror, M3) and B (kick, M4) in turn.
+# The other strips go down to the row's vdd rail.
+set load_fingers 30
+set load_pitch 4.29
+for {set row 0} {$row < 4} {incr row} {
+    set rail [expr {44.5 + 5.0 * $row}]
+    set bottom [expr {$rail + 0.95}]
+    set top [expr {$bottom + 3.0}]
+    tap_rail ns 7.55 $rail 142.45 [expr {$rail + 0.6}]
+    device XL[expr {$row + 1}] sky130_fd_pr__pfet_01v8_lvt {w 3 l 4 nf 30 guard 0 botc 0} $centre [origin $bottom 3 ptop]
+    set kick_y [expr {$bottom + 0.8}]
+    set mirror_y [expr {$bottom + 2.2}]
+    for {set index 0} {$index <= $load_fingers} {incr index} {
+        set x [strip $load_fingers $load_pitch $index]
+        if {$index % 2 || $index == 0 || $index == $load_fingers} {
+            rect metal1 [expr {$x - 0.115}] [expr {$rail + 0.6}] [expr {$x + 0.115}] $bottom
+        } elseif {($index / 2 + $row) % 2} {
+            via12 $x $mirror_y
+        } else {
+            via12 $x $kick_y
+        }
+    }
+    span 1 $kick_y 0.8
+    span 2 $mirror_y 0.8
+
+    # Strap the gates down to the mirror track every fourth finger
+    set first [strip $load_fingers $load_pitch 1]
+    set last [strip $load_fingers $load_pitch 29]
+    set gate_low [expr {$top + 0.205}]
+    set gate_high [expr {$top + 0.605}]
+    rect metal1 [expr {$first + 0.165}] $gate_low [expr {$last - 0.165}] $gate_high
+    for {set finger 2} {$finger < 28} {incr finger 4} {
+        set x [expr {[strip $load_fingers $load_pitch $finger] + $load_pitch / 2.0}]
+        rect metal2 [expr {$x - 0.2}] [expr {$mirror_y + 0.4}] [expr {$x + 0.2}] $gate_high
+        via12 $x [expr {$top + 0.405}]
+    }
+
+    # Tie each dummy's gate pad to its outer strip
+    set outer [strip $load_fingers $load_pitch 0]
+    rect metal1 [expr {$outer - 0.115}] $top [expr {$outer + 0.115}] [expr {$top + 0.435}]
+    rect metal1 [expr {$outer - 0.115}] $gate_low [expr {$first - 0.165}] [expr {$top + 0.435}]
+    set outer [strip $load_fingers $load_pitch 30]
+    rect metal1 [expr {$outer - 0.115}] $top [expr {$outer + 0.115}] [expr {$top + 0.435}]
+    rect metal1 [expr {$last + 0.165}] $gate_low [expr {$outer + 0.115}] [expr {$top + 0.435}]
+}
+
+# Place the output row, 58 fingers with dummies 0 and 57
+# Even strips 2 and 56 are M8's drains (nbias) and 4 to 54 are M7's (vbg).
+set out_fingers 58
+set out_pitch 2.29
+set rail 64.5
+set bottom [expr {$rail + 0.95}]
+set top [expr {$bottom + 3.0}]
+tap_rail ns 7.55 $rail 142.45 [expr {$rail + 0.6}]
+device XO sky130_fd_pr__pfet_01v8_lvt {w 3 l 2 nf 58 guard 0 botc 0} $centre [origin $bottom 3 ptop]
+set nbias_y [expr {$bottom + 0.7}]
+set vbg_y [expr {$bottom + 2.0}]
+for {set index 0} {$index <= $out_fingers} {incr index} {
+    set x [strip $out_fingers $out_pitch $index]
+    if {$index % 2 || $index == 0 || $index == $out_fingers} {
+        rect metal1 [expr {$x - 0.115}] [expr {$rail + 0.6}] [expr {$x + 0.115}] $bottom
+    } elseif {$index == 2 || $index == 56} {
+        via12 $x $nbias_y
+    } else {
+        via12 $x $vbg_y
+    }
+}
+to_slot left 3 [strip $out_fingers $out_pitch 2] $nbias_y 0.8
+to_slot right 3 [strip $out_fingers $out_pitch 56] $nbias_y 0.8
+rect metal2 [expr {[strip $out_fingers $out_pitch 4] - 0.2}] [expr {$vbg_y - 0.5}] 148.7 [expr {$vbg_y + 0.5}]
+
+# Take the output gates out to both kick lines and tie the dummies
+set first [strip $out_fingers $out_pitch 1]
+set last [strip $out_fingers $out_pitch 57]
+set gate_low [expr {$top + 0.205}]
+set gate_high [expr {$top + 0.605}]
+set gate_y [expr {$top + 0.405}]
+rect metal1 [expr {$first + 0.165}] $gate_low [expr {$last - 0.165}] $gate_high
+via12 [expr {$first + 0.365}] $gate_y
+via12 [expr {$last - 0.365}] $gate_y
+to_slot left 1 [expr {$first + 0.365}] $gate_y 0.4
+to_slot right 1 [expr {$last - 0.365}] $gate_y 0.4
+set outer [strip $out_fingers $out_pitch 0]
+rect metal1 [expr {$outer - 0.115}] $top [expr {$outer + 0.115}] [expr {$top + 0.435}]
+rect metal1 [expr {$outer - 0.115}] $gate_low [expr {$first - 0.165}] [expr {$top + 0.435}]
+set outer [strip $out_fingers $out_pitch 58]
+rect metal1 [expr {$outer - 0.115}] $top [expr {$outer + 0.115}] [expr {$top + 0.435}]
+rect metal1 [expr {$last + 0.165}] $gate_low [expr {$outer + 0.115}] [expr {$top + 0.435}]
+set kick_top $gate_high
+
+# Place the enable logic at the lower left
+# The columns are M11, inverter 1 (MEP1, MEN1), inverter 2 (MEP2, MEN2) and
+# M10 from left to right, so that en_n and en_p never cross. The gates face a
+# shared channel, right strips are drains and left strips go to the rails.
+set logic_n 5.1
+set logic_p 7.5
+set logic_gate 6.78
+tap_rail ps 7.55 4.0 22.0 4.6
+tap_rail ns 12.5 10.0 22.0 10.6
+rect nwell 12.3 6.95 22.4 10.9
+set m11 11.5
+set inverters {14.5 17.5}
+set m10 20.5
+set n_y [origin $logic_n 1 ntop]
+device XM11 sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0 botc 0} $m11 $n_y
+device XMEN1 sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0 botc 0} [lindex $inverters 0] $n_y
+device XMEN2 sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0 botc 0} [lindex $inverters 1] $n_y
+device XMEP1 sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 0} [lindex $inverters 0] [origin $logic_p 2 pbottom]
+device XMEP2 sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 0} [lindex $inverters 1] [origin $logic_p 2 pbottom]
+device XM10 sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 0 topc 0} $m10 [origin $logic_p 1 pbottom]
+
+# Run the sources to the rails
+foreach x [list $m11 {*}$inverters] {
+    rect metal1 [expr {$x - 0.335}] 4.6 [expr {$x - 0.105}] $logic_n
+}
+foreach x $inverters {
+    rect metal1 [expr {$x - 0.335}] [expr {$logic_p + 2.0}] [expr {$x - 0.105}] 10.0
+}
+rect metal1 [expr {$m10 - 0.335}] [expr {$logic_p + 1.0}] [expr {$m10 - 0.105}] 10.0
+
+# Bridge each inverter's gates and join its drains on metal2
+foreach x $inverters {
+    rect metal1 [expr {$x - 0.145}] [expr {$logic_n + 1.16}] [expr {$x + 0.145}] [expr {$logic_p - 0.205}]
+    rect metal1 [expr {$x - 0.65}] [expr {$logic_gate - 0.18}] $x [expr {$logic_gate + 0.18}]
+    via12 [expr {$x + 0.22}] [expr {$logic_n + 0.5}]
+    via12 [expr {$x + 0.22}] [expr {$logic_p + 1.0}]
+    rect metal2 [expr {$x + 0.07}] [expr {$logic_n + 0.35}] [expr {$x + 0.37}] [expr {$logic_p + 1.15}]
+}
+
+# Route en_n to inverter 2 and M11, and en_p to M10
+rect metal1 [expr {$m11 - 0.145}] [expr {$logic_n + 1.16}] [expr {$m11 + 0.145}] [expr {$logic_gate + 0.18}]
+rect metal1 [expr {$m10 - 0.145}] [expr {$logic_gate - 0.18}] [expr {$m10 + 0.145}] [expr {$logic_p - 0.205}]
+set inverter2 [lindex $inverters 1]
+via12 $m11 $logic_gate
+via12 [expr {$inverter2 - 0.45}] $logic_gate
+via12 $m10 $logic_gate
+rect metal2 [expr {$m11 - 0.2}] [expr {$logic_gate - 0.15}] [expr {$inverter2 - 0.25}] [expr {$logic_gate + 0.15}]
+rect metal2 [expr {$inverter2 + 0.07}] [expr {$logic_gate - 0.15}] [expr {$m10 + 0.2}] [expr {$logic_gate + 0.15}]
+
+# Connect M11's drain to nbias, M10's to kick and the island's tap to vdd
+via12 [expr {$m11 + 0.22}] [expr {$logic_n + 0.5}]
+to_slot left 3 [expr {$m11 + 0.22}] [expr {$logic_n + 0.5}] 0.3
+via12 [expr {$m10 + 0.22}] [expr {$logic_p + 0.5}]
+rect metal2 [expr {$m10 + 0.07}] [expr {$logic_p + 0.35}] [expr {$m10 + 0.37}] 11.4
+to_slot left 1 [expr {$m10 + 0.22}] 11.2 0.4
+via12 12.8 10.3
+to_slot left 7 12.8 10.3 0.3
+
+# Place the nulling resistor below CC, kick end to the right kick line
+device XRZ sky130_fd_pr__res_high_po_1p41 {l 20 guard 0} 110.0 5.7 90
+via12 121.0 5.7
+to_slot right 1 121.0 5.7 0.5
+
+# Tie the other end up to CC's bottom plate (zero) outside the cap
+set zero_x 99.0
+via12 $zero_x 5.7
+rect metal2 [expr {$zero_x - 0.4}] 5.3 [expr {$zero_x + 0.4}] 6.1
+cut via2 $zero_x 5.7 0.4
+rect metal3 [expr {$zero_x - 0.5}] 5.2 [expr {$zero_x + 0.5}] 8.3
+
+# Draw the channel lines
+# Slot 0 is vss beside the NMOS rows and vdd beside the PMOS rows, and slot 7
+# brings vdd to the logic.
+foreach side {left right} {
+    channel $side 0 0.2 43.6
+    channel $side 0 44.5 70.2
+    channel $side 2 [expr {[dict get $mirror_reach $side] - 0.5}] 63.05
+    channel $side 4 13.9 [expr {[dict get $inp_reach $side] + 0.2}]
+    channel $side 5 12.9 [expr {[dict get $inn_reach $side] + 0.2}]
+    channel $side 6 2.4 $tail_reach
+}
+channel left 1 11.0 $kick_top
+channel right 1 5.2 $kick_top
+channel left 3 5.45 [expr {$nbias_y + 0.4}]
+channel right 3 11.96 [expr {$nbias_y + 0.4}]
+channel left 7 10.15 70.2
+rect metal1 0.55 69.5 [slot left 0] 70.2
+
+# Place the MIM caps over the devices
+# The generator's check clamps a side to 30 um, which no rule requires, so
+# the cells are made without it. getcell puts the corner of a cap's plate,
+# less its bottom-plate strip, at the box corner. CC is mirrored so that the
+# two bottom-plate strips face each other.
+set cb [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 73 l 73]
+set cc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 66 l 66]
+box values [um 3.3] [um 1.0] [um 3.3] [um 1.0]
+getcell $cb
+identify XCB
+box values [um 80.3] [um 8.0] [um 80.3] [um 8.0]
+getcell $cc h
+identify XCC
+
+# Join CB's bottom plate to the vss rail below the cap
+rect metal3 3.3 0.2 78.0 1.1
+for {set x 5.0} {$x < 77.0} {set x [expr {$x + 6.0}]} {
+    rect metal2 [expr {$x - 0.4}] 0.25 [expr {$x + 0.4}] 0.95
+    via12 $x 0.6
+    cut via2 $x 0.6 0.4
+}
+
+# Bring CB's top plate (inp) down at the left edge and CC's (vbg) at the right
+foreach {x y left right} [list 1.7 $inp_y 1.3 5.0 148.3 $vbg_y 146.0 148.7] {
+    rect metal2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    cut via2 $x $y 0.4
+    rect metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    cut via3 $x $y 0.4
+    rect metal4 $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+}
+
+# Label the ports
+pin inp metal2 1 1.3 [expr {$inp_y - 0.4}] 2.1 [expr {$inp_y + 0.4}]
+pin inn metal2 2 [expr {[slot left 5] - 0.25}] [expr {$inn_y - 0.25}] 4.0 [expr {$inn_y + 0.25}]
+pin vbg metal2 3 147.9 [expr {$vbg_y - 0.4}] 148.7 [expr {$vbg_y + 0.4}]
+pin kick metal1 4 [expr {[slot left 1] - 0.25}] 20.0 [expr {[slot left 1] + 0.25}] 21.0
+pin nbias metal1 5 [expr {[slot left 3] - 0.25}] 8.0 [expr {[slot left 3] + 0.25}] 9.0
+pin en metal1 6 [expr {[lindex $inverters 0] - 0.145}] [expr {$logic_n + 1.16}] [expr {[lindex $inverters 0] + 0.145}] [expr {$logic_p - 0.205}]
+pin vdd metal1 7 60.0 69.5 90.0 70.2
+pin vss metal1 8 60.0 0.2 90.0 1.4
+
+# Write the GDS
+file mkdir [file dirname $gds]
+gds write $gds
+quit -noprompt
