@@ -61,6 +61,8 @@ signoff: netlist layout
 check: test signoff
 
 # review runs, longer than CI allows; each log is kept in build/review
+# The noise review runs on the schematic, because the extracted devices lose
+# the names that its breakdown groups by.
 REVIEW := build/review
 SIM := signoff sim $(CONFIG)
 
@@ -68,30 +70,30 @@ review: review-core review-noise review-stab review-enable review-spread
 
 review-core: netlist layout
 	@mkdir -p $(REVIEW)
-	for corner in tt ss_cold ff_hot; do $(SIM) core_sweep --corner $$corner; done 2>&1 | tee $(REVIEW)/core.txt
+	for corner in tt ss_cold ff_hot ss_hot; do $(SIM) -j 2 core_sweep --corner $$corner; done 2>&1 | tee $(REVIEW)/core.txt
 
 review-noise: netlist layout
 	@mkdir -p $(REVIEW)
 	for corner in tt ff_hot; do \
-	  $(SIM) noise_devices --corner $$corner --at code=0,16,31 && \
+	  $(SIM) -j 2 noise_devices --corner $$corner --at code=0,16,31 --schematic && \
 	  for run in build/signoff/keelgap.sim.noise_devices/spec/noise_devices/*/; do echo "== $$run"; cat $$run/post.log; done; \
 	done 2>&1 | tee $(REVIEW)/noise.txt
 
 review-stab: netlist layout
 	@mkdir -p $(REVIEW)
-	for corner in tt ss_cold ff_hot; do $(SIM) stab_amp --corner $$corner --at code=0,16,31; done 2>&1 | tee $(REVIEW)/stab.txt
+	for corner in tt ss_cold ff_hot ss_hot; do $(SIM) -j 2 stab_amp --corner $$corner --at code=0,16,31; done 2>&1 | tee $(REVIEW)/stab.txt
 
 review-enable: netlist layout
 	@mkdir -p $(REVIEW)
 	$(SIM) func --corner ff_hot --at en_level=0.8,1 2>&1 | tee $(REVIEW)/enable.txt
 
 # each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst
-crossings: netlist
-	$(PYTHON) scripts/crossings.py --out doc/crossings.rst
+crossings: netlist layout
+	$(PYTHON) scripts/crossings.py --out doc/crossings.rst -j 4
 
 review-spread: netlist layout
 	@mkdir -p $(REVIEW)
-	for corner in tt ss_cold ff_hot ss_hot; do $(SIM) spread --corner $$corner --samples 60; done 2>&1 | tee $(REVIEW)/spread.txt
+	for corner in tt ss_cold ff_hot ss_hot; do $(SIM) -j 2 spread --corner $$corner --samples 60; done 2>&1 | tee $(REVIEW)/spread.txt
 
 clean:
 	rm -rf build spec

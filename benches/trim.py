@@ -14,12 +14,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from keelgap.measure import box_tc_ppm, choose_trim  # noqa: E402
+from keelgap.measure import KELVIN, box_tc_ppm, choose_trim  # noqa: E402
 from keelgap.wrdata import read_sweep, read_table  # noqa: E402
 
 TOP = ROOT / "spice" / "keelgap.spice"
 CODES = np.arange(32)
-SAMPLED_CODES = (0, 16, 31)
 MID_CODE = 16
 NOMINAL = {1: 1.2, 0: 0.9}
 WINDOW_PCT = 0.4
@@ -28,12 +27,11 @@ PIN_OHMS = 1e3
 SUPPLY_OHMS = 1.0
 BITS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 
-# Every DC point of the reference costs about 0.1 s, so the sampled codes other
-# than the middle one are swept at 15 C steps, which serve the prediction alone.
-FULL_STEP = 5.0
-COARSE_STEP = 15.0
-TEMPS = np.arange(-40.0, 125.1, FULL_STEP)
-COARSE_TEMPS = np.arange(-40.0, 125.1, COARSE_STEP)
+# Every DC point of the reference with its core extracted costs about 1 s,
+# because each one needs gmin stepping, so every sweep takes 15 C steps. On a
+# curvature of 15 ppm/C that reads the box TC at most 0.2 ppm/C low.
+STEP = 15.0
+TEMPS = np.arange(-40.0, 125.1, STEP)
 
 DECK = "trim.sp"
 LOG = "ngspice.log"
@@ -56,8 +54,8 @@ class SearchFailed(Exception):
     pass
 
 
-def sweep_file(range_high, code, coarse=False):
-    return f"{'coarse' if coarse else 'sweep'}_r{int(range_high)}_c{code:02d}.txt"
+def sweep_file(range_high, code):
+    return f"sweep_r{int(range_high)}_c{code:02d}.txt"
 
 
 # Deck and control commands
@@ -88,12 +86,11 @@ def operating_point(range_high, code, vdd):
             f"wrdata {OPERATING_POINTS} point v(vout)"]
 
 
-def temperature_sweep(range_high, code, vdd, coarse=False):
-    step = COARSE_STEP if coarse else FULL_STEP
+def temperature_sweep(range_high, code, vdd):
     where = f"sweep range {int(range_high)} code {code}"
     return [f"echo trim {where}", *setting(range_high, code, vdd), "destroy all",
-            f"dc temp {TEMPS[0]:g} {TEMPS[-1]:g} {step:g}", *stop_unless_done(where),
-            f"wrdata {sweep_file(range_high, code, coarse)} v(vout)"]
+            f"dc temp {TEMPS[0]:g} {TEMPS[-1]:g} {STEP:g}", *stop_unless_done(where),
+            f"wrdata {sweep_file(range_high, code)} v(vout)"]
 
 
 def stop_unless_done(where):
@@ -115,11 +112,10 @@ def stage_one(vdd, folder):
     # before every gmin stepping and costs 40 % of the run, and skipping it
     # moves no result by more than 0.1 uV.
     lines = [".control", "set appendwrite", "set wr_singlescale", "option noopiter"]
-    for range_high in (1, 0):
-        for code in CODES:
-            lines += operating_point(range_high, int(code), vdd)
-    for code in SAMPLED_CODES:
-        lines += temperature_sweep(1, code, vdd, coarse=code != MID_CODE)
+    for code in CODES:
+        lines += operating_point(1, int(code), vdd)
+    lines += operating_point(0, MID_CODE, vdd)
+    lines += temperature_sweep(1, MID_CODE, vdd)
     return lines + call_back(folder, 2) + [".endc", ".end"]
 
 
@@ -138,18 +134,25 @@ def read_operating_points(folder):
         if key in found:
             raise SearchFailed(f"operating point range {key[0]} code {key[1]} was written twice")
         found[key] = value
-    missing = [(r, c) for r in (1, 0) for c in CODES if (r, c) not in found]
+    missing = [(1, c) for c in CODES if (1, c) not in found] + [(0, MID_CODE)] * ((0, MID_CODE) not in found)
     if missing:
         raise SearchFailed(f"{len(missing)} operating points are missing, first range {missing[0][0]} code {missing[0][1]}")
-    return {r: np.array([found[(r, c)] for c in CODES]) for r in (1, 0)}
+
+    # The two ranges differ only in the buffer's feedback tap, so the 0.9 V
+    # output at a code not simulated is the 1.2 V output times the ratio
+    # measured at the middle code. Every code that can be chosen is simulated.
+    outputs = {1: np.array([found[(1, c)] for c in CODES])}
+    ratio = found[(0, MID_CODE)] / found[(1, MID_CODE)]
+    outputs[0] = np.array([found.get((0, c), ratio * outputs[1][c]) for c in CODES])
+    measured = sorted(int(c) for r, c in found if r == 0)
+    return outputs, measured
 
 
-def read_curve(folder, range_high, code, coarse=False):
-    path = folder / sweep_file(range_high, code, coarse)
-    expected = COARSE_TEMPS if coarse else TEMPS
+def read_curve(folder, range_high, code):
+    path = folder / sweep_file(range_high, code)
     temps, values = read_sweep(path)
-    if temps.size != expected.size or not np.allclose(temps, expected, atol=1e-6):
-        raise SearchFailed(f"{path.name} holds {temps.size} temperatures, expected {expected.size} from -40 to 125 C")
+    if temps.size != TEMPS.size or not np.allclose(temps, TEMPS, atol=1e-6):
+        raise SearchFailed(f"{path.name} holds {temps.size} temperatures, expected {TEMPS.size} from -40 to 125 C")
     return values
 
 
@@ -159,27 +162,18 @@ def read_codes(path):
     return [int(word) for word in path.read_text().split()]
 
 
-def sampled_curves(folder):
-    on_coarse = np.isin(TEMPS, COARSE_TEMPS)
-    return {code: read_curve(folder, 1, code)[on_coarse] if code == MID_CODE else read_curve(folder, 1, code, coarse=True)
-            for code in SAMPLED_CODES}
-
-
-def predicted_curves(sampled):
-    # Interpolate in code by a quadratic through the three nearest sampled codes,
-    # because the trim step grows with code
-    codes = np.array(sorted(sampled))
-    curves = {}
-    for code in CODES:
-        nearest = codes[np.argsort(np.abs(codes - code), kind="stable")[:3]]
-        weights = [np.prod([(code - other) / (node - other) for other in nearest if other != node]) for node in nearest]
-        curves[int(code)] = sum(weight * sampled[int(node)] for weight, node in zip(weights, nearest))
-    return curves
+def predicted_curves(middle, outputs):
+    # Each code adds a weight of delta Vbe, which is proportional to absolute
+    # temperature, so a code's curve is the middle code's curve plus its 27 C
+    # offset from it scaled with T. Over the extracted core this holds within
+    # 1 % of the offset from -40 C to 125 C.
+    scale = (TEMPS + KELVIN) / (27.0 + KELVIN)
+    return {int(code): middle + (outputs[code] - outputs[MID_CODE]) * scale for code in CODES}
 
 
 def predict(folder):
-    outputs = read_operating_points(folder)
-    predicted = {code: box_tc_ppm(COARSE_TEMPS, curve) for code, curve in predicted_curves(sampled_curves(folder)).items()}
+    outputs, _ = read_operating_points(folder)
+    predicted = {code: box_tc_ppm(TEMPS, curve) for code, curve in predicted_curves(read_curve(folder, 1, MID_CODE), outputs[1]).items()}
     choice = choose_trim(CODES, outputs[1], outputs[0], [predicted[int(code)] for code in CODES],
                          NOMINAL[1], NOMINAL[0], WINDOW_PCT)
 
@@ -204,12 +198,15 @@ def write_stage(folder, stage, vdd):
     if stage == 2:
         *_, checked = predict(folder)
         (folder / CHECKED).write_text(" ".join(map(str, checked)) + "\n")
+        _, measured = read_operating_points(folder)
         for code in checked:
+            if code not in measured:
+                lines += operating_point(0, code, vdd)
             if not (folder / sweep_file(1, code)).exists():
                 lines += temperature_sweep(1, code, vdd)
         lines += call_back(folder, 3)
     else:
-        outputs = read_operating_points(folder)
+        outputs, _ = read_operating_points(folder)
         choice, _ = settle(folder, outputs, read_codes(folder / CHECKED))
         (folder / FINAL).write_text(f"{choice.code}\n")
         lines += temperature_sweep(0, choice.code, vdd)
@@ -236,7 +233,7 @@ def run_ngspice(folder, header, cells, vdd):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
     (folder / DECK).write_text("\n".join(netlist(header, cells, vdd) + stage_one(vdd, folder)) + "\n")
     stale = [OPERATING_POINTS, CHECKED, FINAL, SCRIPT.format(2), SCRIPT.format(3)]
-    for path in [*(folder / name for name in stale), *folder.glob("sweep_r*.txt"), *folder.glob("coarse_r*.txt")]:
+    for path in [*(folder / name for name in stale), *folder.glob("sweep_r*.txt")]:
         path.unlink(missing_ok=True)
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
@@ -254,13 +251,14 @@ def search(folder, header, cells, vdd):
     run_ngspice(folder, header, cells, vdd)
 
     # Report the sampled curves and the prediction
-    outputs, predicted, first, checked = predict(folder)
+    _, predicted, first, checked = predict(folder)
     if read_codes(folder / CHECKED) != checked:
         raise SearchFailed("the checked codes on disk differ from the prediction")
-    sampled = sampled_curves(folder)
-    for code in SAMPLED_CODES:
-        print(f"sampled code {code:2d}: {outputs[1][code]:.6f} V at 27 C, "
-              f"box TC {box_tc_ppm(COARSE_TEMPS, sampled[code]):.2f} ppm/C at {COARSE_STEP:g} C steps")
+    outputs, measured = read_operating_points(folder)
+    if not set(checked) <= set(measured):
+        raise SearchFailed(f"the 0.9 V range was not simulated at every checked code ({' '.join(map(str, checked))})")
+    print(f"middle code {MID_CODE}: {outputs[1][MID_CODE]:.6f} V at 27 C, "
+          f"box TC {box_tc_ppm(TEMPS, read_curve(folder, 1, MID_CODE)):.2f} ppm/C")
     print(f"predicted code {first.code}: box TC {predicted[first.code]:.2f} ppm/C, checking codes {' '.join(map(str, checked))}")
 
     # Keep the best of the checked codes on their full curves

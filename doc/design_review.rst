@@ -104,10 +104,84 @@ Second review
        holds TC on the extracted core. Layout parasitics (one code is about
        9 Ohm of R1) could break the limit unseen.
      - serious
-     - The TC search must run on the extracted netlists of the three drawn
-       cells, and fail where one is missing. The core is not drawn yet, so
-       both TC rows stay pending until that run passes.
-     - not built yet (pending rows tc_1v2, tc_0v9 and tc_extracted)
+     - The TC search runs on the extracted netlists of the three drawn
+       cells, which signoff/keelgap.toml lists with their layouts, so a
+       missing or broken layout fails the trim bench.
+     - trim bench in CI on the extracted core, rows tc_1v2 and tc_0v9
+
+Third review
+------------
+
+The first circuit was reviewed after it landed, at the new ss_hot corner, over
+mismatch and at the crossings of the ranges. The figures of the failing cases
+are from the first circuit's schematic. The figures of the fixes name their
+runs, which use the core drawn and extracted, and are given under Review runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - PSRR at hot, low supply. The output device (W = 54 um, L = 4 um)
+       had 0.35 V across it at ss_hot, code 31, against a Vdsat of 0.48 V,
+       and the tail units were in triode too. PSRR at 1 kHz was 42.9 dB at
+       ss_hot, code 16 (``signoff sim signoff/keelgap.toml psrr --corner
+       ss_hot``), and 44.5 dB at ff, 125 C, 1.62 V.
+     - serious
+     - The output device has 52 fingers of 3 um at L = 2 um, the mirror
+       load 56 fingers at L = 4 um at the same W/L, and the tail and bias
+       units are 10 um wide, so the output device keeps 60 mV over its Vdsat
+       at 1.62 V and 125 C at code 31.
+     - rows psrr (every corner, ss_hot included), psrr_codes (codes 0 and
+       31, both ranges, every corner) and psrr_low_supply (ff_hot at 1.62 V,
+       codes 0, 16 and 31); fs and sf at 125 C and 1.62 V in
+       ``make crossings``
+   * - T2
+     - Trim rows never judged over mismatch. The step grew from 2.2 mV to
+       2.9 mV along the codes, so mismatch took the largest step to 3.10 mV
+       and the span at code 0 to -2.998 %.
+     - moderate
+     - The ladder units shorten from 1.08 um to 0.52 um along the codes,
+       which makes every step about 2.56 mV and the span at least -3.4 % and
+       +3.19 %. Rows of the same names with _mismatch judge the 30 samples a
+       corner of the accuracy rows.
+     - rows trim_step_min, trim_step_max, trim_span_low, trim_span_high and
+       their _mismatch rows
+   * - T3
+     - kg_error_amp, kg_startup and kg_buffer were typed out by a general
+       schematic writer.
+     - moderate
+     - The three cells are hand-written xschem schematics with the reason
+       for each size beside the device. scripts/gen_core.py types out only
+       the pnp array and the core resistors, on its own.
+     - tests/test_schematics.py (the two generated cells equal their
+       generator's output, and no other cell says it is generated)
+   * - T4
+     - Noise margin under 15 %: 117 uV at ff, resistors high, 125 C,
+       1.98 V, code 31, against 120 uV.
+     - moderate
+     - The branches carry 30 uA instead of 20 uA, the tail 70 uA instead of
+       40 uA, and Q1 and Q2 are 2 and 16 units, which halves Q1's share of
+       base-current flicker noise. The buffer's sink and feedback string were
+       cut to keep the supply current under 200 uA.
+     - row noise_1v2; ``make crossings`` at codes 0, 16 and 31
+   * - T5
+     - Untrimmed spread three times the budget: a sigma of 0.87 % to
+       0.89 % at the output, so the trim span covered only 3.5 sigma.
+     - serious
+     - The block shares showed the core resistors first (9.6 mV of 10.2 mV
+       at tt), split about equally between the R1 lower units, the R1 upper
+       units and R2. Half of each res_high_po_1p41 unit's mismatch is in its
+       contact head, so the R1 pair, the segment and R2 moved to
+       res_high_po_5p73 units. The mirror load stays at L = 4 um, because at
+       L = 2 um it doubled the amplifier's share.
+     - ``make review-spread`` (the spread bench over 60 samples at each
+       corner); reported row untrimmed_error_1v2
 
 Review runs
 -----------

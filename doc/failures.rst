@@ -84,3 +84,54 @@ figures of the finished first cut are those of the CI run in the README.
    * - The buffer benches could not use the range and supply parameters inside their control blocks.
      - ngspice does not expand ``{param}`` inside .control.
      - The benches read the range from v(range) and the supply from v(vdd) after the analysis.
+   * - PSRR at 1 kHz fell to 42.9 dB at ss_hot and to 35.9 dB there at code 31.
+     - The output device (W = 54 um, L = 4 um) carried 72 uA with 0.35 V across it at 1.62 V and 125 C, against a Vdsat of 0.48 V, so it worked in triode and the core loop gain fell to 36 dB. The tail units (W = 2 um, L = 2 um) were in triode too.
+     - The output device has 52 fingers at L = 2 um (Vdsat 0.27 V at ss_hot, code 31), its replica keeps its finger width, and the tail and bias units are 10 um wide.
+   * - The untrimmed output had a sigma of 0.90 % over 40 samples at tt, 9.1 mV of it from the core resistors.
+     - Every res_high_po_1p41 unit carries a contact head of 221 Ohm with 5.3 % mismatch, as much as its body's, and the R1 lower units, the R1 upper units and R2 each took about a third.
+     - The R1 pair, the segment and R2 use res_high_po_5p73 units (head 59 Ohm), which cut the resistors' share to 2.4 mV.
+   * - With the mirror load at L = 2 um, the error amplifier's offset at the output grew from 4.9 mV to 7.5 mV.
+     - At the low current density that the output device needs, the load worked near weak inversion, and its gm rose to half of the pair's.
+     - The load has 56 fingers at L = 4 um, at the same W/L as before, which halves its share. The output device stays at L = 2 um, and its systematic shift was 1.3 mV at the output.
+   * - The trim steps grew from 2.2 mV at code 0 to 2.9 mV at code 31, and the span at code 0 was under 3.1 %.
+     - Moving the tap changes the ratio r of the branch currents, and the output follows r through the term (r - 1)·R1, which bends the curve upwards.
+     - The ladder units shorten from 1.07 um to 0.5 um along the codes, which gives steps of 2.55 mV to 2.59 mV at tt.
+   * - The noise reached 117 uV at ff with resistors high, 125 C, 1.98 V, code 31.
+     - Q1's base-current flicker noise, the pair's thermal noise and the lower R1 units each took about a fifth, at 20 uA a branch and a 40 uA tail.
+     - The branches carry 30 uA, the tail 70 uA, and Q1 and Q2 are 2 and 16 units, which gives 98.7 uV there.
+   * - The supply current reached 194 uA at tt after the noise fixes.
+     - The core, the tail and the buffer had all grown, against the 200 uA limit.
+     - The buffer's sink has four 5 uA units instead of seven, and its feedback string draws 5 uA, which gives 186 uA.
+   * - The core loop crossed unity at 6 MHz with 30 degrees of margin at ss_cold.
+     - The nulling resistor put its zero near 2 MHz, close to crossover, so the loop gain stayed near 0 dB for a decade and crossed where the input and mirror poles act.
+     - The nulling resistor went from L = 80 um to L = 20 um and the Miller capacitor from 38 um to 66 um square, which gives 74 to 94 degrees and 16 dB of gain margin at every corner.
+   * - The buffer's phase margin fell to 45 degrees at ss_hot with the smaller sink.
+     - The output pole, gm of the output device over the 10 pF load, moved down with the current.
+     - The Miller capacitor went from 55 um to 65 um square and the nulling resistor from L = 16 um to L = 24 um, which gives 68 to 88 degrees.
+   * - Removing the estimated wire loads from the error amplifier renamed the mirror node to net1.
+     - The node's only label sat on the wire load's pin.
+     - A label on the mirror wire keeps the name, which the probes use.
+   * - Magic exited 0 after a failed command in a layout script and wrote a GDS all the same.
+     - Magic goes on after most errors in batch mode.
+     - The build rule removes the GDS first, insists on it after, and fails on a log that reports an error.
+   * - A row with samples judged only the mismatch samples, so the trim rows with samples would have left ss_hot unjudged.
+     - signoff runs a sampled row on its samples alone.
+     - The trim rows stay at every corner without samples, and rows of the same name with _mismatch judge the 30 samples.
+   * - Magic's full rules refused the 0.5 um res_high_po units of the segment copy and the ladder end (P+ poly.1a), while KLayout's deck passed them.
+     - The kit's generator draws the body 0.16 um shorter than its length, and Magic wants a body of at least 0.35 um.
+     - No resistor unit is shorter than 0.52 um, and the ladder shortens from 1.08 um to 0.52 um.
+   * - Magic's generator clamped the 66 um and 73 um MIM capacitors to 30 um and only said so on stderr, which the build did not read.
+     - The generator's check limits a MIM side to 30 um, although neither DRC deck has such a rule.
+     - The error amplifier's layout script makes the two capacitors with ``magic::gencell_makecell``, which skips that check, and LVS compares their sizes.
+   * - A layout script broke the kit's device generators with "wrong # args", and Magic still wrote a GDS.
+     - A Tcl procedure named ``switch`` replaced the Tcl built-in that the generators use.
+     - The procedure was renamed. ``grid``, ``snap`` and ``drop`` are Magic commands and must not be used as names either.
+   * - A via centred on a half-grid point came out without its cut ("no room for contacts").
+     - The via's box snapped to 0.255 um, under the cut's size with its enclosure.
+     - Centre points are rounded to the 5 nm grid before the half widths are added.
+   * - The trim search took 222 s a sample with the core extracted, which put the spec check of a whole signoff run at 37 minutes on 8 cores.
+     - Every DC point of the reference needs gmin stepping, and the extracted core has every finger and dummy as its own device, which made a point 3.5 times slower.
+     - The search sweeps at 15 C steps, predicts every code's curve from the middle code's by its PTAT offset, and takes the 0.9 V range from the ratio of the ranges except at the codes that it checks, which brings it to about 90 s.
+   * - The planted swapped-input fault ran the func bench for over 14 minutes with the core extracted and was stopped.
+     - With its inputs exchanged the core latches, and the start-up keeps kicking it, so the transient crawls.
+     - The fault is aimed at the psrr row, where the latched core gives 2 to 3 dB in a few seconds.

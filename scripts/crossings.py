@@ -111,7 +111,10 @@ def main():
         "",
         "Each block's shortest bench is run once at the crossings of the",
         "specification's ranges, outside CI, by ``make crossings``, which calls",
-        f"``scripts/crossings.py`` on the configuration ``{CONFIG}``. The crossings are:",
+        f"``scripts/crossings.py`` on the configuration ``{CONFIG}``. The pnp array,",
+        "the core resistors and the error amplifier are simulated from their",
+        "extracted layouts (capacitance only), the start-up and the buffer from",
+        "their schematics. The crossings are:",
         "",
     ]
     text += [f"- {corner}: {words}" for corner, words in CROSSINGS.items()]

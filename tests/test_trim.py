@@ -13,9 +13,9 @@ spec.loader.exec_module(trim)
 
 
 def family(code, temps):
-    # Slope falls through zero near code 19 and the output rises with code
-    slope = 40e-6 * (code - 19) / 19 - 2e-6 * ((code - 19) / 19) ** 2
-    return 1.2 * (1 + 0.002 * (code - 16) + slope * (temps - 27) - 4e-8 * (temps - 45) ** 2)
+    # Each code adds a PTAT step, and the middle code's curve bends near 45 C
+    kelvin = temps + 273.15
+    return 1.2 + 0.0025 * (code - 16) * kelvin / 300.15 - 4e-8 * (temps - 45) ** 2
 
 
 def test_bits_follow_the_code():
@@ -26,12 +26,22 @@ def test_bits_follow_the_code():
     assert trim.setting(0, 5, 1.62)[3:] == ["alter vtrim2 dc=1.62", "alter vtrim1 dc=0", "alter vtrim0 dc=1.62"]
 
 
-def test_prediction_is_exact_for_a_quadratic_family():
-    temps = trim.COARSE_TEMPS
-    sampled = {code: family(code, temps) for code in trim.SAMPLED_CODES}
-    predicted = trim.predicted_curves(sampled)
+def test_prediction_is_exact_for_a_ptat_family():
+    temps = trim.TEMPS
+    outputs = np.array([family(code, 27.0) for code in trim.CODES])
+    predicted = trim.predicted_curves(family(16, temps), outputs)
+    print("comparing every predicted code with the family")
     for code in trim.CODES:
         assert np.allclose(predicted[int(code)], family(code, temps), rtol=0, atol=1e-12)
+
+
+def test_prediction_moves_the_flattest_code():
+    # A step that is not PTAT must move the predicted TC, or the scale is lost
+    temps = trim.TEMPS
+    outputs = np.array([family(code, 27.0) for code in trim.CODES])
+    predicted = trim.predicted_curves(family(16, temps), outputs)
+    flat = trim.predicted_curves(family(16, temps), outputs * 0 + outputs[16])
+    assert not np.allclose(predicted[0], flat[0])
 
 
 def test_log_failures_names_the_point(tmp_path):
@@ -54,3 +64,22 @@ def test_short_sweep_fails(tmp_path):
     (tmp_path / trim.sweep_file(1, 16)).write_text(" -40 1.2\n -35 1.2\n")
     with pytest.raises(trim.SearchFailed, match="temperatures"):
         trim.read_curve(tmp_path, 1, 16)
+
+
+def test_the_low_range_follows_the_ratio_where_not_simulated(tmp_path):
+    lines = [f" 1.0 {100 + code} {1.2 + 0.0025 * (code - 16)}\n" for code in range(32)]
+    lines += [" 1.0 16 0.9003\n", " 1.0 20 0.9100\n"]
+    (tmp_path / trim.OPERATING_POINTS).write_text("".join(lines))
+    outputs, measured = trim.read_operating_points(tmp_path)
+    print("checking the scaled 0.9 V outputs")
+    assert measured == [16, 20]
+    assert outputs[0][16] == pytest.approx(0.9003)
+    assert outputs[0][20] == pytest.approx(0.9100)
+    assert outputs[0][0] == pytest.approx((1.2 - 0.04) * 0.9003 / 1.2)
+    assert outputs[0][31] == pytest.approx((1.2 + 0.0375) * 0.9003 / 1.2)
+
+
+def test_a_missing_low_range_middle_code_fails(tmp_path):
+    (tmp_path / trim.OPERATING_POINTS).write_text("".join(f" 1.0 {100 + code} 1.2\n" for code in range(32)))
+    with pytest.raises(trim.SearchFailed, match="range 0 code 16"):
+        trim.read_operating_points(tmp_path)
