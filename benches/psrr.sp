@@ -19,9 +19,10 @@ cload vout 0 10p
 .control
 op
 
-* refuse a start-up that stayed in the zero-current state
+* refuse a start-up that stayed in the zero-current state, which leaves vout
+* within millivolts of vss
 let vout_op = v(vout)
-if vout_op < 0.8
+if vout_op < 0.3
   echo "error: operating point has vout = $&vout_op V"
   quit 1
 end

@@ -186,12 +186,15 @@ runs, which use the core drawn and extracted, and are given under Review runs.
 Review runs
 -----------
 
-Every figure in this section is from the schematic, with the command named
-above its table. The logs of the last runs are written to ``build/review``.
+The review runs are make targets, longer than CI allows, with their logs in
+``build/review``. They simulate the pnp array, the core resistors and the
+error amplifier from their extracted layouts, and the start-up and buffer from
+their schematics, except where a run says otherwise. Every figure below is from
+the last run of the command named above its table.
 
 R1, core sweep (``make review-core``, the core_sweep bench at each corner).
-Code 16 gives the least box TC of vbg at tt, so the best code lies within 14
-to 18 as the finding asks.
+Code 16 gives the least box TC of vbg at tt among codes 0, 16 and 31, and the
+trim search at tt chooses code 16.
 
 .. list-table::
    :header-rows: 1
@@ -201,23 +204,28 @@ to 18 as the finding asks.
      - vout at code 16 (V)
      - Box TC of vbg at codes 0, 16, 31 (ppm/C)
    * - tt
-     - 1.1794, 1.2174, 1.2583
-     - 1.2003
-     - 112.0, 16.6, 107.4
+     - 1.1788, 1.2207, 1.2600
+     - 1.2008
+     - 122.1, 15.5, 102.0
    * - ss_cold
-     - 1.1792, 1.2170, 1.2575
-     - 1.1997
-     - 117.4, 21.1, 98.8
+     - 1.1786, 1.2202, 1.2592
+     - 1.2001
+     - 128.8, 21.0, 93.2
    * - ff_hot
-     - 1.1800, 1.2186, 1.2599
-     - 1.2015
-     - 105.5, 18.4, 117.4
+     - 1.1795, 1.2219, 1.2618
+     - 1.2022
+     - 110.3, 18.2, 117.0
+   * - ss_hot
+     - 1.1800, 1.2224, 1.2623
+     - 1.2024
+     - 114.6, 17.6, 113.0
 
-R3, R4 and R5, noise with every device's contribution (``make review-noise``,
-the noise_devices bench at tt and ff_hot, codes 0, 16 and 31). The limit is
-120 uV. The amplifier line is the whole error amplifier, most of it the
-thermal noise of the input pair. The trim line is the ladder and the switch
-tree together.
+R3, R4, R5 and T4, noise with every device's contribution (``make
+review-noise``, the noise_devices bench at tt and ff_hot, codes 0, 16 and 31).
+This run uses the schematic of every cell, because the extracted devices lose
+the names that the breakdown groups by. The limit is 120 uV, and the plan's
+15 % margin asks for 102 uV. The trim line is the ladder and the switch tree
+together, and the buffer line is the whole buffer.
 
 .. list-table::
    :header-rows: 1
@@ -226,52 +234,69 @@ tree together.
      - Total (uV)
      - Amplifier (uV)
      - pnp array (uV)
-     - Q1 alone (uV)
+     - Q1, both units (uV)
+     - Core resistors and trim (uV)
      - Trim ladder and tree (uV)
+     - Buffer (uV)
    * - tt, 0
-     - 88.4
-     - 51.6
-     - 48.0
-     - 40.1
-     - 13.9
+     - 74.8
+     - 44.5
+     - 37.6
+     - 31.3
+     - 43.4
+     - 13.8
+     - 17.6
    * - tt, 16
-     - 93.4
-     - 53.6
-     - 50.0
-     - 41.6
-     - 21.1
-   * - tt, 31
-     - 96.5
-     - 55.7
-     - 52.0
-     - 43.2
-     - 16.6
-   * - ff_hot, 0
-     - 97.4
-     - 60.3
+     - 79.9
+     - 46.6
+     - 39.3
+     - 32.6
      - 48.6
-     - 41.0
-     - 14.2
+     - 22.1
+     - 17.4
+   * - tt, 31
+     - 81.7
+     - 48.5
+     - 40.8
+     - 33.8
+     - 48.6
+     - 16.7
+     - 17.3
+   * - ff_hot, 0
+     - 82.5
+     - 52.4
+     - 37.5
+     - 31.6
+     - 47.7
+     - 14.1
+     - 19.4
    * - ff_hot, 16
-     - 102.9
-     - 62.7
-     - 50.7
-     - 42.8
-     - 22.4
+     - 88.3
+     - 55.0
+     - 39.3
+     - 33.0
+     - 53.5
+     - 23.5
+     - 19.2
    * - ff_hot, 31
-     - 106.5
-     - 65.3
-     - 52.9
-     - 44.6
+     - 90.5
+     - 57.4
+     - 40.9
+     - 34.3
+     - 53.4
      - 17.1
+     - 19.0
 
-The noise row is met at every corner, but the margin at ff_hot is 14 % at
-code 16 and 11 % at code 31, under the 15 % at which the plan moves the core
-to 2 and 16 pnp units or a higher branch current. That change is not made
-yet and stays on the pending list. The ladder and tree add 21 to 22 uV at
-code 16, over their 15 uV budget line. The switch tree's on resistance at
-ss_cold is 2.4 kOhm in the design run that sized the tree (a plain ngspice
-deck outside signoff, not kept), so ladder and tree stay under 4 kOhm.
+The worst case of the crossings is 98.5 uV, at ff with resistors high,
+125 C, 1.98 V, code 31 (``make crossings``, extracted core), inside the 102 uV
+of the plan's margin. The ladder and tree still add up to 23.5 uV at code 16,
+over their 15 uV budget line.
+
+The crossings (``make crossings``, extracted core) are listed in Crossings,
+each with its limit. Every figure is met. The least margin is PSRR at fs,
+125 C, 1.62 V, code 31, on the 1.2 V range: 45.4 dB against 45 dB, where the
+slow PMOS output device has the least headroom. The first circuit gave
+32.6 dB there.
 
 R6, core loop phase margin (``make review-stab``, stab_amp at codes 0, 16 and
 31 at each corner). The limit is 55 degrees.
@@ -285,40 +310,89 @@ R6, core loop phase margin (``make review-stab``, stab_amp at codes 0, 16 and
      - Code 31 (deg)
      - Crossover at code 16
    * - tt
-     - 84.7
-     - 77.5
-     - 83.2
-     - 1.34 MHz
+     - 89.9
+     - 84.3
+     - 89.2
+     - 836 kHz
    * - ss_cold
-     - 92.6
-     - 86.2
-     - 91.4
-     - 1.29 MHz
+     - 93.9
+     - 89.2
+     - 93.5
+     - 705 kHz
    * - ff_hot
-     - 75.7
-     - 68.1
-     - 74.0
-     - 1.45 MHz
+     - 84.2
+     - 77.9
+     - 83.6
+     - 1.01 MHz
+   * - ss_hot
+     - 82.6
+     - 75.2
+     - 80.2
+     - 1.05 MHz
 
 Code 16 has the least margin because the balance capacitor at the
 non-inverting gate is sized for it and gives phase lead at the other codes.
 
 R7, enable level (``make review-enable``, func at ff_hot with EN at 0.8·VDD
-and at VDD). The 1.2 V range output reads 1.199469 V in both runs, so the
-shift is under 1 uV at the output, well inside the 0.1 mV allowed at vbg.
+and at VDD). The 1.2 V range output reads 1.2021 V in both runs, so the shift
+is under 0.1 mV, the resolution that the bench prints.
 
-S1, trim range and order (trim bench, ``signoff sim signoff/keelgap.toml trim
---corner C --samples 0`` at each corner). The steps run from 2.19 mV to
-2.90 mV and the span from -3.1 % to +3.4 % at every corner.
+T5, untrimmed spread by block (``make review-spread``, the spread bench over
+60 fixed-seed samples at each corner). The bench takes the 1.2 V output at code
+16 and 27 C with mismatch in every block, and then with mismatch in one block
+alone. The first circuit's row is the same bench run once on the first
+circuit's schematic at tt, with the bench copied into a checkout of that
+commit (67cd3e0). Each figure is the sigma at the output in mV.
 
-Mismatch, trim search over 30 fixed seeds at each corner (the trim bench run
-outside signoff with its header at seeds 1 to 30, mismatch switch on). After
-trim, every sample lies within ±0.4 % at 27 C. The untrimmed 1.2 V output has
-a sigma of 0.87 % to 0.89 %, about three times the amplifier offset in the
-budget, and the trimmed box TC reaches 33.4 ppm/C. The CI run,
-``signoff run signoff/keelgap.toml``, draws the same 90 samples and gives
--0.391 % to +0.346 % on the 1.2 V range and -0.399 % to +0.358 % on the 0.9 V
-range, against the ±0.5 % of accuracy_1v2 and accuracy_0v9. The buffer's own
-offset, from 200 samples of the buffer alone outside signoff and without a
-fixed seed, is about 0.79 mV sigma at its input (1.2 mV at vout), over its
-0.8 mV budget line at vout.
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit, corner
+     - All blocks
+     - pnp array
+     - Core resistors
+     - Error amplifier
+     - Buffer
+     - Start-up
+   * - first circuit, tt
+     - 10.2
+     - 0.78
+     - 9.6
+     - 4.84
+     - 1.17
+     - 0
+   * - reworked, tt
+     - 5.64
+     - 0.52
+     - 2.88
+     - 4.49
+     - 1.00
+     - 0
+   * - reworked, ss_cold
+     - 5.75
+     - 0.47
+     - 2.86
+     - 4.62
+     - 1.04
+     - 0
+   * - reworked, ff_hot
+     - 5.54
+     - 0.57
+     - 2.92
+     - 4.37
+     - 0.95
+     - 0
+   * - reworked, ss_hot
+     - 5.72
+     - 0.48
+     - 2.92
+     - 4.56
+     - 1.00
+     - 0
+
+The blocks' shares add in power to within 7 % of the whole. The largest
+share is now the error amplifier's. A design run that left the mismatch on in
+one group of the amplifier's devices at a time (30 samples at tt, a plain
+ngspice deck that is not kept) gave 3.8 mV for the input pair and 3.6 mV for
+the mirror load. The sigma of 5.75 mV (0.48 %) puts the narrowest
+span over mismatch in the CI run, +3.145 % at ss_cold (sample 3), at 6.5 sigma, against the 4 sigma asked for.

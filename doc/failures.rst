@@ -135,3 +135,6 @@ figures of the finished first cut are those of the CI run in the README.
    * - The planted swapped-input fault ran the func bench for over 14 minutes with the core extracted and was stopped.
      - With its inputs exchanged the core latches, and the start-up keeps kicking it, so the transient crawls.
      - The fault is aimed at the psrr row, where the latched core gives 2 to 3 dB in a few seconds.
+   * - The swapped-input fault was not caught by the psrr row with the core extracted: at ss_hot on the 1.2 V range the latched core settled at 0.63 V, and the PSRR deck refused that operating point as a zero-current state.
+     - The deck refused any output under 0.8 V, although the zero-current state leaves vout within millivolts of vss.
+     - The deck refuses an output under 0.3 V, and the latched core gives 2 to 9 dB of PSRR at every corner.

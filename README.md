@@ -1,6 +1,6 @@
 # Keelgap
 
-Keelgap is a trimmed, low-noise bandgap voltage reference for SKY130, meant as the reference of a data converter, PLL or memory on a mixed-signal chip. It has two output ranges, 1.2 V and 0.9 V, drives 10 pF, and runs from 1.62 V to 1.98 V over -40 C to 125 C. An op-amp bandgap core (a Kuijk cell on a 1:8 pnp_05v5 pair) makes about 1.22 V. A five-bit trim shifts the weight of ΔVbe by moving the inverting input's tap along a shunt ladder. A divider gives a 0.8 V tap, and a two-stage buffer with switched feedback amplifies it by 1.5 or 1.125.
+Keelgap is a trimmed, low-noise bandgap voltage reference for SKY130, meant as the reference of a data converter, PLL or memory on a mixed-signal chip. It has two output ranges, 1.2 V and 0.9 V, drives 10 pF, and runs from 1.62 V to 1.98 V over -40 C to 125 C. An op-amp bandgap core (a Kuijk cell on a 1:8 pnp_05v5 pair, drawn as 2 and 16 units, with 30 uA a branch) makes about 1.22 V. A five-bit trim shifts the weight of ΔVbe by moving the inverting input's tap along a shunt ladder whose units shorten along the codes, so every code moves the output by the same step. A divider gives a 0.8 V tap, and a two-stage buffer with switched feedback amplifies it by 1.5 or 1.125.
 
 ```
  EN ─────────┬──────────────┬──────────────────────────┐
@@ -11,40 +11,54 @@ Keelgap is a trimmed, low-noise bandgap voltage reference for SKY130, meant as t
              └──── vbg ◄───────┴─────┴── kg_core_res ──vtap──► kg_buffer ──► VOUT (10 pF)
  TRIM[4:0] ──────────────────────────────►  │     │             ▲    ▲
                                          e1 │     │ e8      RANGE   nbias
-                                         kg_pnp_array (1 + 8 units)
+                                         kg_pnp_array (2 + 16 units)
 ```
 
-The design is at its first cut. Every block is transistors on the kit's models and is simulated as a schematic, with junction areas and estimated wire loads. Nothing is drawn yet, so no figure below comes from an extracted layout.
+The pnp array, the core resistors with their trim ladder and switch tree, and the error amplifier are drawn in Magic, DRC-clean and LVS-matched, and every row below is simulated with these three cells extracted (capacitance only). The start-up and the buffer are still schematics, simulated with junction areas and estimated wire loads, and the wires between the blocks are estimated loads in the SPICE top.
 
 ## Results
 
-The figures below come from the CI run, `signoff run signoff/keelgap.toml` in `make check`, on the schematic at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors). Each row gives the worst value over the corners, and over 30 fixed-seed mismatch samples a corner where the row has samples. TC and accuracy figures are after trim unless marked untrimmed.
+The figures below come from the CI run of commit 2f66b2d, `signoff run signoff/keelgap.toml` in `make check` on a clean clone, with the core extracted, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors) and ss_hot (ss, 1.62 V, 125 C, low resistors and capacitors). Each row gives the worst value over the corners, and over 30 fixed-seed mismatch samples a corner where the row has samples. TC and accuracy figures are after trim unless marked untrimmed. The box TC is read from a sweep at 15 C steps from -40 C to 125 C.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical | 1.188 V to 1.212 V | 1.2003 V | tt | met |
-| function_1v2 | 1.164 V to 1.236 V | 1.1972 V | ss_cold | met |
-| function_0v9 | 0.873 V to 0.927 V | 0.8981 V | ss_cold | met |
-| tc_1v2 | at most 50 ppm/C | 16.5 ppm/C | ss_cold | met on the schematic, extracted core pending |
-| tc_0v9 | at most 50 ppm/C | 16.4 ppm/C | ss_cold | met on the schematic, extracted core pending |
-| accuracy_1v2 | within ±0.5 % | -0.391 % | ff_hot, sample 30 | met |
-| accuracy_0v9 | within ±0.5 % | -0.399 % | ss_cold, sample 15 | met |
-| noise_1v2 | at most 120 uV | 102.9 uV | ff_hot | met, 14 % margin |
-| psrr | at least 45 dB | 59.1 dB | ss_cold, 1.2 V range | met |
-| startup | at most 50 us | 0.92 us | ss_cold, 1.2 V range | met |
-| pm_amplifier | at least 55 deg | 68.1 deg | ff_hot | met |
-| pm_buffer | at least 55 deg | 66.2 deg | ff_hot, 1.2 V range | met |
-| supply_current | at most 200 uA | 148.9 uA | tt, 1.2 V range | met |
+| function_typical | 1.188 V to 1.212 V | 1.2008 V | tt | met |
+| function_1v2 | 1.164 V to 1.236 V | 1.1976 V | ss_cold | met |
+| function_0v9 | 0.873 V to 0.927 V | 0.9018 V | ff_hot | met |
+| tc_1v2 | at most 50 ppm/C | 15.8 ppm/C | ss_cold | met |
+| tc_0v9 | at most 50 ppm/C | 15.8 ppm/C | ss_cold | met |
+| accuracy_1v2 | within ±0.5 % | -0.400 % | ff_hot, sample 9 | met |
+| accuracy_0v9 | within ±0.5 % | -0.399 % | ff_hot, sample 9 | met |
+| noise_1v2 | at most 120 uV | 88.1 uV | ff_hot | met, 27 % margin |
+| psrr | at least 45 dB | 57.3 dB | ss_cold, 1.2 V range | met |
+| startup | at most 50 us | 0.78 us | ss_cold, 1.2 V range | met |
+| pm_amplifier | at least 55 deg | 75.2 deg | ss_hot | met |
+| pm_buffer | at least 55 deg | 67.7 deg | ss_hot, 1.2 V range | met |
+| supply_current | at most 200 uA | 185.2 uA | tt, 1.2 V range | met |
 | model_agreement | at most 1.5 mV | not measured | | pending, no model yet |
-| tc_1v2_stretch, tc_0v9_stretch | at most 25 ppm/C at tt | 15.9 ppm/C | tt | met (stretch) |
-| noise_1v2_stretch | at most 60 uV at tt | 93.4 uV | tt | missed (stretch) |
-| tc_1v2_mismatch | at most 50 ppm/C | 33.4 ppm/C | ff_hot, sample 15 | met (reported) |
-| untrimmed_error_1v2 | reported | -1.79 % to +1.40 % | over 90 samples | reported |
-| untrimmed_tc_1v2 | reported | 14.7 to 64.6 ppm/C | over 90 samples | reported |
+| tc_1v2_stretch, tc_0v9_stretch | at most 25 ppm/C at tt | 15.2 ppm/C | tt | met (stretch) |
+| noise_1v2_stretch | at most 60 uV at tt | 79.8 uV | tt | missed (stretch) |
+| tc_1v2_mismatch | at most 50 ppm/C | 34.9 ppm/C | ss_cold, sample 19 | met (reported) |
+| untrimmed_error_1v2 | reported | -0.68 % to +1.47 % | over 90 samples | reported |
+| untrimmed_tc_1v2 | reported | 13.2 to 36.7 ppm/C | over 90 samples | reported |
 
-The project adds rows of its own. The trim steps between neighbouring codes lie between 2.19 mV and 2.90 mV (limits 1.5 mV and 3.0 mV), codes 0 and 31 reach -3.11 % and +3.33 % of the code 16 output (limits -3 % and +3 %), and the output with EN low is 0.71 mV at ff_hot (limit 10 mV).
+The project adds rows of its own, in the same run. The trim steps between neighbouring codes lie between 2.53 mV and 2.63 mV at the four corners, and between 2.42 mV and 2.82 mV over mismatch (limits 1.5 mV and 3.0 mV). Codes 0 and 31 reach -3.41 % and +3.20 % of the code 16 output at the four corners, and -3.38 % and +3.15 % over mismatch (limits -3 % and +3 %). PSRR at 1 kHz is at least 56.0 dB at codes 0 and 31 on both ranges at every corner, and at least 52.8 dB at ff_hot with a 1.62 V supply at codes 0, 16 and 31. The output with EN low is 0.72 mV at ff_hot (limit 10 mV).
+
+The drawn core has its own configuration, `signoff/keelgap_core.toml`, in the same CI run. Its DRC (KLayout's deck and Magic's full rules), LVS and extraction pass for the three drawn cells, and its planted layout slip is refused by LVS. Its one row, function_1v2, is met at all four corners with the core extracted (1.1976 V to 1.2021 V), but the row stays open because the start-up and the buffer have no layout yet.
+
+The untrimmed output at code 16 has a sigma of 5.5 mV to 5.8 mV (0.46 % to 0.48 %) at the four corners, 4.4 mV to 4.6 mV of it from the error amplifier and 2.9 mV from the core resistors (`make review-spread`, 60 samples a corner). The narrowest trim span over mismatch, +3.15 %, covers 6.5 sigma.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints after every run.
+
+## Layout
+
+| Cell | Size | Matching |
+|---|---|---|
+| kg_pnp_array | 51.8 um × 32.5 um | Q1's two units at the centre of a 3 × 6 block of units, Q2's sixteen around them, a ring of dummies |
+| kg_core_res | 261.0 um × 119.8 um | the R1 pair interleaved in one row of 5.73 um units with dummies at the ends, R2 beside it, the ladder with its segment in one block, the divider in one row |
+| kg_error_amp | 149.6 um × 74.2 um | the input pair as a common-centroid quad with dummies, the mirror interdigitated, the output device and its replica in one row, both MIM capacitors over the devices |
+
+Each cell is drawn by one Magic Tcl script in `layout/`, and `make layout` writes the GDS files into `build/layout`. The plots in `doc/layout_*.png` are written by `make layout-plots`.
 
 ## Pins
 
@@ -63,12 +77,14 @@ Inputs swing between vss and vdd. A high is at least 0.8·vdd and a low at most 
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics and runs the func bench at tt, which prints vout on both ranges |
-| `make check` | the test command: pytest, then `signoff run signoff/keelgap.toml`, whole |
+| `make layout` | draws the three core cells with Magic into `build/layout` |
+| `make check` | the test command: pytest, then `signoff run` on `signoff/keelgap.toml` and `signoff/keelgap_core.toml`, each whole |
 | `make review` | the review runs, which take longer than CI allows (logs in build/review) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, written to `doc/crossings.rst` |
 
-The leaf cells are xschem schematics in `xschem/`. They are typed out by `scripts/gen_core.py` (kg_pnp_array, kg_core_res, kg_error_amp) and `scripts/gen_output.py` (kg_startup, kg_buffer), and each file says so. Change the script, run it, and commit both, because a test compares the committed schematics with what the scripts write. `make netlist` turns the schematics into `build/netlist/CELL.spice` and checks their port order.
+The leaf cells are xschem schematics in `xschem/`. kg_error_amp, kg_startup and kg_buffer are drawn by hand, with the reason for each size beside the device. The regular cells, kg_pnp_array and kg_core_res, are typed out by `scripts/gen_core.py`, and each of their files says so. Change the script, run it, and commit both, because a test compares the committed schematics with what the script writes. `make netlist` turns the schematics into `build/netlist/CELL.spice` and checks their port order.
 
-The benches are plain ngspice decks in `benches/`. The trim search is a command bench, `benches/trim.py`, which runs the whole reference in one ngspice session for each corner and mismatch sample. The measurement code (box TC, curvature fit, trim choice, PSRR and integrated noise) is the Python package `keelgap`.
+The benches are plain ngspice decks in `benches/`. The trim search is a command bench, `benches/trim.py`, which runs the whole reference in one ngspice session for each corner and mismatch sample. The spread bench, `benches/spread.py`, gives each block's share of the untrimmed spread. The measurement code (box TC, curvature fit, trim choice, PSRR and integrated noise) is the Python package `keelgap`.
 
 ## Sign-off
 
@@ -81,6 +97,8 @@ The benches are plain ngspice decks in `benches/`. The trim search is a command 
 | signoff | sign-off of every specification row |
 | ngspice 45 | every simulation |
 | xschem | schematics and their netlists |
+| Magic | layout scripts, DRC and extraction (through signoff) |
+| KLayout | DRC (through signoff) and the layout plots |
 | SKY130 kit under `$PDK_ROOT` | device models and symbols |
 | Python 3 with numpy, scipy, matplotlib and pytest | measurement code and its tests |
 | GNU make | the build |
@@ -89,4 +107,4 @@ The benches are plain ngspice decks in `benches/`. The trim search is a command 
 
 ## Documents
 
-The folder `doc` holds the Design review (each finding on the plan, its fix and the run that covers it, with the results of the review runs) and Design failures (each failure met so far, with its cause and fix).
+The folder `doc` holds the Design review (each finding on the plan and on the first circuit, its fix and the run that covers it, with the results of the review runs), Crossings (the last crossing run) and Design failures (each failure met so far, with its cause and fix).
