@@ -61,8 +61,6 @@ signoff: netlist layout
 check: test signoff
 
 # review runs, longer than CI allows; each log is kept in build/review
-# The noise review runs on the schematic, because the extracted devices lose
-# the names that its breakdown groups by.
 REVIEW := build/review
 SIM := signoff sim $(CONFIG)
 
@@ -72,6 +70,8 @@ review-core: netlist layout
 	@mkdir -p $(REVIEW)
 	for corner in tt ss_cold ff_hot ss_hot; do $(SIM) -j 2 core_sweep --corner $$corner; done 2>&1 | tee $(REVIEW)/core.txt
 
+# The noise review runs on the schematic, because the extracted devices lose
+# the names that its breakdown groups by.
 review-noise: netlist layout
 	@mkdir -p $(REVIEW)
 	for corner in tt ff_hot; do \

@@ -7,8 +7,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "spice" / "keelgap.spice"
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+
+import trim  # noqa: E402
+
 BLOCKS = {
     "pnp": "kg_pnp_array",
     "res": "kg_core_res",
@@ -34,14 +37,10 @@ def silence_others(cells, keep):
 
 
 def deck(header, cells, vdd):
-    code = 16
-    lines = ["* Keelgap output at code 16 with mismatch in one block", f".include {header}", f".include {cells}",
-             f".include {TOP}", f"vsupply vdd 0 dc {vdd}", "ren vdd en 1k", "rrange vdd range 1k"]
-    for position, bit in enumerate(("trim4", "trim3", "trim2", "trim1", "trim0")):
-        high = (code >> (4 - position)) & 1
-        lines.append(f"v{bit} {bit} 0 dc {vdd if high else 0}")
-    lines += ["xtop vdd 0 vout en range trim4 trim3 trim2 trim1 trim0 keelgap", "cload vout 0 10p",
-              ".control", "option temp=27", "op", "print v(vout)", ".endc", ".end"]
+    # Drive the pins as the trim search does, at the middle code on the 1.2 V range
+    lines = trim.netlist(header, cells, vdd)
+    lines[0] = "* Keelgap output at code 16 with mismatch in one block"
+    lines += [".control", *trim.setting(1, trim.MID_CODE, vdd), "option temp=27", "op", "print v(vout)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -54,7 +53,7 @@ def main():
     except (KeyError, OSError) as error:
         print(f"spread: {error}", file=sys.stderr)
         return 2
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
+    trim.write_spiceinit(folder)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
     for keep in ["all", *BLOCKS]:

@@ -229,8 +229,12 @@ def log_failures(folder):
     return failures
 
 
-def run_ngspice(folder, header, cells, vdd):
+def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
+
+
+def run_ngspice(folder, header, cells, vdd):
+    write_spiceinit(folder)
     (folder / DECK).write_text("\n".join(netlist(header, cells, vdd) + stage_one(vdd, folder)) + "\n")
     stale = [OPERATING_POINTS, CHECKED, FINAL, SCRIPT.format(2), SCRIPT.format(3)]
     for path in [*(folder / name for name in stale), *folder.glob("sweep_r*.txt")]:

@@ -114,7 +114,11 @@ Third review
 
 The first circuit was reviewed after it landed, at the new ss_hot corner, over
 mismatch and at the crossings of the ranges. The figures of the failing cases
-are from the first circuit's schematic. The figures of the fixes name their
+are from the first circuit's schematic: the PSRR at ss_hot from the command
+named in T1, the sample figures of T2 and T5 from the first circuit's CI run
+and that review's runs outside CI (seed 31), the noise of T4 from that
+review's crossing run, and the device voltages of T1 from an operating point
+of a design run that is not kept. The figures of the fixes name their
 runs, which use the core drawn and extracted, and are given under Review runs.
 
 .. list-table::
@@ -135,8 +139,8 @@ runs, which use the core drawn and extracted, and are given under Review runs.
      - serious
      - The output device has 52 fingers of 3 um at L = 2 um, the mirror
        load 56 fingers at L = 4 um at the same W/L, and the tail and bias
-       units are 10 um wide, so the output device keeps 60 mV over its Vdsat
-       at 1.62 V and 125 C at code 31.
+       units are 10 um wide, so the output device keeps about 60 mV over its
+       Vdsat at 1.62 V and 125 C at code 31 (design run, not kept).
      - rows psrr (every corner, ss_hot included), psrr_codes (codes 0 and
        31, both ranges, every corner) and psrr_low_supply (ff_hot at 1.62 V,
        codes 0, 16 and 31); fs and sf at 125 C and 1.62 V in
@@ -147,8 +151,8 @@ runs, which use the core drawn and extracted, and are given under Review runs.
        and the span at code 0 to -2.998 %.
      - moderate
      - The ladder units shorten from 1.08 um to 0.52 um along the codes,
-       which makes every step about 2.56 mV and the span at least -3.4 % and
-       +3.19 %. Rows of the same names with _mismatch judge the 30 samples a
+       which makes every step 2.53 mV to 2.63 mV and the span at least
+       -3.41 % and +3.19 % at the four corners (CI run of commit 2f66b2d). Rows of the same names with _mismatch judge the 30 samples a
        corner of the accuracy rows.
      - rows trim_step_min, trim_step_max, trim_span_low, trim_span_high and
        their _mismatch rows
@@ -194,7 +198,7 @@ the last run of the command named above its table.
 
 R1, core sweep (``make review-core``, the core_sweep bench at each corner).
 Code 16 gives the least box TC of vbg at tt among codes 0, 16 and 31, and the
-trim search at tt chooses code 16.
+trim search at tt chooses code 16 in the CI run of commit 2f66b2d.
 
 .. list-table::
    :header-rows: 1

@@ -4,8 +4,9 @@ Design failures
 Each failure met while the design was built is kept here with its cause and
 its fix, so that the same slip is not made twice. The figures in the table come
 from the design runs made while each block was sized, plain ngspice decks and
-``signoff sim`` runs of single benches that are not kept in the project. The
-figures of the finished first cut are those of the CI run in the README.
+``signoff sim`` runs of single benches that are not kept in the project, unless
+a row names its run. The figures of the finished design are those of the CI run
+in the README.
 
 .. list-table::
    :header-rows: 1
@@ -89,25 +90,25 @@ figures of the finished first cut are those of the CI run in the README.
      - The output device has 52 fingers at L = 2 um (Vdsat 0.27 V at ss_hot, code 31), its replica keeps its finger width, and the tail and bias units are 10 um wide.
    * - The untrimmed output had a sigma of 0.90 % over 40 samples at tt, 9.1 mV of it from the core resistors.
      - Every res_high_po_1p41 unit carries a contact head of 221 Ohm with 5.3 % mismatch, as much as its body's, and the R1 lower units, the R1 upper units and R2 each took about a third.
-     - The R1 pair, the segment and R2 use res_high_po_5p73 units (head 59 Ohm), which cut the resistors' share to 2.4 mV.
+     - The R1 pair, the segment and R2 use res_high_po_5p73 units (head 59 Ohm), which cut the resistors' share to 2.9 mV at every corner (``make review-spread``).
    * - With the mirror load at L = 2 um, the error amplifier's offset at the output grew from 4.9 mV to 7.5 mV.
      - At the low current density that the output device needs, the load worked near weak inversion, and its gm rose to half of the pair's.
-     - The load has 56 fingers at L = 4 um, at the same W/L as before, which halves its share. The output device stays at L = 2 um, and its systematic shift was 1.3 mV at the output.
+     - The load has 56 fingers at L = 4 um, at the same W/L as before, which halves its share. The output device stays at L = 2 um, and its systematic shift was 1.3 mV at the output in the design run.
    * - The trim steps grew from 2.2 mV at code 0 to 2.9 mV at code 31, and the span at code 0 was under 3.1 %.
      - Moving the tap changes the ratio r of the branch currents, and the output follows r through the term (r - 1)·R1, which bends the curve upwards.
-     - The ladder units shorten from 1.07 um to 0.5 um along the codes, which gives steps of 2.55 mV to 2.59 mV at tt.
+     - The ladder units shorten from 1.08 um to 0.52 um along the codes, which gives steps of 2.53 mV to 2.63 mV at the four corners in the CI run of commit 2f66b2d.
    * - The noise reached 117 uV at ff with resistors high, 125 C, 1.98 V, code 31.
      - Q1's base-current flicker noise, the pair's thermal noise and the lower R1 units each took about a fifth, at 20 uA a branch and a 40 uA tail.
-     - The branches carry 30 uA, the tail 70 uA, and Q1 and Q2 are 2 and 16 units, which gives 98.7 uV there.
+     - The branches carry 30 uA, the tail 70 uA, and Q1 and Q2 are 2 and 16 units, which gives 98.5 uV there (``make crossings``, core extracted).
    * - The supply current reached 194 uA at tt after the noise fixes.
      - The core, the tail and the buffer had all grown, against the 200 uA limit.
-     - The buffer's sink has four 5 uA units instead of seven, and its feedback string draws 5 uA, which gives 186 uA.
+     - The buffer's sink has four 5 uA units instead of seven, and its feedback string draws 5 uA, which gives 185.2 uA in the CI run of commit 2f66b2d.
    * - The core loop crossed unity at 6 MHz with 30 degrees of margin at ss_cold.
      - The nulling resistor put its zero near 2 MHz, close to crossover, so the loop gain stayed near 0 dB for a decade and crossed where the input and mirror poles act.
-     - The nulling resistor went from L = 80 um to L = 20 um and the Miller capacitor from 38 um to 66 um square, which gives 74 to 94 degrees and 16 dB of gain margin at every corner.
+     - The nulling resistor went from L = 80 um to L = 20 um and the Miller capacitor from 38 um to 66 um square, which gives 75 to 94 degrees over the corners and codes 0, 16 and 31 (``make review-stab``), and at least 16 dB of gain margin in the design run that chose these values.
    * - The buffer's phase margin fell to 45 degrees at ss_hot with the smaller sink.
      - The output pole, gm of the output device over the 10 pF load, moved down with the current.
-     - The Miller capacitor went from 55 um to 65 um square and the nulling resistor from L = 16 um to L = 24 um, which gives 68 to 88 degrees.
+     - The Miller capacitor went from 55 um to 65 um square and the nulling resistor from L = 16 um to L = 24 um, which gives 67.7 to 87.6 degrees in the CI run of commit 2f66b2d.
    * - Removing the estimated wire loads from the error amplifier renamed the mirror node to net1.
      - The node's only label sat on the wire load's pin.
      - A label on the mirror wire keeps the name, which the probes use.

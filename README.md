@@ -58,7 +58,7 @@ Rows that are not met yet, and parts that are not built yet, are listed in `sign
 | kg_core_res | 261.0 um × 119.8 um | the R1 pair interleaved in one row of 5.73 um units with dummies at the ends, R2 beside it, the ladder with its segment in one block, the divider in one row |
 | kg_error_amp | 149.6 um × 74.2 um | the input pair as a common-centroid quad with dummies, the mirror interdigitated, the output device and its replica in one row, both MIM capacitors over the devices |
 
-Each cell is drawn by one Magic Tcl script in `layout/`, and `make layout` writes the GDS files into `build/layout`. The plots in `doc/layout_*.png` are written by `make layout-plots`.
+The sizes are the drawn GDS files' extents, whose areas signoff reports in the same CI run (1680.8, 31256 and 11100 um²). Each cell is drawn by one Magic Tcl script in `layout/`, and `make layout` writes the GDS files into `build/layout`. The plots in `doc/layout_*.png` are written by `make layout-plots`.
 
 ## Pins
 
