@@ -16,7 +16,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 LAYOUT_PLOTS := $(DRAWN:%=doc/layout_%.png)
 MAGIC_ERRORS := Error|Unrecognized|couldn't|No such|not found|[Uu]nknown
 
-.PHONY: all netlist layout layout-plots check test signoff clean review review-core review-noise review-stab review-enable review-spread crossings
+.PHONY: all netlist layout layout-plots datasheet-plots model-records check test signoff clean review review-core review-noise review-stab review-enable review-spread review-model crossings
 .DELETE_ON_ERROR:
 
 # main job: the whole reference at typical
@@ -51,6 +51,11 @@ layout-plots: $(LAYOUT_PLOTS)
 doc/layout_%.png: build/layout/%.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $* $< $@
 
+# plot the datasheet curves from the last signoff run, which this does not start
+RUN ?= signoff run at commit $(shell git rev-parse --short HEAD)
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py --run "$(RUN)"
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -64,7 +69,7 @@ check: test signoff
 REVIEW := build/review
 SIM := signoff sim $(CONFIG)
 
-review: review-core review-noise review-stab review-enable review-spread
+review: review-core review-noise review-stab review-enable review-spread review-model
 
 review-core: netlist layout
 	@mkdir -p $(REVIEW)
@@ -90,6 +95,15 @@ review-enable: netlist layout
 # each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst
 crossings: netlist layout
 	$(PYTHON) scripts/crossings.py --out doc/crossings.rst -j 4
+
+# the model against the whole reference at five codes, every corner
+review-model: netlist layout
+	@mkdir -p $(REVIEW)
+	$(SIM) -j 4 model --corner tt,ss_cold,ff_hot,ss_hot --at review=1 --out build/signoff/review_model 2>&1 | tee $(REVIEW)/model.txt
+
+# the model trimmed over 1000 draws of offsets a corner, from the model runs of the last signoff run
+model-records:
+	$(PYTHON) scripts/model_records.py --run "$(RUN)" --out doc/model_records.rst
 
 review-spread: netlist layout
 	@mkdir -p $(REVIEW)

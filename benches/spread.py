@@ -27,10 +27,12 @@ def silence_others(cells, keep):
     # A local mismatch_factor of zero switches off the draw of every kit device
     # below that subcircuit. The draws are still made, so the other blocks keep
     # the same values as in the run with every block on.
+    kept = {cell.lower() for cell in keep}
+    blocks = {cell.lower() for cell in BLOCKS.values()}
+
     def edit(match):
-        if keep == "all" or match.group(2).lower() == BLOCKS.get(keep, "").lower():
-            return match.group(1)
-        if match.group(2).lower() not in {cell.lower() for cell in BLOCKS.values()}:
+        name = match.group(2).lower()
+        if name in kept or name not in blocks:
             return match.group(1)
         return match.group(1) + "\n.param mismatch_factor=0"
     return SUBCKT.sub(edit, cells)
@@ -58,7 +60,8 @@ def main():
 
     for keep in ["all", *BLOCKS]:
         print(f"running with mismatch in {keep}", flush=True)
-        (folder / f"cells_{keep}.spice").write_text(silence_others(cells, keep))
+        kept = BLOCKS.values() if keep == "all" else [BLOCKS[keep]]
+        (folder / f"cells_{keep}.spice").write_text(silence_others(cells, kept))
         (folder / f"spread_{keep}.sp").write_text(deck(header, folder / f"cells_{keep}.spice", vdd))
         done = subprocess.run(["ngspice", "-b", f"spread_{keep}.sp"], cwd=folder, capture_output=True, text=True,
                               env=environment)

@@ -20,6 +20,10 @@ cload vout 0 10p
 save v(vout) v(range) v(vdd)
 tran 20n 200u
 
+* write the waveform for the datasheet plots, with one time column
+set wr_singlescale
+wrdata startup_wave.txt v(vout) v(vdd)
+
 * final value and the last sample outside 0.1 % of it
 let vo = v(vout)
 let samples = length(vo)

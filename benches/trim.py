@@ -110,8 +110,10 @@ def call_back(folder, stage):
 def stage_one(vdd, folder):
     # Skip the direct Newton attempt at each point. It fails on this circuit
     # before every gmin stepping and costs 40 % of the run, and skipping it
-    # moves no result by more than 0.1 uV.
-    lines = [".control", "set appendwrite", "set wr_singlescale", "option noopiter"]
+    # moves no result by more than 0.1 uV. KLU solves each point in less than
+    # half the time of the default solver and gives the same figures, but
+    # ngspice refuses it for noise, so the decks with a noise run keep the default.
+    lines = [".control", "set appendwrite", "set wr_singlescale", "option noopiter", "option klu"]
     for code in CODES:
         lines += operating_point(1, int(code), vdd)
     lines += operating_point(0, MID_CODE, vdd)
@@ -301,8 +303,7 @@ def search(folder, header, cells, vdd):
     for name, value in figures.items():
         if not np.isfinite(value):
             raise SearchFailed(f"{name} is not a number")
-    for name, value in figures.items():
-        print(f"{name} = {value}" if name == "trim_code" else f"{name} = {value:.6g}")
+    return figures
 
 
 def cpu_seconds():
@@ -334,7 +335,9 @@ def main(argv):
     print(f"trim search at corner {corner}, mismatch seed {seed}, supply {vdd} V")
 
     try:
-        search(folder, header, cells, vdd)
+        figures = search(folder, header, cells, vdd)
+        for name, value in figures.items():
+            print(f"{name} = {value}" if name == "trim_code" else f"{name} = {value:.6g}")
     except (SearchFailed, ValueError) as error:
         print(f"trim search failed: {error}", file=sys.stderr)
         return 1

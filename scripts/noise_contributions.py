@@ -5,51 +5,26 @@ import re
 import sys
 from pathlib import Path
 
-LINE = re.compile(r"^\s*(onoise_total\S*)\s*=\s*(\S+)\s*$")
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-
-def read_totals(path):
-    """Integrated output noise of every generator, in V rms, from a 'print all' of the noise2 plot."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        sys.exit(f"{path}: {error.strerror}")
-    totals = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            try:
-                totals[match.group(1)] = float(match.group(2))
-            except ValueError:
-                sys.exit(f"{path}: not a number in: {line.strip()}")
-    if "onoise_total" not in totals:
-        sys.exit(f"{path}: no onoise_total line")
-    return totals
-
-
-def device_path(name):
-    """Instance path of the kit device that a generator belongs to (xtop.xamp.xm1)."""
-    tokens = [token for token in name.split(".") if token.startswith("x")]
-    if tokens and tokens[-1] == "x0":
-        tokens.pop()
-    return ".".join(tokens) or "bench"
+from keelgap.noise import device_path, device_totals, read_totals  # noqa: E402
+from keelgap.wrdata import InputFileError  # noqa: E402
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    totals = read_totals(folder / "noise_totals.txt")
-    total = totals.pop("onoise_total")
-
-    # keep each device's own total, not its components
-    names = sorted(totals)
-    device_totals = [name for name in names
-                     if any(other.startswith(name + "_") or other.startswith(name + ".") for other in names)]
+    try:
+        totals = read_totals(folder / "noise_totals.txt")
+    except InputFileError as error:
+        sys.exit(str(error))
+    total = totals["onoise_total"]
 
     # sum the power of each device, of each family of like-named devices, and of each block
     devices, families, blocks = {}, {}, {}
-    for name in device_totals:
+    for name, vrms in device_totals(totals).items():
         path = device_path(name)
-        power = totals[name] ** 2
+        power = vrms ** 2
         devices[path] = devices.get(path, 0.0) + power
         block = ".".join(path.split(".")[:2])
         blocks[block] = blocks.get(block, 0.0) + power
