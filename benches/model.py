@@ -125,9 +125,8 @@ def draws_control(name, probe):
 # Runs
 
 def core_control(vdd, corner_temp, with_offsets):
-    # Run the noise first, because its operating point fails to converge
-    # after the sweeps have left the circuit at other temperatures, and
-    # with the default solver, because ngspice has no noise run with KLU.
+    # Run the noise before KLU is chosen, because ngspice has no noise
+    # analysis with KLU.
     lines = [".control", "set appendwrite", "set wr_singlescale", "option noopiter"]
     if with_offsets:
         lines += ["echo model core noise", *code_setting(trim.MID_CODE, vdd), f"option temp={corner_temp:g}",

@@ -36,7 +36,12 @@ First review
      - serious
      - The agreement is taken at the code that the transistor search chose,
        with a quadratic fit in code and the buffer's simulated transfer.
-     - not built yet (the model is pending)
+       The model's own code and its difference from the search's are
+       printed apart.
+     - model bench in CI (row model_agreement at every corner);
+       ``make review-model`` (codes 0, 8, 16, 24 and 31 at every corner);
+       tests/test_model.py (the model and the search choose one code on one
+       synthetic family)
    * - R3
      - Flicker noise of an nfet_01v8 input pair (NOIA = 2.5e42, EF = 0.84)
        puts 87 to 99 uV at VOUT and breaks the 120 uV limit.
@@ -187,6 +192,62 @@ runs, which use the core drawn and extracted, and are given under Review runs.
      - ``make review-spread`` (the spread bench over 60 samples at each
        corner); reported row untrimmed_error_1v2
 
+Fourth review
+-------------
+
+The model of error and noise was fitted at each corner to runs of the blocks
+and then trimmed over many draws of offsets. Its runs showed the cases below.
+The model figures are from the model bench in CIRUN and from ``make
+model-records`` on that run's model parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A trim at 27 C alone, to the code nearest 1.200 V, leaves a box TC
+       of up to 54.6 ppm/C (ff_hot). 3 of 4000 model draws break the
+       50 ppm/C limit, because the amplifier's offset moves vbg by a constant
+       and the trim answers it with a change of slope.
+     - moderate
+     - None in this core. The datasheet gives the search's rule, which
+       needs one temperature sweep a part and keeps every draw at or under
+       47.5 ppm/C, and states the single-temperature figure. A
+       curvature-corrected core is later work.
+     - ``make model-records``; the datasheet's Trimming section
+   * - M2
+     - The search's rule keeps TC at or under 47.5 ppm/C over 1000 model
+       draws at ff_hot, a 5 % margin, while the 30 samples a corner of CI
+       reach only 34.9 ppm/C. The 30 samples do not reach the tail that the
+       accuracy window forces onto worse codes.
+     - moderate
+     - None. The row tc_1v2_mismatch stays reported on its 30 samples, and
+       the model's tail is recorded.
+     - ``make model-records``
+   * - M3
+     - The buffer's own noise is 16.5 uV to 19.6 uV at VOUT, against its
+       10 uV line in the plan's budget.
+     - minor
+     - None. The model's total, 88.0 uV at ff_hot, agrees with the
+       transistors' 88.1 uV and is inside the 102 uV margin.
+     - model bench (noise_buffer_uv), row noise_1v2
+   * - M4
+     - No row held the reach of the trim. A slip in R1/R2, such as R2 drawn
+       at the R1 units' length (24.6 um in place of 29.95 um), moves the
+       core's inflection at every code, and in the fault's run of CIRUN the
+       inflection at code 0 rose to FAULTRANGE.
+     - moderate
+     - The model bench's fit of the core alone holds the inflection at code
+       0 below 42.5 C and at code 31 above it, so the trim can reach the
+       middle of the temperature range at every corner.
+     - rows trim_inflection_low and trim_inflection_high; the planted fault
+       r2_drawn_short, caught by trim_inflection_low
+
 Review runs
 -----------
 
@@ -301,6 +362,52 @@ each with its limit. Every figure is met. The least margin is PSRR at fs,
 125 C, 1.62 V, code 31, on the 1.2 V range: 45.4 dB against 45 dB, where the
 slow PMOS output device has the least headroom. The first circuit gave
 32.6 dB there.
+
+R2, the model at five codes (``make review-model``, the model bench at each
+corner with the whole reference swept at codes 0, 8, 16, 24 and 31). Each
+figure is the largest difference in mV between the model and the transistors
+from -40 C to 125 C on the 1.2 V range. The limit is 1.5 mV. The run was made
+before the trim search moved to the KLU solver, which moves none of its
+figures at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 8
+     - Code 16
+     - Code 24
+     - Code 31
+     - Search's code, model's code
+   * - tt
+     - 0.20
+     - 0.29
+     - 0.25
+     - 0.36
+     - 0.31
+     - 16, 16
+   * - ss_cold
+     - 0.20
+     - 0.29
+     - 0.26
+     - 0.37
+     - 0.31
+     - 17, 17
+   * - ff_hot
+     - 0.24
+     - 0.32
+     - 0.29
+     - 0.41
+     - 0.36
+     - 14, 14
+   * - ss_hot
+     - 0.19
+     - 0.27
+     - 0.22
+     - 0.33
+     - 0.28
+     - 15, 15
 
 R6, core loop phase margin (``make review-stab``, stab_amp at codes 0, 16 and
 31 at each corner). The limit is 55 degrees.

@@ -139,3 +139,9 @@ in the README.
    * - The swapped-input fault was not caught by the psrr row with the core extracted: at ss_hot on the 1.2 V range the latched core settled at 0.63 V, and the PSRR deck refused that operating point as a zero-current state.
      - The deck refused any output under 0.8 V, although the zero-current state leaves vout within millivolts of vss.
      - The deck refuses an output under 0.3 V, and the latched core gives 2 to 9 dB of PSRR at every corner.
+   * - The model bench's noise runs of the core and of the buffer stopped with "noise simulation(s) aborted", the same slip as the noise bench's first failure above.
+     - The probe sources that the .noise analyses name as their inputs (vos in the core deck, vin in the buffer deck) had no AC value.
+     - Both probes carry ``ac 1``. The bench also takes the spectrum from the plot before the integrated one, because ngspice numbers the noise plots after the analyses that ran before.
+   * - The noise bench gave no figure once the whole configuration used the KLU solver.
+     - ngspice 45 has no noise analysis with KLU.
+     - Only the decks without a noise run choose KLU in their own control section: the trim search, and the model bench after its core noise run. The trim search's figures at tt are the same to six digits, and its points take about half the time.

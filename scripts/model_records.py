@@ -120,13 +120,18 @@ def main(argv=None):
 
     header = ["Corner", "Draws", "Codes", "TC max (ppm/C)", "TC 99 % (ppm/C)", "27 C error max (%)",
               "Untrimmed sigma (%)", "Outside window", "Over a limit"]
-    lines = [f"Model records of {args.run}, {args.draws} draws a corner from seed {args.seed}.", ""]
+    lines = ["Model records", "=============", "",
+             f"Written by ``make model-records`` (``scripts/model_records.py``) from the model bench's parameters in "
+             f"{args.run}, with {args.draws} draws of offsets a corner from seed {args.seed}. Each draw takes the "
+             "amplifier's and the buffer's offset and the core's own mismatch, as a fraction of a code, from normal "
+             "distributions with the sigmas that the model bench measured, and is then trimmed.", ""]
     for rule, title in RULES.items():
-        lines += [title, "", *table(header, draws_rows[rule]), ""]
-    lines += ["Trimmed on the transistors by the search (mismatch samples of the same run)", "", *table(
+        lines += [title, "-" * len(title), "", *table(header, draws_rows[rule]), ""]
+    title = "Trimmed on the transistors by the search (mismatch samples of the same run)"
+    lines += [title, "-" * len(title), "", *table(
                  ["Corner", "Samples", "Codes", "TC max (ppm/C)", "27 C error max (%)", "Untrimmed sigma (%)",
                   "Over a limit"], sample_rows or [["none", 0, "", "", "", "", ""]]), "",
-              "Inflection after the search's trim (C)", "",
+              "Inflection after the search's trim (C)", "--------------------------------------", "",
               *table(["Corner", "Mean", "Sigma", "Lowest", "Highest"], inflection_rows)]
     text = "\n".join(lines) + "\n"
     print(text)

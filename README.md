@@ -18,7 +18,7 @@ The pnp array, the core resistors with their trim ladder and switch tree, and th
 
 ## Results
 
-The figures below come from the CI run of commit 2f66b2d, `signoff run signoff/keelgap.toml` in `make check` on a clean clone, with the core extracted, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors) and ss_hot (ss, 1.62 V, 125 C, low resistors and capacitors). Each row gives the worst value over the corners, and over 30 fixed-seed mismatch samples a corner where the row has samples. TC and accuracy figures are after trim unless marked untrimmed. The box TC is read from a sweep at 15 C steps from -40 C to 125 C.
+The figures below come from CIRUN, `signoff run signoff/keelgap.toml` in `make check` on a clean clone, with the core extracted, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors) and ss_hot (ss, 1.62 V, 125 C, low resistors and capacitors). Each row gives the worst value over the corners, and over 30 fixed-seed mismatch samples a corner where the row has samples. TC and accuracy figures are after trim unless marked untrimmed. The box TC is read from a sweep at 15 C steps from -40 C to 125 C. Every figure comes from the transistors except model_agreement, which compares the model with them. The datasheet (`doc/datasheet.rst`) gives the same figures with their conditions. Only SIGNOFF PASS is signed off, and this run ended SIGNOFF OPEN.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -35,16 +35,20 @@ The figures below come from the CI run of commit 2f66b2d, `signoff run signoff/k
 | pm_amplifier | at least 55 deg | 75.2 deg | ss_hot | met |
 | pm_buffer | at least 55 deg | 67.7 deg | ss_hot, 1.2 V range | met |
 | supply_current | at most 200 uA | 185.2 uA | tt, 1.2 V range | met |
-| model_agreement | at most 1.5 mV | not measured | | pending, no model yet |
+| model_agreement | at most 1.5 mV | 0.28 mV | ss_cold | met (model against transistors) |
 | tc_1v2_stretch, tc_0v9_stretch | at most 25 ppm/C at tt | 15.2 ppm/C | tt | met (stretch) |
 | noise_1v2_stretch | at most 60 uV at tt | 79.8 uV | tt | missed (stretch) |
 | tc_1v2_mismatch | at most 50 ppm/C | 34.9 ppm/C | ss_cold, sample 19 | met (reported) |
 | untrimmed_error_1v2 | reported | -0.68 % to +1.47 % | over 90 samples | reported |
 | untrimmed_tc_1v2 | reported | 13.2 to 36.7 ppm/C | over 90 samples | reported |
 
-The project adds rows of its own, in the same run. The trim steps between neighbouring codes lie between 2.53 mV and 2.63 mV at the four corners, and between 2.42 mV and 2.82 mV over mismatch (limits 1.5 mV and 3.0 mV). Codes 0 and 31 reach -3.41 % and +3.20 % of the code 16 output at the four corners, and -3.38 % and +3.15 % over mismatch (limits -3 % and +3 %). PSRR at 1 kHz is at least 56.0 dB at codes 0 and 31 on both ranges at every corner, and at least 52.8 dB at ff_hot with a 1.62 V supply at codes 0, 16 and 31. The output with EN low is 0.72 mV at ff_hot (limit 10 mV).
+The project adds rows of its own, in the same run. The trim steps between neighbouring codes lie between 2.53 mV and 2.63 mV at the four corners, and between 2.42 mV and 2.82 mV over mismatch (limits 1.5 mV and 3.0 mV). Codes 0 and 31 reach -3.41 % and +3.20 % of the code 16 output at the four corners, and -3.38 % and +3.15 % over mismatch (limits -3 % and +3 %). PSRR at 1 kHz is at least 56.0 dB at codes 0 and 31 on both ranges at every corner, and at least 52.8 dB at ff_hot with a 1.62 V supply at codes 0, 16 and 31. The output with EN low is 0.72 mV at ff_hot (limit 10 mV). The core's fitted inflection lies between -93.2 C and -85.8 C at code 0 and between 190.6 C and 311.7 C at code 31, so the trim reaches the middle of the temperature range, 42.5 C, at every corner (rows trim_inflection_low and trim_inflection_high, from the model bench's fit of the core alone).
 
-The drawn core has its own configuration, `signoff/keelgap_core.toml`, in the same CI run. Its DRC (KLayout's deck and Magic's full rules), LVS and extraction pass for the three drawn cells, and its planted layout slip is refused by LVS. Its one row, function_1v2, is met at all four corners with the core extracted (1.1976 V to 1.2021 V), but the row stays open because the start-up and the buffer have no layout yet.
+The model of error and noise is fitted at each corner to runs of the blocks and compared with the whole reference at the code that the transistor search chose. It lies within 0.28 mV of the transistors from -40 C to 125 C, chooses the same code as the search at every corner, and predicts an untrimmed sigma of 5.49 mV to 5.66 mV and 75.3 uV to 88.0 uV of output noise. Over 1000 draws of offsets a corner (`make model-records`), the search's rule keeps the box TC at or under 47.5 ppm/C, and a trim at 27 C alone reaches 54.6 ppm/C in the worst draw.
+
+Two planted circuit faults and one layout fault are caught in the same run. The error amplifier's inputs exchanged in the top fail the psrr row. R2 drawn at the R1 units' length fails trim_inflection_low, because the core's inflection at code 0 rises above 400 C. In the drawn core's configuration, an emitter strap drawn one pitch off is refused by LVS.
+
+The drawn core has its own configuration, `signoff/keelgap_core.toml`, in the same CI run. Its DRC (KLayout's deck and Magic's full rules), LVS and extraction pass for the three drawn cells. Its one row, function_1v2, is met at all four corners with the core extracted (1.1976 V to 1.2021 V), but the row stays open because the start-up and the buffer have no layout yet.
 
 The untrimmed output at code 16 has a sigma of 5.5 mV to 5.8 mV (0.46 % to 0.48 %) at the four corners, 4.4 mV to 4.6 mV of it from the error amplifier and 2.9 mV from the core resistors (`make review-spread`, 60 samples a corner). The narrowest trim span over mismatch, +3.15 %, covers 6.5 sigma.
 
@@ -81,10 +85,13 @@ Inputs swing between vss and vdd. A high is at least 0.8·vdd and a low at most 
 | `make check` | the test command: pytest, then `signoff run` on `signoff/keelgap.toml` and `signoff/keelgap_core.toml`, each whole |
 | `make review` | the review runs, which take longer than CI allows (logs in build/review) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, written to `doc/crossings.rst` |
+| `make review-model` | the model bench at every corner, compared with the whole reference at codes 0, 8, 16, 24 and 31 |
+| `make model-records` | the model trimmed over 1000 draws of offsets a corner, from the model bench's parameters in the last signoff run, written to `doc/model_records.rst` |
+| `make datasheet-plots` | the datasheet's plots from the last signoff run (`RUN="..."` names it in each plot) |
 
 The leaf cells are xschem schematics in `xschem/`. kg_error_amp, kg_startup and kg_buffer are drawn by hand, with the reason for each size beside the device. The regular cells, kg_pnp_array and kg_core_res, are typed out by `scripts/gen_core.py`, and each of their files says so. Change the script, run it, and commit both, because a test compares the committed schematics with what the script writes. `make netlist` turns the schematics into `build/netlist/CELL.spice` and checks their port order.
 
-The benches are plain ngspice decks in `benches/`. The trim search is a command bench, `benches/trim.py`, which runs the whole reference in one ngspice session for each corner and mismatch sample. The spread bench, `benches/spread.py`, gives each block's share of the untrimmed spread. The measurement code (box TC, curvature fit, trim choice, PSRR and integrated noise) is the Python package `keelgap`.
+The benches are plain ngspice decks in `benches/`. The trim search is a command bench, `benches/trim.py`, which runs the whole reference in one ngspice session for each corner and mismatch sample. The model bench, `benches/model.py`, fits the model to runs of the core and of the buffer, runs the trim search's rule on the whole reference, and compares the two; with `--fit` it fits the core alone. The spread bench, `benches/spread.py`, gives each block's share of the untrimmed spread. The measurement code (box TC, curvature fit, trim choice, PSRR and integrated noise) and the model of error and noise (`keelgap/model.py`) are the Python package `keelgap`.
 
 ## Sign-off
 
@@ -107,4 +114,4 @@ The benches are plain ngspice decks in `benches/`. The trim search is a command 
 
 ## Documents
 
-The folder `doc` holds the Design review (each finding on the plan and on the first circuit, its fix and the run that covers it, with the results of the review runs), Crossings (the last crossing run) and Design failures (each failure met so far, with its cause and fix).
+The folder `doc` holds the Datasheet (the user's guide with the results and the main curves), the Model records (the model trimmed over 1000 draws a corner), the Design review (each finding on the plan and on the first circuit, its fix and the run that covers it, with the results of the review runs), Crossings (the last crossing run) and Design failures (each failure met so far, with its cause and fix).
