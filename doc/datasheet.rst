@@ -11,9 +11,12 @@ Every figure in this datasheet names the run that made it and says whether it
 comes from the transistors or from the model. Transistor figures are
 simulated with the pnp array, the core resistors and the error amplifier
 extracted from their layouts (capacitance only), and with the start-up and the
-buffer as schematics with junction areas and estimated wire loads. The design
-is not signed off: the sign-off's verdict is SIGNOFF OPEN, and only SIGNOFF
-PASS is signed off. What is not met yet is listed at the end.
+buffer as schematics with junction areas and estimated wire loads. Only SIGNOFF
+PASS is signed off. The reference's configuration (``signoff/keelgap.toml``)
+ends SIGNOFF PASS with the start-up and the buffer simulated from their
+schematics, and the drawn core's configuration (``signoff/keelgap_core.toml``)
+ends SIGNOFF OPEN, so the design as a whole is not signed off. What is not met
+yet is listed at the end.
 
 Block diagram
 -------------
@@ -36,7 +39,7 @@ vbg, about 1.22 V. The trim code moves the error amplifier's inverting input
 along a ladder across a short segment of one R1, which changes the weight of
 ΔVbe. A divider takes vtap, about 0.8 V, from vbg, and the buffer amplifies it
 by 1.5 or 1.125 into VOUT. The start-up circuit kicks the core out of its
-zero-current state and lets go once vbg passes about 0.9 V.
+zero-current state and lets go once it senses that vbg has risen.
 
 Pins
 ----
@@ -90,7 +93,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from CIRUN, ``signoff run signoff/keelgap.toml`` in
+The figures below come from the CI run of commit db336b2, ``signoff run signoff/keelgap.toml`` in
 ``make check`` on a clean clone. Each is the worst over the four corners, and
 over 30 fixed-seed mismatch samples a corner where the row has samples (tt,
 ss_cold and ff_hot). TC and accuracy are after trim by the search's rule (see
@@ -220,9 +223,9 @@ Before trim, the 1.2 V output at code 16 and 27 C spreads with a sigma of
 5.5 mV to 5.7 mV (0.45 % to 0.47 %) at the four corners. The error
 amplifier's offset gives 4.4 mV to 4.7 mV of it, the core resistors and the
 pnp array together 3.1 mV to 3.2 mV, and the buffer 0.7 mV to 0.8 mV (model,
-CIRUN). The spread bench, which draws mismatch in the whole reference and
+the CI run of commit db336b2). The spread bench, which draws mismatch in the whole reference and
 then in one block at a time, gives 5.5 mV to 5.8 mV (``make review-spread``).
-Over the 30 samples a corner of CIRUN, the untrimmed output lies
+Over the 30 samples a corner of the CI run of commit db336b2, the untrimmed output lies
 between -0.68 % and +1.47 % of nominal. The narrowest span of the trim over
 mismatch is +3.15 %, which covers about 6.5 sigma.
 
@@ -243,37 +246,39 @@ To trim a part at 27 C alone:
 3. Set that code, measure VOUT again, and step one code up or down if a
    neighbour lies nearer 1.200 V.
 
-The output at 27 C then lies within about ±0.11 % of nominal on both ranges.
+The 1.2 V output at 27 C then lies within ±0.11 % of nominal over the
+model's draws.
 Because the amplifier's offset shifts vbg by a constant and the trim answers
 it with a change of slope, a trim at 27 C alone leaves some TC. Over 1000
 draws of offsets a corner, the model gives a box TC of at most 54.6 ppm/C
 after this trim, over the 50 ppm/C limit in 3 of the 4000 draws, and
 at most 41.7 ppm/C for 99 % of them (``make model-records``, from the models
-of CIRUN; the table is in Model records).
+of the CI run of commit db336b2; the table is in Model records).
 
 The TC and accuracy rows of this datasheet use the trim search's rule, which
 needs the output over temperature. Among the codes that put the 27 C output
 within ±0.4 % of nominal on both ranges, it takes the code with the least box
-TC on the 1.2 V range. A part needs its 27 C outputs at every code and one
-temperature sweep at one code, because every other code's curve is that
-sweep plus its 27 C difference scaled with absolute temperature. Over the
-same 1000 draws this rule gives at most 47.5 ppm/C, and no draw over a limit.
+TC on the 1.2 V range. The search measures the 27 C output at every code and
+sweeps temperature at code 16. It predicts every other code's curve as that
+sweep plus the code's 27 C difference scaled with absolute temperature, and
+then confirms the predicted code and its neighbours with sweeps of their own,
+so a part needs temperature sweeps at up to four codes. Over the same 1000
+draws this rule gives at most 47.5 ppm/C, and no draw over a limit.
 
 Ranges
 ------
 
 RANGE selects the buffer's feedback tap. One trim code serves both ranges,
-because the ranges differ only in the buffer's gain, 1.4995 and 1.1248 in the
-model's buffer runs (a ratio of 0.7501). The search's rule checks both ranges
+because the ranges differ only in the buffer's gain, 1.4994 to 1.4995 and
+1.1248 to 1.1249 in the model's buffer runs (a ratio of 0.7501). The search's rule checks both ranges
 at 27 C, and the 0.9 V output after trim lies within the same ±0.4 % window.
 The time to settle after a change of RANGE has not been simulated.
 
 Enable and start-up
 -------------------
 
-With EN high the reference starts on its own after the supply rises. The
-start-up circuit draws under 1 uA and is off once vbg passes about 0.9 V.
-After a 10 us supply ramp, VOUT is within 0.1 % of its final value 0.78 us
+With EN high the reference starts on its own after the supply rises. After a
+10 us supply ramp, VOUT is within 0.1 % of its final value 0.78 us
 after the ramp ends at worst (ss_cold). With EN low every current is off and
 VOUT is pulled to vss. The start-up after EN rises on a supply that is already
 up has not been simulated, since the start-up bench ties EN to the supply
@@ -298,7 +303,7 @@ mismatch in each block alone, and the noise from .noise runs of the core and
 of the buffer. The model picks its own code with the search's rule, and is
 compared with the transistors at the code that the transistor search chose.
 
-.. list-table:: Model at the search's code (CIRUN)
+.. list-table:: Model at the search's code (CI run of commit db336b2)
    :header-rows: 1
 
    * - Corner
@@ -348,15 +353,16 @@ compared with the transistors at the code that the transistor search chose.
      - 87.2
 
 The model's noise is the core's noise at vtap through the buffer's gain plus
-the buffer's own, and it lies within 0.1 uV of the transistors' noise bench at
-tt and ff_hot. At codes 0, 8, 16, 24 and 31 the model lies within 0.41 mV of
-the transistors at every corner (``make review-model``).
+the buffer's own, and it lies within 0.11 uV of the transistors' noise bench
+at every corner. At codes 0, 8, 16, 24 and 31 the model lies within 0.41 mV of
+the transistors at every corner (``make review-model``, run before the trim
+search moved to the KLU solver, as the Design review says).
 
 Main curves
 -----------
 
 Each plot is written by ``make datasheet-plots`` (``scripts/plot_datasheet.py``)
-from the run folders of CIRUN, and its footer names that run.
+from the run folders of the CI run of commit db336b2, and its footer names that run.
 
 .. image:: datasheet_vout_temperature.png
 

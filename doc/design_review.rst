@@ -197,7 +197,7 @@ Fourth review
 
 The model of error and noise was fitted at each corner to runs of the blocks
 and then trimmed over many draws of offsets. Its runs showed the cases below.
-The model figures are from the model bench in CIRUN and from ``make
+The model figures are from the model bench in the CI run of commit db336b2 and from ``make
 model-records`` on that run's model parameters.
 
 .. list-table::
@@ -239,8 +239,8 @@ model-records`` on that run's model parameters.
    * - M4
      - No row held the reach of the trim. A slip in R1/R2, such as R2 drawn
        at the R1 units' length (24.6 um in place of 29.95 um), moves the
-       core's inflection at every code, and in the fault's run of CIRUN the
-       inflection at code 0 rose to FAULTRANGE.
+       core's inflection at every code, and in the fault's run of the CI run of commit db336b2 the
+       inflection at code 0 rose to 601 K to 891 K (328 C to 618 C) at the four corners, against 180 K to 187 K without the slip.
      - moderate
      - The model bench's fit of the core alone holds the inflection at code
        0 below 42.5 C and at code 31 above it, so the trim can reach the

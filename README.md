@@ -18,7 +18,7 @@ The pnp array, the core resistors with their trim ladder and switch tree, and th
 
 ## Results
 
-The figures below come from CIRUN, `signoff run signoff/keelgap.toml` in `make check` on a clean clone, with the core extracted, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors) and ss_hot (ss, 1.62 V, 125 C, low resistors and capacitors). Each row gives the worst value over the corners, and over 30 fixed-seed mismatch samples a corner where the row has samples. TC and accuracy figures are after trim unless marked untrimmed. The box TC is read from a sweep at 15 C steps from -40 C to 125 C. Every figure comes from the transistors except model_agreement, which compares the model with them. The datasheet (`doc/datasheet.rst`) gives the same figures with their conditions. Only SIGNOFF PASS is signed off, and this run ended SIGNOFF OPEN.
+The figures below come from the CI run of commit db336b2, `signoff run signoff/keelgap.toml` in `make check` on a clean clone, with the core extracted, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors) and ss_hot (ss, 1.62 V, 125 C, low resistors and capacitors). Each row gives the worst value over the corners, and over 30 fixed-seed mismatch samples a corner where the row has samples. TC and accuracy figures are after trim unless marked untrimmed. The box TC is read from a sweep at 15 C steps from -40 C to 125 C. Every figure comes from the transistors except model_agreement, which compares the model with them. The datasheet (`doc/datasheet.rst`) gives the same figures with their conditions. Only SIGNOFF PASS is signed off. In this run `signoff/keelgap.toml` ended SIGNOFF PASS, with the start-up and the buffer simulated from their schematics, and `signoff/keelgap_core.toml` ended SIGNOFF OPEN, so the design as a whole is not signed off.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ The project adds rows of its own, in the same run. The trim steps between neighb
 
 The model of error and noise is fitted at each corner to runs of the blocks and compared with the whole reference at the code that the transistor search chose. It lies within 0.28 mV of the transistors from -40 C to 125 C, chooses the same code as the search at every corner, and predicts an untrimmed sigma of 5.49 mV to 5.66 mV and 75.3 uV to 88.0 uV of output noise. Over 1000 draws of offsets a corner (`make model-records`), the search's rule keeps the box TC at or under 47.5 ppm/C, and a trim at 27 C alone reaches 54.6 ppm/C in the worst draw.
 
-Two planted circuit faults and one layout fault are caught in the same run. The error amplifier's inputs exchanged in the top fail the psrr row. R2 drawn at the R1 units' length fails trim_inflection_low, because the core's inflection at code 0 rises above 400 C. In the drawn core's configuration, an emitter strap drawn one pitch off is refused by LVS.
+Two planted circuit faults and one layout fault are caught in the same run. The error amplifier's inputs exchanged in the top fail the psrr row. R2 drawn at the R1 units' length fails trim_inflection_low, because the core's inflection at code 0 rises to 601 K to 891 K (328 C to 618 C). In the drawn core's configuration, an emitter strap drawn one pitch off is refused by LVS.
 
 The drawn core has its own configuration, `signoff/keelgap_core.toml`, in the same CI run. Its DRC (KLayout's deck and Magic's full rules), LVS and extraction pass for the three drawn cells. Its one row, function_1v2, is met at all four corners with the core extracted (1.1976 V to 1.2021 V), but the row stays open because the start-up and the buffer have no layout yet.
 
