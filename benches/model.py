@@ -5,7 +5,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,10 +17,10 @@ sys.path.insert(0, str(BENCHES))
 
 import spread  # noqa: E402
 import trim  # noqa: E402
-from keelgap.measure import box_tc_ppm  # noqa: E402
+from keelgap.measure import box_tc_ppm, integrated_noise_vrms  # noqa: E402
 from keelgap.noise import device_path, device_totals, read_totals  # noqa: E402
-from keelgap.model import (BufferTransfer, CoreModel, Offsets, ReferenceModel, output_noise_vrms,  # noqa: E402
-                           to_parameters, untrimmed_sigma_v, worst_difference_v)
+from keelgap.model import (NOISE_BAND_HZ, BufferTransfer, CoreModel, Offsets, ReferenceModel,  # noqa: E402
+                           output_noise_vrms, to_parameters, untrimmed_sigma_v, worst_difference_v)
 from keelgap.wrdata import InputFileError, read_spectrum, read_table  # noqa: E402
 
 TEMPS = trim.TEMPS
@@ -61,7 +60,7 @@ def core_deck(header, cells, vdd, code, control):
     # The blocks are wired as in the top, with a probe source for the
     # amplifier's offset in series with its non-inverting input.
     lines = ["* Keelgap core for the model", f".include {header}", f".include {cells}", "", *supply_lines(vdd)]
-    for bit, level in zip(trim.BITS, code_levels(code, vdd)):
+    for bit, level in zip(trim.BITS, trim.code_levels(code, vdd)):
         lines += [f"v{bit} {bit}_drive 0 dc {level}", f"r{bit} {bit}_drive {bit} {trim.PIN_OHMS}"]
     lines += ["xpnp e1 e8 0 kg_pnp_array",
               "xres vbg e1 e8 inp_tap inn vtap trim4 trim3 trim2 trim1 trim0 vdd 0 kg_core_res",
@@ -81,18 +80,6 @@ def buffer_deck(header, cells, vdd, nbias, control):
              f"vnbias nbias_drive 0 dc {nbias:.6f}", f"rnbias nbias_drive nbias {trim.PIN_OHMS} noisy=0",
              "xbuf vin vout vout range nbias en vdd 0 kg_buffer", "cload vout 0 10p", ""]
     return "\n".join(lines + control + [".end"]) + "\n"
-
-
-def code_levels(code, vdd):
-    return [vdd if (code >> (len(trim.BITS) - 1 - position)) & 1 else 0 for position in range(len(trim.BITS))]
-
-
-def code_setting(code, vdd):
-    return [f"alter v{bit} dc={level}" for bit, level in zip(trim.BITS, code_levels(code, vdd))]
-
-
-def checked(where):
-    return trim.stop_unless_done(where)
 
 
 def noise_files(spectrum, totals=None):
@@ -117,7 +104,7 @@ def draws_control(name, probe):
     lines = [".control", "set appendwrite", "set wr_singlescale"]
     for seed in range(1, DRAWS + 1):
         lines += [f"echo model draw {name} {seed}", f"setseed {seed}", "mc_source", "option noopiter", "option klu",
-                  f"option temp={OFFSET_TEMP_C:g}", "op", *checked(f"draw {seed} of {name}"),
+                  f"option temp={OFFSET_TEMP_C:g}", "op", *trim.stop_unless_done(f"draw {seed} of {name}"),
                   f"let point = {seed}", f"wrdata {DRAWN.format(name)} point {probe}"]
     return lines + [".endc"]
 
@@ -129,18 +116,18 @@ def core_control(vdd, corner_temp, with_offsets):
     # analysis with KLU.
     lines = [".control", "set appendwrite", "set wr_singlescale", "option noopiter"]
     if with_offsets:
-        lines += ["echo model core noise", *code_setting(trim.MID_CODE, vdd), f"option temp={corner_temp:g}",
-                  f"noise v(vtap) vos {NOISE_SWEEP} 1", *checked("core noise"), *noise_files(CORE_NOISE, CORE_NOISE_TOTALS),
+        lines += ["echo model core noise", *trim.code_setting(trim.MID_CODE, vdd), f"option temp={corner_temp:g}",
+                  f"noise v(vtap) vos {NOISE_SWEEP} 1", *trim.stop_unless_done("core noise"), *noise_files(CORE_NOISE, CORE_NOISE_TOTALS),
                   "destroy all",
                   "echo model core offset", f"option temp={OFFSET_TEMP_C:g}"]
         for point, offset in enumerate((0.0, OFFSET_STEP_V)):
-            lines += [f"alter vos dc={offset}", "op", *checked(f"core offset {offset} V"),
+            lines += [f"alter vos dc={offset}", "op", *trim.stop_unless_done(f"core offset {offset} V"),
                       f"let point = {point}", f"wrdata {CORE_OFFSET} point v(vtap)"]
         lines.append("alter vos dc=0")
     lines.append("option klu")
     for code in FIT_CODES:
-        lines += [f"echo model core sweep code {code}", *code_setting(code, vdd), "destroy all",
-                  f"dc temp {TEMPS[0]:g} {TEMPS[-1]:g} {trim.STEP:g}", *checked(f"core sweep at code {code}"),
+        lines += [f"echo model core sweep code {code}", *trim.code_setting(code, vdd), "destroy all",
+                  f"dc temp {TEMPS[0]:g} {TEMPS[-1]:g} {trim.STEP:g}", *trim.stop_unless_done(f"core sweep at code {code}"),
                   f"wrdata {CORE_SWEEP.format(code)} v(vbg) v(vtap) v(nbias)"]
     return lines + [".endc"]
 
@@ -153,28 +140,19 @@ def buffer_control(nbias_at, corner_temp, vdd):
         for range_high in (1, 0):
             lines.append(f"alter vrange dc={vdd if range_high else 0}")
             for level, vin in enumerate(BUFFER_INPUTS_V):
-                lines += [f"alter vin dc={vin}", "op", *checked(f"buffer at {temp:g} C, range {range_high}"),
+                lines += [f"alter vin dc={vin}", "op", *trim.stop_unless_done(f"buffer at {temp:g} C, range {range_high}"),
                           f"let point = {100 * index + 10 * range_high + level}",
                           f"wrdata {BUFFER_POINTS} point v(vout)"]
     lines += ["echo model buffer noise", "destroy all", f"option temp={corner_temp:g}",
               f"alter vnbias dc={nbias_at(corner_temp):.6f}", f"alter vrange dc={vdd}",
-              f"alter vin dc={np.mean(BUFFER_INPUTS_V)}", f"noise v(vout) vin {NOISE_SWEEP}", *checked("buffer noise"),
+              f"alter vin dc={np.mean(BUFFER_INPUTS_V)}", f"noise v(vout) vin {NOISE_SWEEP}", *trim.stop_unless_done("buffer noise"),
               *noise_files(BUFFER_NOISE)]
     return lines + [".endc"]
 
 
 def simulate(folder, name, deck):
     (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run([*trim.LINE_BUFFERED, "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    failures = [line.strip()[:160] for line in text.splitlines() if trim.FAILURE.search(line)]
-    if failures:
-        raise BenchFailed(f"{name}: ngspice reported {len(failures)} failures, first: {failures[0]}")
-    if done.returncode != 0:
-        raise BenchFailed(f"{name}: ngspice exited with code {done.returncode}")
+    trim.run_deck(folder, f"{name}.sp", f"{name}.log")
 
 
 # Results on disk
@@ -270,7 +248,7 @@ def fit_noise(folder, model, corner_temp):
         raise BenchFailed("the core's and the buffer's noise runs are at different frequencies")
     gain = float(model.buffer.gain_at(1, corner_temp))
     noise = {"total": output_noise_vrms(freqs, core_density, buffer_density, gain),
-             "buffer": output_noise_vrms(freqs, 0 * core_density, buffer_density, gain)}
+             "buffer": integrated_noise_vrms(freqs, buffer_density, *NOISE_BAND_HZ)}
     for name, vrms in read_noise_groups(folder / CORE_NOISE_TOTALS).items():
         noise[name] = gain * vrms
     return noise
@@ -416,10 +394,7 @@ def main(argv):
     parser.add_argument("--fit", action="store_true", help="fit the core alone and print its inflections")
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, cells, vdd = trim.signoff_inputs()
         corner_temp = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         print(f"model: {missing.args[0]} is not set", file=sys.stderr)

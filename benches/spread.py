@@ -48,10 +48,8 @@ def deck(header, cells, vdd):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = trim.signoff_inputs()
+        cells = netlist.read_text()
     except (KeyError, OSError) as error:
         print(f"spread: {error}", file=sys.stderr)
         return 2

@@ -27,8 +27,8 @@ PIN_OHMS = 1e3
 SUPPLY_OHMS = 1.0
 BITS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 
-# Every DC point of the reference with its core extracted costs about 1 s,
-# because each one needs gmin stepping, so every sweep takes 15 C steps. On a
+# Every DC point of the reference with its core extracted costs about 0.5 s
+# to 1 s, because each one needs gmin stepping, so every sweep takes 15 C steps. On a
 # curvature of 15 ppm/C that reads the box TC at most 0.2 ppm/C low.
 STEP = 15.0
 TEMPS = np.arange(-40.0, 125.1, STEP)
@@ -71,12 +71,16 @@ def netlist(header, cells, vdd):
     return lines
 
 
+def code_levels(code, vdd):
+    return [vdd if (code >> (len(BITS) - 1 - position)) & 1 else 0 for position in range(len(BITS))]
+
+
+def code_setting(code, vdd):
+    return [f"alter v{bit} dc={level}" for bit, level in zip(BITS, code_levels(code, vdd))]
+
+
 def setting(range_high, code, vdd):
-    lines = [f"alter vrange dc={vdd if range_high else 0}"]
-    for position, bit in enumerate(BITS):
-        high = (code >> (len(BITS) - 1 - position)) & 1
-        lines.append(f"alter v{bit} dc={vdd if high else 0}")
-    return lines
+    return [f"alter vrange dc={vdd if range_high else 0}", *code_setting(code, vdd)]
 
 
 def operating_point(range_high, code, vdd):
@@ -217,15 +221,16 @@ def write_stage(folder, stage, vdd):
 
 # Search
 
-def log_failures(folder):
+def log_failures(folder, log=LOG):
+    # The decks echo "trim ..." or "model ..." ahead of each analysis
     try:
-        text = (folder / LOG).read_text(errors="replace")
+        text = (folder / log).read_text(errors="replace")
     except FileNotFoundError:
         return ["no ngspice log"]
     failures, where = [], "before the first point"
     for line in text.splitlines():
-        if line.startswith("trim point") or line.startswith("trim sweep"):
-            where = line[5:]
+        if line.startswith(("trim ", "model ")):
+            where = line.split(" ", 1)[1]
         elif FAILURE.search(line):
             failures.append(f"{where}: {line.strip()[:160]}")
     return failures
@@ -235,22 +240,26 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
 
 
+def run_deck(folder, deck, log):
+    """Run one deck in batch, and refuse a log that reports a failure."""
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    with open(folder / log, "w") as output:
+        done = subprocess.run([*LINE_BUFFERED, "ngspice", "-b", deck], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+    failures = log_failures(folder, log)
+    if failures:
+        raise SearchFailed(f"{deck}: ngspice reported {len(failures)} failures, first at {failures[0]}")
+    if done.returncode != 0:
+        raise SearchFailed(f"{deck}: ngspice exited with code {done.returncode}")
+
+
 def run_ngspice(folder, header, cells, vdd):
     write_spiceinit(folder)
     (folder / DECK).write_text("\n".join(netlist(header, cells, vdd) + stage_one(vdd, folder)) + "\n")
     stale = [OPERATING_POINTS, CHECKED, FINAL, SCRIPT.format(2), SCRIPT.format(3)]
     for path in [*(folder / name for name in stale), *folder.glob("sweep_r*.txt")]:
         path.unlink(missing_ok=True)
-
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    with open(folder / LOG, "w") as log:
-        done = subprocess.run([*LINE_BUFFERED, "ngspice", "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=environment)
-    failures = log_failures(folder)
-    if failures:
-        raise SearchFailed(f"ngspice reported {len(failures)} failures, first at {failures[0]}")
-    if done.returncode != 0:
-        raise SearchFailed(f"ngspice exited with code {done.returncode}")
+    run_deck(folder, DECK, LOG)
 
 
 def search(folder, header, cells, vdd):
@@ -306,6 +315,12 @@ def search(folder, header, cells, vdd):
     return figures
 
 
+def signoff_inputs():
+    """Run folder, header, cell netlist and supply of a command bench, from signoff's environment."""
+    return (Path(os.environ["SIGNOFF_DIR"]).resolve(), Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+            Path(os.environ["SIGNOFF_NETLIST"]).resolve(), float(os.environ["SIGNOFF_VDD"]))
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -323,10 +338,7 @@ def main(argv):
         return 0
 
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, cells, vdd = signoff_inputs()
     except KeyError as missing:
         print(f"trim: {missing.args[0]} is not set", file=sys.stderr)
         return 2

@@ -235,7 +235,8 @@ Trimming
 The trim code is a plain binary number on trim4 to trim0. Each code moves the
 1.2 V output at 27 C by about 2.56 mV (0.21 %), and a higher code gives a
 higher output. Codes 0 and 31 reach about -3.4 % and +3.2 % of the output at
-code 16. The step grows with temperature, because each code adds a part of
+code 16 (steps of 2.53 mV to 2.63 mV and spans of -3.41 % and +3.20 % at the
+four corners, in the CI run of commit db336b2). The step grows with temperature, because each code adds a part of
 ΔVbe, which is proportional to absolute temperature.
 
 To trim a part at 27 C alone:
@@ -270,7 +271,8 @@ Ranges
 
 RANGE selects the buffer's feedback tap. One trim code serves both ranges,
 because the ranges differ only in the buffer's gain, 1.4994 to 1.4995 and
-1.1248 to 1.1249 in the model's buffer runs (a ratio of 0.7501). The search's rule checks both ranges
+1.1248 to 1.1249 in the model's buffer runs of the CI run of commit db336b2
+(a ratio of 0.7501). The search's rule checks both ranges
 at 27 C, and the 0.9 V output after trim lies within the same ±0.4 % window.
 The time to settle after a change of RANGE has not been simulated.
 
@@ -279,7 +281,7 @@ Enable and start-up
 
 With EN high the reference starts on its own after the supply rises. After a
 10 us supply ramp, VOUT is within 0.1 % of its final value 0.78 us
-after the ramp ends at worst (ss_cold). With EN low every current is off and
+after the ramp ends at worst (ss_cold, in the CI run of commit db336b2). With EN low every current is off and
 VOUT is pulled to vss. The start-up after EN rises on a supply that is already
 up has not been simulated, since the start-up bench ties EN to the supply
 through 1 kOhm.
@@ -381,7 +383,10 @@ Layout
 
 The three cells of the core are drawn by one Magic Tcl script each
 (``layout/``), DRC-clean and LVS-matched in the drawn core's own
-configuration. The start-up and the buffer are not drawn yet.
+configuration in the CI run of commit db336b2. The sizes are the extents of
+the GDS files that ``make layout`` draws, whose areas (1680.8, 31256 and
+11100 um²) signoff reports in that run. The start-up and the buffer are not
+drawn yet.
 
 .. list-table::
    :header-rows: 1
