@@ -1,6 +1,6 @@
 # Keelgap build and checks
 
-CELLS := kg_pnp_array kg_core_res kg_error_amp kg_startup kg_buffer
+CELLS := kg_pnp_array kg_core_res kg_error_amp kg_startup kg_bias kg_buffer
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'

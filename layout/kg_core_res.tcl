@@ -509,7 +509,7 @@ pin inp metal3 4 0 [expr {$y - 0.25}] 0.6 [expr {$y + 0.25}]
 set y [dict get $sel_y inn]
 track metal3 0.25 $y [tap_x 7] $y 0.5
 pin inn metal3 5 0 [expr {$y - 0.25}] 0.6 [expr {$y + 0.25}]
-pin vdd metal1 12 $row_left [expr {$level0_p + 6.1}] 3.0 [expr {$level0_p + 6.7}]
+pin vtree metal1 12 $row_left [expr {$level0_p + 6.1}] 3.0 [expr {$level0_p + 6.7}]
 pin vss metal1 13 $row_left [expr {$tree_n - 5.1}] 3.0 [expr {$tree_n - 4.5}]
 
 # Write the GDS

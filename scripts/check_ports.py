@@ -4,8 +4,9 @@ import sys
 
 PORTS = {
     "kg_pnp_array": "e1 e8 vss",
-    "kg_core_res": "vbg e1 e8 inp inn vtap trim4 trim3 trim2 trim1 trim0 vdd vss",
-    "kg_error_amp": "inp inn vbg kick nbias en vdd vss",
+    "kg_core_res": "vbg e1 e8 inp inn vtap trim4 trim3 trim2 trim1 trim0 vtree vss",
+    "kg_error_amp": "inp inn vbg kick nbias ntail pflat en vdd vss",
+    "kg_bias": "vtap nbias nflat pflat en vdd vss",
     "kg_startup": "vbg kick en vdd vss",
     "kg_buffer": "vin vout fb range nbias en vdd vss",
 }

@@ -8,7 +8,7 @@ GENERATOR = "scripts/gen_core.py"
 
 CELLS = {
     "kg_pnp_array": "e1 e8 vss",
-    "kg_core_res": "vbg e1 e8 inp inn vtap trim4 trim3 trim2 trim1 trim0 vdd vss",
+    "kg_core_res": "vbg e1 e8 inp inn vtap trim4 trim3 trim2 trim1 trim0 vtree vss",
 }
 
 # core resistors, widest units so that their heads add little mismatch
@@ -206,14 +206,15 @@ def divider(sheet, y):
 
 
 def trim_inverters(sheet, y):
-    # buffer every bit twice so that both switch gates swing rail to rail
+    # Buffer every bit twice so that both switch gates swing rail to rail. The
+    # rail vtree is tied to vbg in the top, so no supply ripple reaches the tree.
     for bit in range(BITS):
         x = 300 * bit
         pin, low, high = f"trim{bit}", f"t{bit}_n", f"t{bit}_p"
-        mos(sheet, f"MIP{2 * bit + 1}", "pfet_01v8", 2, 0.15, x, y, low, pin, "vdd", "vdd",
-            note="local trim inverters on vdd" if bit == 0 else None)
+        mos(sheet, f"MIP{2 * bit + 1}", "pfet_01v8", 2, 0.15, x, y, low, pin, "vtree", "vtree",
+            note="local trim inverters on vtree" if bit == 0 else None)
         mos(sheet, f"MIN{2 * bit + 1}", "nfet_01v8", 1, 0.15, x, y + 100, low, pin, "vss", "vss")
-        mos(sheet, f"MIP{2 * bit + 2}", "pfet_01v8", 2, 0.15, x + 120, y, high, low, "vdd", "vdd")
+        mos(sheet, f"MIP{2 * bit + 2}", "pfet_01v8", 2, 0.15, x + 120, y, high, low, "vtree", "vtree")
         mos(sheet, f"MIN{2 * bit + 2}", "nfet_01v8", 1, 0.15, x + 120, y + 100, high, low,
             "vss", "vss")
 
@@ -221,7 +222,7 @@ def trim_inverters(sheet, y):
 def transmission_gate(sheet, name, x, y, a, b, gate_n, gate_p, note=None):
     mos(sheet, f"MN{name}", "nfet_01v8_lvt", TG_N_WIDTH, 0.15, x, y, a, gate_n, b, "vss",
         note=note)
-    mos(sheet, f"MP{name}", "pfet_01v8_lvt", TG_P_WIDTH, 0.35, x, y + 100, a, gate_p, b, "vdd",
+    mos(sheet, f"MP{name}", "pfet_01v8_lvt", TG_P_WIDTH, 0.35, x, y + 100, a, gate_p, b, "vtree",
         fingers=TG_P_FINGERS)
 
 

@@ -14,19 +14,27 @@ keeps the pair out of triode when cold
 and halves the offset of L = 2 um} 80 -285 0 0 0.2 0.2 {}
 T {pair, 800 um2 each for flicker noise,
 weak inversion} 400 -25 0 0 0.2 0.2 {}
-T {tail, seven two-finger units, 70 uA for the pair noise,
-10 um fingers keep 50 mV of headroom at ss_hot} 200 100 0 0 0.2 0.2 {}
+T {tail, five two-finger units of the flat 5 uA unit, 50 uA,
+10 um fingers keep 90 mV of headroom at ss_hot} 200 100 0 0 0.2 0.2 {}
 T {off: kick to vdd} 550 -265 0 0 0.2 0.2 {}
-T {output, 52 fingers at the load density,
-saturated at 1.62 V and 125 C at code 31} 905 -320 0 0 0.2 0.2 {}
-T {Miller cap, 66 um square} 990 -205 0 0 0.2 0.2 {}
-T {nulling resistor,
-about 4.9 kOhm} 915 -40 0 0 0.2 0.2 {}
-T {replica, 4 of the output fingers,
-5 uA of nbias} 1350 -265 0 0 0.2 0.2 {}
-T {nbias diode, one 10 um finger, 5 uA} 1350 275 0 0 0.2 0.2 {}
+T {output, 52 fingers of 4.5 um, 120 mV over Vdsat
+at 1.62 V and 125 C at code 31} 905 -320 0 0 0.2 0.2 {}
+T {compensation, 66 um square, into the
+cascode source c1, so that kick follows vdd} 990 -205 0 0 0.2 0.2 {}
+T {replica, 2 of the output fingers,
+PTAT nbias that starts the flat bias} 1350 -265 0 0 0.2 0.2 {}
+T {nbias diode, one 10 um finger, 3 uA} 1350 275 0 0 0.2 0.2 {}
 T {off: nbias to vss} 1570 275 0 0 0.2 0.2 {}
+T {lvt cascodes, 20 um at L = 1,
+hold both pair drains alike} 360 -175 0 0 0.2 0.2 {}
+T {1 uA from pflat} -380 -340 0 0 0.2 0.2 {}
+T {vcas diode on the tail, long and narrow,
+gives the pair 0.17 V over Vdsat} -380 -160 0 0 0.2 0.2 {}
 N -900 -400 1560 -400 {lab=vdd}
+N -100 -400 -100 -330 {lab=vdd}
+N -100 -270 -100 -230 {lab=vcas}
+N -300 -300 -140 -300 {lab=pflat}
+N -300 330 60 330 {lab=ntail}
 N -900 400 1560 400 {lab=vss}
 N -720 -400 -720 -110 {lab=vdd}
 N -720 110 -720 400 {lab=vss}
@@ -54,7 +62,7 @@ N 60 -300 60 -240 {lab=mirror}
 N 20 -240 60 -240 {lab=mirror}
 N 20 -270 20 -240 {lab=mirror}
 N 20 -240 20 -160 {lab=mirror}
-N 20 -160 20 -30 {lab=mirror}
+N 20 -100 20 -30 {lab=c2}
 N 20 30 20 80 {lab=tail}
 N 300 30 300 80 {lab=tail}
 N 20 80 160 80 {lab=tail}
@@ -65,40 +73,31 @@ N 160 150 220 150 {lab=tail}
 N 220 150 340 150 {lab=tail}
 N 340 150 460 150 {lab=tail}
 N 460 150 580 150 {lab=tail}
-N 580 150 700 150 {lab=tail}
-N 700 150 820 150 {lab=tail}
 N 100 150 100 210 {lab=tail}
 N 220 150 220 210 {lab=tail}
 N 340 150 340 210 {lab=tail}
 N 460 150 460 210 {lab=tail}
 N 580 150 580 210 {lab=tail}
-N 700 150 700 210 {lab=tail}
-N 820 150 820 210 {lab=tail}
 N 100 270 100 400 {lab=vss}
 N 220 270 220 400 {lab=vss}
 N 340 270 340 400 {lab=vss}
 N 460 270 460 400 {lab=vss}
 N 580 270 580 400 {lab=vss}
-N 700 270 700 400 {lab=vss}
-N 820 270 820 400 {lab=vss}
-N 60 240 60 330 {lab=nbias}
-N 180 240 180 330 {lab=nbias}
-N 300 240 300 330 {lab=nbias}
-N 420 240 420 330 {lab=nbias}
-N 540 240 540 330 {lab=nbias}
-N 660 240 660 330 {lab=nbias}
-N 780 240 780 330 {lab=nbias}
-N 60 330 180 330 {lab=nbias}
-N 180 330 300 330 {lab=nbias}
-N 300 330 420 330 {lab=nbias}
-N 420 330 540 330 {lab=nbias}
-N 540 330 660 330 {lab=nbias}
-N 660 330 780 330 {lab=nbias}
-N 780 330 900 330 {lab=nbias}
-N 900 330 1300 330 {lab=nbias}
-N 300 -270 300 -50 {lab=kick}
-N 300 -50 300 -30 {lab=kick}
-N 300 -50 540 -50 {lab=kick}
+N 60 240 60 330 {lab=ntail}
+N 180 240 180 330 {lab=ntail}
+N 300 240 300 330 {lab=ntail}
+N 420 240 420 330 {lab=ntail}
+N 540 240 540 330 {lab=ntail}
+N 60 330 180 330 {lab=ntail}
+N 180 330 300 330 {lab=ntail}
+N 300 330 420 330 {lab=ntail}
+N 420 330 540 330 {lab=ntail}
+N 300 -270 300 -200 {lab=kick}
+N 300 -200 300 -160 {lab=kick}
+N 300 -200 400 -200 {lab=kick}
+N 400 -200 400 -50 {lab=kick}
+N 400 -50 540 -50 {lab=kick}
+N 300 -100 300 -30 {lab=c1}
 N 540 -50 740 -50 {lab=kick}
 N 740 -50 900 -50 {lab=kick}
 N 900 -50 1200 -50 {lab=kick}
@@ -114,16 +113,11 @@ N 780 -270 780 -240 {lab=vbg}
 N 780 -240 900 -240 {lab=vbg}
 N 900 -240 1160 -240 {lab=vbg}
 N 900 -240 900 -230 {lab=vbg}
-N 900 -170 900 -145 {lab=zero}
-N 900 -145 900 -130 {lab=zero}
-N 900 -145 1000 -145 {lab=zero}
-N 900 -70 900 -50 {lab=kick}
 N 1340 -400 1340 -330 {lab=vdd}
 N 1340 -270 1340 60 {lab=nbias}
 N 1340 60 1340 180 {lab=nbias}
 N 1340 180 1340 210 {lab=nbias}
 N 1340 270 1340 400 {lab=vss}
-N 1300 240 1300 330 {lab=nbias}
 N 1300 180 1300 240 {lab=nbias}
 N 1300 180 1340 180 {lab=nbias}
 N 1340 60 1560 60 {lab=nbias}
@@ -300,32 +294,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/nfet3_01v8.sym} 680 240 0 0 {name=M5f
-W=20
-L=2
-nf=2
-body=vss
-ad="'W*0.29'" as="'W*0.29'"
-pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 240 0 0 {name=M5g
-W=20
-L=2
-nf=2
-body=vss
-ad="'W*0.29'" as="'W*0.29'"
-pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-mult=1}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 760 -300 0 0 {name=M7
-W=156
+W=234
 L=2
 nf=52
 body=vdd
@@ -337,9 +307,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1320 -300 0 0 {name=M8
-W=12
+W=9
 L=2
-nf=4
+nf=2
 body=vdd
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -361,9 +331,7 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=CC model=cap_mim_m3_1 W=66 L=66 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_1p41.sym} 900 -100 0 0 {name=RZ L=20 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 880 -100 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {devices/lab_wire.sym} 1000 -145 0 0 {name=l9 sig_type=std_logic lab=zero}
+C {devices/lab_pin.sym} 900 -170 0 0 {name=l8 sig_type=std_logic lab=c1}
 C {sky130_fd_pr/pfet3_01v8.sym} 520 -300 0 0 {name=M10
 W=1
 L=0.15
@@ -390,3 +358,60 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1520 240 0 0 {name=l12 sig_type=std_logic lab=en_n}
+C {devices/iopin.sym} -300 330 0 1 {name=p9 lab=ntail}
+C {devices/iopin.sym} -300 -300 0 1 {name=p10 lab=pflat}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 -130 0 0 {name=MC2
+W=20
+L=1
+nf=4
+body=vss
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 320 -130 0 1 {name=MC1
+W=20
+L=1
+nf=4
+body=vss
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -20 -130 0 0 {name=l13 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 340 -130 0 1 {name=l14 sig_type=std_logic lab=vcas}
+C {devices/lab_wire.sym} 20 -65 0 0 {name=l15 sig_type=std_logic lab=c2}
+C {devices/lab_wire.sym} 300 -65 0 0 {name=l16 sig_type=std_logic lab=c1}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -120 -300 0 0 {name=MR
+W=32
+L=4
+nf=4
+body=vdd
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/nfet3_01v8.sym} -120 -200 0 0 {name=MCB
+W=0.5
+L=4
+nf=1
+body=vss
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -140 -200 0 0 {name=l17 sig_type=std_logic lab=vcas}
+C {devices/lab_wire.sym} -100 -250 0 0 {name=l18 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} -100 -170 0 1 {name=l19 sig_type=std_logic lab=tail}

@@ -26,6 +26,12 @@ T {kick} 75 -7 0 1 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=nbias dir=inout}
 L 4 80 40 100 40 {}
 T {nbias} 75 33 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=ntail dir=inout}
+L 4 80 60 100 60 {}
+T {ntail} 75 53 0 1 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=pflat dir=inout}
+L 4 -100 20 -80 20 {}
+T {pflat} -75 13 0 0 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=en dir=inout}
 L 4 -100 40 -80 40 {}
 T {en} -75 33 0 0 0.2 0.2 {}
