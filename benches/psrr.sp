@@ -1,4 +1,4 @@
-* Keelgap supply rejection at {range}, code 16
+* Keelgap supply rejection from 10 Hz to 10 MHz at {range}, code 16
 
 .include spice/keelgap.spice
 
@@ -27,7 +27,7 @@ if vout_op < 0.3
   quit 1
 end
 
-ac dec 20 10 1meg
+ac dec 20 10 10meg
 wrdata psrr_ac.txt v(vout)
 .endc
 

@@ -23,8 +23,24 @@ class TrimChoice(NamedTuple):
     qualified: bool
 
 
+class Floor(NamedTuple):
+    psrr_db: float
+    at_hz: float
+
+
+class Edge(NamedTuple):
+    start_s: float
+    rising: bool
+    excursion_v: float
+    settle_s: float
+    settled: bool
+
+
 def _finite(name, values):
-    array = np.asarray(values, dtype=float)
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} holds a value that is not a number") from None
     if array.ndim != 1:
         raise ValueError(f"{name} must be one-dimensional")
     if not np.all(np.isfinite(array)):
@@ -112,23 +128,103 @@ def _snap(frequency, freqs, tolerance=1e-6):
     return frequency
 
 
-def psrr_db(freqs, response, at_hz):
-    """PSRR in dB at one frequency, from vout per volt of supply ripple."""
+def _gain_db(freqs, response):
     freqs = _finite("freqs", freqs)
-    magnitude = np.abs(np.asarray(response))
+    try:
+        magnitude = np.abs(np.asarray(response, dtype=complex))
+    except (TypeError, ValueError):
+        raise ValueError("response holds a value that is not a number") from None
     if magnitude.shape != freqs.shape:
         raise ValueError("freqs and response differ in length")
+    if freqs.size == 0:
+        raise ValueError("no frequencies given")
     if not np.all(np.isfinite(magnitude)):
         raise ValueError("response holds a value that is not a finite number")
     _increasing(freqs)
+    if np.any(magnitude <= 0):
+        raise ValueError("response is zero at some frequency")
+    return freqs, 20 * np.log10(magnitude)
+
+
+def psrr_db(freqs, response, at_hz):
+    """PSRR in dB at one frequency, from vout per volt of supply ripple."""
+    freqs, gain_db = _gain_db(freqs, response)
     at_hz = _snap(at_hz, freqs)
     if not freqs[0] <= at_hz <= freqs[-1]:
         raise ValueError(f"{at_hz} Hz lies outside the data ({freqs[0]} to {freqs[-1]} Hz)")
-    if np.any(magnitude <= 0):
-        raise ValueError("response is zero at some frequency")
-
-    gain_db = 20 * np.log10(magnitude)
     return float(-np.interp(np.log10(at_hz), np.log10(freqs), gain_db))
+
+
+def psrr_floor(freqs, response, f_low, f_high):
+    """Least PSRR in dB over a band, and the frequency where it lies."""
+    freqs, gain_db = _gain_db(freqs, response)
+    if not f_low < f_high:
+        raise ValueError("the band is empty")
+    f_low, f_high = _snap(f_low, freqs), _snap(f_high, freqs)
+    if f_low < freqs[0] or f_high > freqs[-1]:
+        raise ValueError(f"the band {f_low} to {f_high} Hz lies outside the data ({freqs[0]} to {freqs[-1]} Hz)")
+
+    log_freqs = np.log10(freqs)
+    ends = np.log10([f_low, f_high])
+    end_db = np.interp(ends, log_freqs, gain_db)
+    inner = np.flatnonzero((freqs > f_low) & (freqs < f_high))
+    if not inner.size or gain_db[inner].max() <= end_db.max():
+        worst = int(np.argmax(end_db))
+        return Floor(float(-end_db[worst]), float(10 ** ends[worst]))
+
+    # Fit 1/|H|^2 through the worst point and its neighbours as a quadratic in f^2, which
+    # is exact for a second-order resonance and finds its peak between the sampled points
+    worst = int(inner[np.argmax(gain_db[inner])])
+    squared = (freqs[worst - 1:worst + 2] / freqs[worst]) ** 2 - 1
+    curve = np.polyfit(squared, 10 ** (-gain_db[worst - 1:worst + 2] / 10), 2)
+    vertex = 0.0
+    if curve[0] > 0:
+        low = max(squared[0], (f_low / freqs[worst]) ** 2 - 1)
+        high = min(squared[2], (f_high / freqs[worst]) ** 2 - 1)
+        vertex = float(np.clip(-curve[1] / (2 * curve[0]), low, high))
+    least = float(np.polyval(curve, vertex))
+    if least <= 0:
+        return Floor(float(-gain_db[worst]), float(freqs[worst]))
+    return Floor(10 * np.log10(least), float(freqs[worst] * np.sqrt(1 + vertex)))
+
+
+def step_edges(time, stimulus, vout, band):
+    """Each edge of a stepped stimulus, with the output's largest excursion from its value at the
+    edge's start and the time from that start until it stays within band of the state's last value."""
+    time, stimulus = _pair("time", time, "stimulus", stimulus, 3)
+    _, vout = _pair("time", time, "vout", vout, 3)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("the times do not increase")
+    if not (np.isfinite(band) and band > 0):
+        raise ValueError("the settling band must be a positive number")
+    swing = stimulus.max() - stimulus.min()
+    if swing <= 0:
+        raise ValueError("the stimulus never steps")
+
+    # An edge is a run of samples where the stimulus moves, and its state lasts until the next edge
+    moving = np.abs(np.diff(stimulus)) > 1e-6 * swing
+    starts = np.flatnonzero(moving & ~np.concatenate([[False], moving[:-1]]))
+    stops = [*starts[1:], time.size - 1]
+
+    edges = []
+    for start, stop in zip(starts, stops):
+        window = slice(start, stop + 1)
+        times, values = time[window], vout[window]
+        excursion = float(np.max(np.abs(values - values[0])))
+        distance = np.abs(values - values[-1])
+        outside = np.flatnonzero(distance > band)
+        settle = 0.0
+        if outside.size:
+            k = outside[-1]
+            entry = times[k] + (times[k + 1] - times[k]) * (distance[k] - band) / (distance[k] - distance[k + 1])
+            settle = float(entry - times[0])
+
+        # Call a state unsettled when its last tenth still spans more than the band
+        tail = values[times >= times[-1] - 0.1 * (times[-1] - times[0])]
+        settled = bool(np.ptp(tail) <= band)
+        rising = bool(stimulus[stop] > stimulus[start])
+        edges.append(Edge(float(times[0]), rising, excursion, settle, settled))
+    return edges
 
 
 def _power_at(freqs, power, at_hz):

@@ -1,16 +1,35 @@
-# Noise and PSRR figures
+# Noise, PSRR, supply step and load step figures
 
 import os
 import sys
 from pathlib import Path
 
-from keelgap.measure import integrated_noise_vrms, psrr_db
-from keelgap.wrdata import read_ac, read_spectrum
+from keelgap.measure import integrated_noise_vrms, psrr_db, psrr_floor, step_edges
+from keelgap.wrdata import read_ac, read_spectrum, read_table
 
 NOISE_FILE = "noise_spectrum.txt"
 PSRR_FILE = "psrr_ac.txt"
+SUPPLY_STEP_FILE = "supply_step_wave.txt"
+LOAD_FILE = "load_wave.txt"
 NOISE_BAND_HZ = (10.0, 100e3)
-PSRR_AT_HZ = 1e3
+PSRR_AT_HZ = {"1k": 1e3, "10k": 10e3, "100k": 100e3}
+PSRR_FLOOR_BAND_HZ = (1e3, 10e6)
+NOMINAL_V = {1: 1.2, 0: 0.9}
+SETTLE_FRACTION = 1e-3
+
+
+def nominal_v():
+    # The range comes from the row's at, as signoff passes it to the post step
+    text = os.environ.get("SIGNOFF_RANGE", "")
+    try:
+        return NOMINAL_V[int(float(text))]
+    except (KeyError, ValueError):
+        raise ValueError(f"SIGNOFF_RANGE is {text!r}, not 0 or 1") from None
+
+
+def read_wave(path):
+    table = read_table(path, 3)
+    return table[:, 0], table[:, 1], table[:, 2]
 
 
 def noise(folder):
@@ -21,10 +40,46 @@ def noise(folder):
 
 def psrr(folder):
     freqs, response = read_ac(folder / PSRR_FILE)
-    print(f"psrr_1k_db = {psrr_db(freqs, response, PSRR_AT_HZ):.4f}")
+    for name, at_hz in PSRR_AT_HZ.items():
+        print(f"psrr_{name}_db = {psrr_db(freqs, response, at_hz):.4f}")
+    floor = psrr_floor(freqs, response, *PSRR_FLOOR_BAND_HZ)
+    print(f"psrr_floor_db = {floor.psrr_db:.4f}")
+    print(f"psrr_floor_hz = {floor.at_hz:.6g}")
 
 
-FIGURES = {"noise": noise, "psrr": psrr}
+def report_unsettled(edges, path):
+    for edge in edges:
+        if not edge.settled:
+            print(f"note: vout is still moving at the end of the state after the edge at {edge.start_s * 1e6:.2f} us "
+                  f"({path.name}), so its settling time is a lower bound")
+
+
+def supply_step(folder):
+    path = folder / SUPPLY_STEP_FILE
+    time, vout, supply = read_wave(path)
+    edges = step_edges(time, supply, vout, SETTLE_FRACTION * nominal_v())
+    if len(edges) != 2 or edges[0].rising == edges[1].rising:
+        raise ValueError(f"{path}: expected one rising and one falling supply edge, found {len(edges)} edges")
+    report_unsettled(edges, path)
+    up = next(edge for edge in edges if edge.rising).excursion_v * 1e3
+    down = next(edge for edge in edges if not edge.rising).excursion_v * 1e3
+    print(f"supply_step_up_mv = {up:.4f}")
+    print(f"supply_step_down_mv = {down:.4f}")
+    print(f"supply_step_mv = {max(up, down):.4f}")
+
+
+def load(folder):
+    path = folder / LOAD_FILE
+    time, vout, current = read_wave(path)
+    edges = step_edges(time, current, vout, SETTLE_FRACTION * nominal_v())
+    if len(edges) != 4:
+        raise ValueError(f"{path}: expected four load edges, found {len(edges)}")
+    report_unsettled(edges, path)
+    print(f"load_step_mv = {max(edge.excursion_v for edge in edges) * 1e3:.4f}")
+    print(f"load_settle_us = {max(edge.settle_s for edge in edges) * 1e6:.4f}")
+
+
+FIGURES = {"noise": noise, "psrr": psrr, "supply_step": supply_step, "load": load}
 
 
 def main(argv):

@@ -21,15 +21,19 @@ CROSSINGS = {
 SKEWED = ("fs_hot_low", "sf_hot_low")
 
 # bench, sweep, figures with their limits (low, high), run at every crossing unless skewed only
+PSRR = {"psrr_1k_db": (45, None), "psrr_10k_db": (45, None), "psrr_100k_db": (30, None), "psrr_floor_db": (10, None)}
 RUNS = [
     ("func", [], {"vout_1v2_v": (1.164, 1.236), "vout_0v9_v": (0.873, 0.927), "vout_disabled_v": (None, 0.01)}),
     ("startup", ["range=0,1"], {"t_settle_us": (None, 50)}),
     ("stab_amp", ["code=0,16,31"], {"pm_deg": (55, None)}),
-    ("stab_buf", ["range=0,1"], {"pm_deg": (55, None)}),
-    ("psrr", ["code=0,16,31", "range=0,1"], {"psrr_1k_db": (45, None)}),
+    ("stab_buf", ["code=0,16,31", "range=0,1"], {"pm_deg": (55, None)}),
+    ("psrr", ["code=0,16,31", "range=0,1"], PSRR),
     ("noise", ["code=0,16,31"], {"vn_uvrms": (None, 120)}),
+    ("supply_step", ["range=0,1"], {"supply_step_mv": (None, 30)}),
+    ("load", ["range=0,1"], {"load_dc_mv": (None, 1), "load_step_mv": (None, 40), "load_settle_us": (None, 2)}),
+    ("supply", ["code=31", "range=0,1"], {"idd_ua": (None, 240)}),
 ]
-SKEWED_RUNS = [("psrr", ["code=0,16,31", "range=0,1"], {"psrr_1k_db": (45, None)})]
+SKEWED_RUNS = [("psrr", ["code=0,16,31", "range=0,1"], PSRR)]
 NOISE_MARGIN_UV = 102.0
 
 LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[-+.\w]+)*): (.*)$")

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trim  # noqa: E402
-from keelgap.measure import integrated_noise_vrms  # noqa: E402
+from keelgap.measure import integrated_noise_vrms, step_edges  # noqa: E402
 from keelgap.model import from_parameters  # noqa: E402
 from keelgap.wrdata import InputFileError, read_ac, read_spectrum, read_table  # noqa: E402
 
@@ -32,6 +32,13 @@ NOISE_FROM_HZ = 10.0
 RAMP_US = 10.0
 STARTUP_SHOWN_US = 20.0
 MODEL_LIMIT_MV = 1.5
+PSRR_LIMITS_DB = ((1e3, 45.0), (10e3, 45.0), (100e3, 30.0))
+PSRR_FLOOR = ((1e3, 10e6), 10.0)
+STEP_RANGE = 1
+STEP_SHOWN_US = (-0.5, 5.0)
+SUPPLY_EDGES = {True: "VDD up 100 mV", False: "VDD down 100 mV"}
+LOAD_EDGES = (("0 to 20 uA drawn", True), ("20 uA drawn to 0", False), ("0 to 20 uA pushed in", False),
+              ("20 uA pushed in to 0", True))
 SIZE_IN = (6.4, 4.0)
 DPI = 100
 
@@ -128,6 +135,40 @@ def read_psrr(folder):
     return freqs, -20 * np.log10(magnitude)
 
 
+def read_steps(path, count):
+    # Cut the output around each edge that the bench's stimulus column shows, as a change from its value there
+    table = read_table(path, 3)
+    time, vout, stimulus = table[:, 0], table[:, 1], table[:, 2]
+    try:
+        edges = step_edges(time, stimulus, vout, 1e-3)
+    except ValueError as error:
+        raise InputFileError(path, str(error)) from None
+    if len(edges) != count:
+        raise InputFileError(path, f"holds {len(edges)} edges, expected {count}")
+    responses = []
+    for edge in edges:
+        shown = (time >= edge.start_s + STEP_SHOWN_US[0] * 1e-6) & (time <= edge.start_s + STEP_SHOWN_US[1] * 1e-6)
+        before = np.interp(edge.start_s, time, vout)
+        responses.append((edge.rising, (time[shown] - edge.start_s) * 1e6, (vout[shown] - before) * 1e3))
+    return responses
+
+
+def read_supply_step(folder):
+    path = folder / "supply_step_wave.txt"
+    responses = read_steps(path, 2)
+    if responses[0][0] == responses[1][0]:
+        raise InputFileError(path, "the supply does not step both up and down")
+    return {rising: (time_us, change_mv) for rising, time_us, change_mv in responses}
+
+
+def read_load_step(folder):
+    path = folder / "load_wave.txt"
+    responses = read_steps(path, len(LOAD_EDGES))
+    if [rising for rising, _, _ in responses] != [rising for _, rising in LOAD_EDGES]:
+        raise InputFileError(path, "the load does not step from drawn to pushed in")
+    return [(time_us, change_mv) for _, time_us, change_mv in responses]
+
+
 def read_startup(folder):
     # With wr_singlescale set, wrdata writes one time column ahead of v(vout) and v(vdd)
     table = read_table(folder / "startup_wave.txt", 3)
@@ -141,13 +182,16 @@ def read_run(folder, startup_folder):
     corners = trim_corners(spec)
     print(f"plot_datasheet: reading {folder} at {', '.join(corners)}")
 
-    run = {"corners": corners, "trim": {}, "model": {}, "noise": {}, "psrr": {}, "startup": {}}
+    run = {"corners": corners, "trim": {}, "model": {}, "noise": {}, "psrr": {}, "startup": {}, "supply_step": {},
+           "load_step": {}}
     for corner in corners:
         run["trim"][corner] = read_trim(spec / "trim" / corner)
         run["model"][corner] = read_model(spec / "model" / corner)
         run["noise"][corner] = read_noise(spec / "noise" / corner)
         for range_high in (1, 0):
             run["psrr"][corner, range_high] = read_psrr(spec / "psrr" / f"{corner}_range_{range_high}")
+        run["supply_step"][corner] = read_supply_step(spec / "supply_step" / f"{corner}_range_{STEP_RANGE}")
+        run["load_step"][corner] = read_load_step(spec / "load" / f"{corner}_range_{STEP_RANGE}")
 
     # Take the start-up at every corner that wrote its waveform, and insist on tt
     startup = startup_folder / "spec" / "startup"
@@ -280,11 +324,51 @@ def plot_psrr(run, run_text, path):
         for range_high, style in ((1, "-"), (0, "--")):
             freqs, rejection = run["psrr"][corner, range_high]
             label = f"{corner}, {RANGE_NAMES[range_high]}"
-            axis.semilogx(freqs, rejection, color=shade, linestyle=style, label=label)
+            axis.semilogx(freqs, rejection, color=shade, linestyle=style, linewidth=1, label=label)
+    (floor_from, floor_to), floor_db = PSRR_FLOOR
+    axis.plot([floor_from, floor_to], [floor_db, floor_db], color="gray", linestyle=":", linewidth=1)
+    axis.plot(*zip(*PSRR_LIMITS_DB), color="gray", linestyle="none", marker="v", markersize=5, label="limits")
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
-    axis.legend(fontsize=7, ncol=2)
+    axis.legend(fontsize=6, ncol=3)
     finish(fig, axes, run_text, f"Power supply rejection, code {BENCH_CODE}", path)
+
+
+def step_figure(columns, rows=1):
+    fig, axes = plt.subplots(rows, columns, figsize=SIZE_IN, dpi=DPI, squeeze=False, sharey=True)
+    for axis in axes.flat:
+        axis.axvline(0, color="gray", linestyle="--", linewidth=0.8)
+        axis.axhline(0, color="gray", linestyle=":", linewidth=0.8)
+        axis.set_xlim(*STEP_SHOWN_US)
+    for axis in axes[-1, :]:
+        axis.set_xlabel("Time from the edge (us)")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("VOUT change (mV)")
+    return fig, axes
+
+
+def plot_supply_step(run, run_text, path):
+    fig, axes = step_figure(2)
+    for column, rising in enumerate((True, False)):
+        axis = axes[0, column]
+        for corner in run["corners"]:
+            axis.plot(*run["supply_step"][corner][rising], color=colour(corner, run["corners"]), linewidth=1,
+                      label=corner)
+        axis.set_title(SUPPLY_EDGES[rising])
+    finish(fig, axes, run_text, f"Supply step with 100 ns edges, {RANGE_NAMES[STEP_RANGE]}, code {BENCH_CODE}", path,
+           axes[0, 0].get_legend_handles_labels())
+
+
+def plot_load_step(run, run_text, path):
+    fig, axes = step_figure(2, 2)
+    for index, (title, _) in enumerate(LOAD_EDGES):
+        axis = axes.flat[index]
+        for corner in run["corners"]:
+            axis.plot(*run["load_step"][corner][index], color=colour(corner, run["corners"]), linewidth=1,
+                      label=corner)
+        axis.set_title(title)
+    finish(fig, axes, run_text, f"Load step with 100 ns edges, {RANGE_NAMES[STEP_RANGE]}, code {BENCH_CODE}", path,
+           axes[0, 0].get_legend_handles_labels())
 
 
 def plot_startup(run, run_text, path):
@@ -316,6 +400,8 @@ PLOTS = (
     ("datasheet_noise.png", plot_noise),
     ("datasheet_psrr.png", plot_psrr),
     ("datasheet_startup.png", plot_startup),
+    ("datasheet_supply_step.png", plot_supply_step),
+    ("datasheet_load_step.png", plot_load_step),
 )
 
 

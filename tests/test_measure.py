@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from keelgap.measure import (box_tc_ppm, choose_trim, fit_curvature, integrated_noise_vrms,
-                             psrr_db)
+from keelgap.measure import (box_tc_ppm, choose_trim, fit_curvature, integrated_noise_vrms, psrr_db,
+                             psrr_floor, step_edges)
 
 T0 = 300.15
 BOX = np.arange(-40.0, 125.1, 5.0)
@@ -194,6 +194,151 @@ def test_psrr_refuses_a_frequency_outside_the_data():
 def test_psrr_refuses_falling_frequencies():
     with pytest.raises(ValueError):
         psrr_db(FREQS[::-1], np.full(FREQS.size, 0.01), 1e3)
+
+
+# PSRR floor
+
+BENCH_FREQS = np.logspace(1, 7, 121)
+
+
+def resonance(freqs, gain, q, f0):
+    return gain / (1 - (freqs / f0) ** 2 + 1j * freqs / (q * f0))
+
+
+def bumps(freqs, first_db, second_db):
+    # Ripple gain in dB with narrow peaks at 10 kHz and 1 MHz on a -40 dB floor
+    log_freqs = np.log10(freqs)
+    gain_db = -40 + first_db * np.exp(-((log_freqs - 4) / 0.1) ** 2) + second_db * np.exp(-((log_freqs - 6) / 0.1) ** 2)
+    return 10 ** (gain_db / 20)
+
+
+def test_floor_of_a_resonance():
+    # The peak of a second-order low-pass is gain*Q/sqrt(1 - 1/(4Q^2)) at f0*sqrt(1 - 1/(2Q^2))
+    gain, q, f0 = 0.1, 4.0, 300e3
+    floor = psrr_floor(BENCH_FREQS, resonance(BENCH_FREQS, gain, q, f0), 1e3, 10e6)
+    expected = -20 * math.log10(gain * q / math.sqrt(1 - 1 / (4 * q * q)))
+    assert floor.psrr_db == pytest.approx(expected, abs=1e-6)
+    assert floor.psrr_db == pytest.approx(7.8904, abs=1e-4)
+    assert floor.at_hz == pytest.approx(f0 * math.sqrt(1 - 1 / (2 * q * q)), rel=1e-6)
+
+
+def test_floor_finds_a_peak_between_points():
+    # With Q = 10 the sampled points alone read 3.5 dB, where the peak gives -0.01 dB
+    floor = psrr_floor(BENCH_FREQS, resonance(BENCH_FREQS, 0.1, 10.0, 300e3), 1e3, 10e6)
+    assert floor.psrr_db == pytest.approx(-20 * math.log10(1 / math.sqrt(1 - 1 / 400)), abs=1e-6)
+
+
+def test_floor_lies_below_every_sampled_psrr():
+    response = resonance(BENCH_FREQS, 0.1, 4.0, 300e3)
+    floor = psrr_floor(BENCH_FREQS, response, 1e3, 10e6)
+    inside = (BENCH_FREQS >= 1e3) & (BENCH_FREQS <= 10e6)
+    assert floor.psrr_db <= np.min(-20 * np.log10(np.abs(response[inside]))) + 1e-12
+
+
+def test_floor_picks_the_deeper_of_two_dips_in_either_order():
+    first = psrr_floor(BENCH_FREQS, bumps(BENCH_FREQS, 30, 25), 1e3, 10e6)
+    second = psrr_floor(BENCH_FREQS, bumps(BENCH_FREQS, 25, 30), 1e3, 10e6)
+    assert first.psrr_db == pytest.approx(10.0, abs=0.3)
+    assert first.at_hz == pytest.approx(1e4, rel=0.02)
+    assert second.psrr_db == pytest.approx(10.0, abs=0.3)
+    assert second.at_hz == pytest.approx(1e6, rel=0.02)
+
+
+def test_floor_may_lie_at_a_band_edge():
+    # A zero at 1 kHz amplifies ripple more and more, so the floor is at 10 MHz
+    response = 1e-3 * (1 + 1j * BENCH_FREQS / 1e3)
+    floor = psrr_floor(BENCH_FREQS, response, 1e3, 10e6)
+    assert floor.psrr_db == pytest.approx(60 - 10 * math.log10(1 + 1e8), abs=1e-6)
+    assert floor.at_hz == pytest.approx(10e6, rel=1e-9)
+    low = psrr_floor(BENCH_FREQS, 1 / response, 1e3, 10e6)
+    assert low.at_hz == pytest.approx(1e3, rel=1e-9)
+    assert low.psrr_db == pytest.approx(-60 + 10 * math.log10(2), abs=1e-3)
+
+
+def test_floor_refuses_bad_input():
+    good = resonance(BENCH_FREQS, 0.1, 4.0, 300e3)
+    garbled = good.astype(object)
+    garbled[5] = "abc"
+    not_finite = good.copy()
+    not_finite[40] = complex("nan")
+    cases = [(None, good), (BENCH_FREQS, None), ([], []), (BENCH_FREQS, garbled), (BENCH_FREQS, not_finite),
+             (BENCH_FREQS, good[:-1]), (BENCH_FREQS[::-1], good)]
+    for freqs, response in cases:
+        with pytest.raises(ValueError):
+            psrr_floor(freqs, response, 1e3, 10e6)
+
+
+def test_floor_refuses_a_band_outside_the_data():
+    response = resonance(BENCH_FREQS, 0.1, 4.0, 300e3)
+    for band in ((1e3, 20e6), (1.0, 10e6), (1e5, 1e3)):
+        with pytest.raises(ValueError):
+            psrr_floor(BENCH_FREQS, response, *band)
+
+
+# step edges
+
+STEP_TIME = np.arange(0, 45.001e-6, 10e-9)
+BAND = 1.2e-3
+
+
+def stepped(first_mv, second_mv, tau_s=(0.5e-6, 0.3e-6)):
+    # A stimulus up at 5 us and back at 25 us, and an output that jumps at the end of each edge and decays
+    rise = np.clip((STEP_TIME - 5e-6) / 0.1e-6, 0, 1)
+    fall = np.clip((STEP_TIME - 25e-6) / 0.1e-6, 0, 1)
+    stimulus = 1.8 + 0.1 * (rise - fall)
+    vout = np.full(STEP_TIME.size, 1.2)
+    for at, size, tau in ((5.1e-6, first_mv, tau_s[0]), (25.1e-6, -second_mv, tau_s[1])):
+        after = STEP_TIME >= at - 1e-12
+        vout[after] += 1e-3 * size * np.exp(-(STEP_TIME[after] - at) / tau)
+    return stimulus, vout
+
+
+def test_edges_measure_excursion_and_settling():
+    stimulus, vout = stepped(50, 30)
+    up, down = step_edges(STEP_TIME, stimulus, vout, BAND)
+    assert (up.rising, down.rising) == (True, False)
+    assert up.start_s == pytest.approx(5e-6, abs=1e-12)
+    assert down.start_s == pytest.approx(25e-6, abs=1e-12)
+    assert up.excursion_v == pytest.approx(50e-3, rel=1e-6)
+    assert down.excursion_v == pytest.approx(30e-3, rel=1e-6)
+    assert up.settle_s == pytest.approx(0.1e-6 + 0.5e-6 * math.log(50e-3 / BAND), rel=0.005)
+    assert down.settle_s == pytest.approx(0.1e-6 + 0.3e-6 * math.log(30e-3 / BAND), rel=0.005)
+    assert up.settled and down.settled
+
+
+def test_edges_keep_each_excursion_in_either_order():
+    forward = step_edges(STEP_TIME, *stepped(50, 30), BAND)
+    backward = step_edges(STEP_TIME, *stepped(30, 50), BAND)
+    assert [edge.excursion_v for edge in forward] == pytest.approx([50e-3, 30e-3], rel=1e-6)
+    assert [edge.excursion_v for edge in backward] == pytest.approx([30e-3, 50e-3], rel=1e-6)
+    assert max(edge.excursion_v for edge in forward) == pytest.approx(max(edge.excursion_v for edge in backward))
+
+
+def test_edges_within_the_band_settle_at_once():
+    stimulus, vout = stepped(1, 1)
+    assert [edge.settle_s for edge in step_edges(STEP_TIME, stimulus, vout, BAND)] == [0.0, 0.0]
+
+
+def test_edges_flag_an_output_that_never_settles():
+    stimulus, vout = stepped(50, 30)
+    ringing = STEP_TIME > 25e-6
+    vout[ringing] += 20e-3 * np.sin(2 * np.pi * 1e6 * STEP_TIME[ringing])
+    up, down = step_edges(STEP_TIME, stimulus, vout, BAND)
+    assert up.settled and not down.settled
+    assert down.settle_s > 19e-6
+
+
+def test_edges_refuse_bad_input():
+    stimulus, vout = stepped(50, 30)
+    not_finite = vout.copy()
+    not_finite[100] = float("nan")
+    cases = [(None, stimulus, vout, BAND), (STEP_TIME, stimulus, vout[:-1], BAND),
+             (STEP_TIME, stimulus, not_finite, BAND), (STEP_TIME[::-1], stimulus, vout, BAND),
+             (STEP_TIME, np.full(STEP_TIME.size, 1.8), vout, BAND), (STEP_TIME, stimulus, vout, 0.0),
+             (STEP_TIME, stimulus, vout, float("nan")), (STEP_TIME, ["abc"] * STEP_TIME.size, vout, BAND)]
+    for case in cases:
+        with pytest.raises(ValueError):
+            step_edges(*case)
 
 
 # integrated noise

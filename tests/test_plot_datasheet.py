@@ -14,7 +14,7 @@ from keelgap.measure import Curvature  # noqa: E402
 ROOT = Path(__file__).parent.parent
 SCRIPT = ROOT / "scripts" / "plot_datasheet.py"
 PLOTS = ["datasheet_vout_temperature.png", "datasheet_vout_code.png", "datasheet_model.png", "datasheet_noise.png",
-         "datasheet_psrr.png", "datasheet_startup.png"]
+         "datasheet_psrr.png", "datasheet_startup.png", "datasheet_supply_step.png", "datasheet_load_step.png"]
 CODE = 15
 TEMPS = np.arange(-40.0, 125.1, 15.0)
 
@@ -29,6 +29,18 @@ def plot(*options):
 def write_rows(path, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
+
+
+def stepped(edges_at, levels, end):
+    # A stimulus that moves between levels in 100 ns, and an output on 1.2 V that jumps 20 mV the same way and decays
+    time = np.linspace(0, end, int(round(end / 10e-9)) + 1)
+    stimulus = np.full(time.size, float(levels[0]))
+    vout = np.full(time.size, 1.2)
+    for at, before, after in zip(edges_at, levels, levels[1:]):
+        stimulus += (after - before) * np.clip((time - at) / 0.1e-6, 0, 1)
+        later = time >= at
+        vout[later] += 0.02 * np.sign(after - before) * np.exp(-(time[later] - at) / 0.5e-6)
+    return zip(time, vout, stimulus)
 
 
 def synthetic_run(folder):
@@ -70,6 +82,13 @@ def synthetic_run(folder):
         vout = np.minimum(vdd, nominal * np.clip((time - 2e-6) / 8e-6, 0, 1))
         write_rows(spec / "startup" / f"tt_range_{range_high}" / "startup_wave.txt", zip(time, vout, vdd))
 
+    # Write a supply step up and back, and load steps drawn and pushed in
+    for range_high in (1, 0):
+        write_rows(spec / "supply_step" / f"tt_range_{range_high}" / "supply_step_wave.txt",
+                   stepped([5e-6, 25e-6], [1.8, 1.9, 1.8], 45e-6))
+        write_rows(spec / "load" / f"tt_range_{range_high}" / "load_wave.txt",
+                   stepped([5e-6, 25e-6, 45e-6, 65e-6], [0, 20e-6, 0, -20e-6, 0], 85e-6))
+
 
 def test_missing_run_folder_is_refused(tmp_path):
     missing = tmp_path / "no_run"
@@ -99,3 +118,33 @@ def test_garbled_spectrum_is_named(tmp_path):
     assert done.returncode != 0
     assert str(spectrum) in done.stderr
     assert not (tmp_path / "doc").exists()
+
+
+def test_missing_supply_step_is_named(tmp_path):
+    synthetic_run(tmp_path / "run")
+    wave = tmp_path / "run" / "spec" / "supply_step" / "tt_range_1" / "supply_step_wave.txt"
+    wave.unlink()
+    done = plot("--folder", str(tmp_path / "run"), "--out", str(tmp_path / "doc"))
+    assert done.returncode != 0
+    assert str(wave) in done.stderr
+    assert not (tmp_path / "doc").exists()
+
+
+def test_garbled_load_step_is_named(tmp_path):
+    synthetic_run(tmp_path / "run")
+    wave = tmp_path / "run" / "spec" / "load" / "tt_range_1" / "load_wave.txt"
+    wave.write_text("0.0 1.2 0.0\n1.0e-8 garbled 0.0\n")
+    done = plot("--folder", str(tmp_path / "run"), "--out", str(tmp_path / "doc"))
+    assert done.returncode != 0
+    assert str(wave) in done.stderr
+    assert not (tmp_path / "doc").exists()
+
+
+def test_load_step_with_missing_edges_is_named(tmp_path):
+    synthetic_run(tmp_path / "run")
+    wave = tmp_path / "run" / "spec" / "load" / "tt_range_1" / "load_wave.txt"
+    write_rows(wave, stepped([5e-6, 25e-6], [0, 20e-6, 0], 45e-6))
+    done = plot("--folder", str(tmp_path / "run"), "--out", str(tmp_path / "doc"))
+    assert done.returncode != 0
+    assert str(wave) in done.stderr
+    assert "edges" in done.stderr

@@ -68,9 +68,12 @@ def test_reader_names_the_fault():
 
 # post step
 
-def run_post(figure, folder):
+def run_post(figure, folder, range_high="1.0"):
+    environment = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
+    if range_high is not None:
+        environment["SIGNOFF_RANGE"] = range_high
     return subprocess.run([sys.executable, "-m", "keelgap.post", figure], cwd=ROOT, capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+                          env=environment)
 
 
 def figure(text, name):
@@ -92,14 +95,87 @@ def test_post_noise_of_the_rc_network(rc_folder):
     assert figure(done.stdout, "vn_uvrms") == pytest.approx(rc_noise_vrms(10, 100e3) * 1e6, rel=2e-3)
 
 
+def rc_psrr_db(frequency):
+    return -20 * math.log10(abs((10 / 11) / (1 + 1j * frequency / CORNER_HZ)))
+
+
 def test_post_psrr_of_the_rc_network(rc_folder):
     done = run_post("psrr", rc_folder)
     assert done.returncode == 0, done.stderr
-    expected = -20 * math.log10(abs((10 / 11) / (1 + 1j * 1e3 / CORNER_HZ)))
-    assert figure(done.stdout, "psrr_1k_db") == pytest.approx(expected, abs=1e-3)
+    assert figure(done.stdout, "psrr_1k_db") == pytest.approx(rc_psrr_db(1e3), abs=1e-3)
+    assert figure(done.stdout, "psrr_10k_db") == pytest.approx(rc_psrr_db(10e3), abs=1e-3)
+    assert figure(done.stdout, "psrr_100k_db") == pytest.approx(rc_psrr_db(100e3), abs=1e-2)
+
+    # The RC network rejects more at every higher frequency, so its floor is at 1 kHz
+    assert figure(done.stdout, "psrr_floor_db") == pytest.approx(rc_psrr_db(1e3), abs=1e-3)
+    assert figure(done.stdout, "psrr_floor_hz") == pytest.approx(1e3, rel=1e-6)
 
 
-@pytest.mark.parametrize("name", ["noise", "psrr"])
+def write_wave(path, time, vout, stimulus):
+    path.write_text("".join(f" {a:.9e} {b:.9e} {c:.9e}\n" for a, b, c in zip(time, vout, stimulus)))
+
+
+def stepped_wave(edges_at, levels, kicks_mv, tau=0.4e-6, end=85e-6):
+    # A stimulus that moves between levels in 100 ns from each edge time, and an
+    # output on 1.2 V that jumps by its kick at the end of each edge and decays
+    time = np.arange(0, end + 1e-12, 10e-9)
+    stimulus = np.full(time.size, float(levels[0]))
+    vout = np.full(time.size, 1.2)
+    for at, before, after, kick in zip(edges_at, levels, levels[1:], kicks_mv):
+        stimulus += (after - before) * np.clip((time - at) / 0.1e-6, 0, 1)
+        later = time >= at + 0.1e-6 - 1e-12
+        vout[later] += 1e-3 * kick * np.exp(-(time[later] - at - 0.1e-6) / tau)
+    return time, vout, stimulus
+
+
+def test_post_supply_step_takes_each_direction(tmp_path):
+    # The supply steps down first, as at 1.98 V, and the rising edge moves vout most
+    time, vout, supply = stepped_wave([5e-6, 25e-6], [1.98, 1.88, 1.98], [-20, 35], end=45e-6)
+    write_wave(tmp_path / post.SUPPLY_STEP_FILE, time, vout, supply)
+    done = run_post("supply_step", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "supply_step_up_mv") == pytest.approx(35, rel=1e-6)
+    assert figure(done.stdout, "supply_step_down_mv") == pytest.approx(20, rel=1e-6)
+    assert figure(done.stdout, "supply_step_mv") == pytest.approx(35, rel=1e-6)
+
+
+def test_post_load_takes_the_worst_edge(tmp_path):
+    # Settling of a kick k mV with tau to 0.1 % of 0.9 V takes 0.1 us + tau*ln(k/0.9)
+    kicks = [-30, 45, 25, -10]
+    time, vout, current = stepped_wave([5e-6, 25e-6, 45e-6, 65e-6], [0, 20e-6, 0, -20e-6, 0], kicks)
+    write_wave(tmp_path / post.LOAD_FILE, time, vout, current)
+    done = run_post("load", tmp_path, range_high="0")
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "load_step_mv") == pytest.approx(45, rel=1e-6)
+    assert figure(done.stdout, "load_settle_us") == pytest.approx(0.1 + 0.4 * math.log(45 / 0.9), rel=0.005)
+
+    # The same output read on the 1.2 V range settles to a wider band
+    done = run_post("load", tmp_path, range_high="1")
+    assert figure(done.stdout, "load_settle_us") == pytest.approx(0.1 + 0.4 * math.log(45 / 1.2), rel=0.005)
+
+
+def test_post_load_needs_four_edges(tmp_path):
+    time, vout, current = stepped_wave([5e-6, 25e-6], [0, 20e-6, 0], [-30, 30])
+    write_wave(tmp_path / post.LOAD_FILE, time, vout, current)
+    done = run_post("load", tmp_path)
+    assert done.returncode != 0
+    assert "four load edges" in done.stderr
+
+
+@pytest.mark.parametrize("name", ["supply_step", "load"])
+def test_post_step_needs_the_range(name, tmp_path):
+    time, vout, stimulus = stepped_wave([5e-6, 25e-6, 45e-6, 65e-6], [0, 1, 0, -1, 0], [10, 10, 10, 10])
+    write_wave(tmp_path / (post.SUPPLY_STEP_FILE if name == "supply_step" else post.LOAD_FILE), time, vout, stimulus)
+    done = run_post(name, tmp_path, range_high=None)
+    assert done.returncode != 0
+    assert "SIGNOFF_RANGE" in done.stderr
+
+
+POST_FILES = {"noise": post.NOISE_FILE, "psrr": post.PSRR_FILE, "supply_step": post.SUPPLY_STEP_FILE,
+              "load": post.LOAD_FILE}
+
+
+@pytest.mark.parametrize("name", list(POST_FILES))
 def test_post_fails_on_a_missing_file(name, tmp_path):
     done = run_post(name, tmp_path)
     assert done.returncode != 0
@@ -107,13 +183,14 @@ def test_post_fails_on_a_missing_file(name, tmp_path):
     assert " = " not in done.stdout
 
 
-@pytest.mark.parametrize("name", ["noise", "psrr"])
+@pytest.mark.parametrize("name", list(POST_FILES))
 def test_post_fails_on_a_garbled_file(name, tmp_path):
-    target = post.NOISE_FILE if name == "noise" else post.PSRR_FILE
+    target = POST_FILES[name]
     (tmp_path / target).write_text((CASES / "garbled_token.txt").read_text())
     done = run_post(name, tmp_path)
     assert done.returncode != 0
     assert target in done.stderr
+    assert " = " not in done.stdout
 
 
 def test_post_fails_on_a_band_outside_the_data(tmp_path):
