@@ -2,10 +2,11 @@
 
 * the wiring copies the keelgap top, with the loop broken at vbg
 xpnp e1 e8 0 kg_pnp_array
-xres vbg e1 e8 inp inn vtap trim4 trim3 trim2 trim1 trim0 vdd 0 kg_core_res
-xamp inp inn vbg_amp kick nbias en vdd 0 kg_error_amp
+xres vbg e1 e8 inp inn vtap trim4 trim3 trim2 trim1 trim0 vbg 0 kg_core_res
+xamp inp inn vbg_amp kick nbias nflat pflat en vdd 0 kg_error_amp
 xstart vbg kick en vdd 0 kg_startup
-xbuf vtap vout vout range nbias en vdd 0 kg_buffer
+xbias vtap nbias nflat pflat en vdd 0 kg_bias
+xbuf vtap vout vout range nflat en vdd 0 kg_buffer
 cw_vbg vbg 0 20f
 cw_e1 e1 0 10f
 cw_e8 e8 0 15f
@@ -14,6 +15,8 @@ cw_inn inn 0 5f
 cw_vtap vtap 0 15f
 cw_kick kick 0 10f
 cw_nbias nbias 0 20f
+cw_nflat nflat 0 30f
+cw_pflat pflat 0 20f
 cw_vout vout 0 20f
 cload vout 0 10p
 
