@@ -4,8 +4,10 @@ set gds build/layout/kg_error_amp.gds
 
 # The rows are centred on x = 75 um, NMOS below and PMOS in one n-well above.
 # Metal2 tracks over each row end on metal1 lines in a channel at each edge,
-# every net at the same slot on both sides. Both MIM caps cover the devices,
-# so nothing under them uses metal3 or via2.
+# every net at the same slot on both sides. Slots 1 and 2 carry c1 and c2
+# below the cascode row and kick and mirror above it. nbias runs on the left
+# only, which frees right slot 3 to bring kick down to the enable switch.
+# Both MIM caps cover the devices, so nothing under them uses metal3 or via2.
 set centre 75.0
 
 # Matching
@@ -15,9 +17,11 @@ set centre 75.0
 # gate to its own side in the same way, so the two drains and the two gates
 # are wired alike. The load rows alternate M3 and M4 drain by drain (AABB,
 # since each drain serves two fingers), starting with the other device in
-# the next row, between dummies on vdd. M7 and M8 share one row at the same
-# finger, with M8's four fingers split over both ends to keep the centroid
-# of each. M9 and the tail units share one row with a dummy at each end.
+# the next row, between dummies on vdd. The cascodes MC1 (A) and MC2 (B) are
+# four two-finger units in one row as ABBA, between dummies on vss. M7 and
+# M8 share one row at the same finger, with M8's two fingers at the two ends
+# to keep the centroid of each. M9 and the tail units share one row, the
+# five units together between dummy fingers, with a dummy at each end.
 
 proc um {value} {
     return [format %.3fum $value]
@@ -147,11 +151,12 @@ load kg_error_amp
 # Draw the supply rails
 tap_rail ps 0.5 0.4 149.5 1.2
 rect metal1 0.2 0.2 149.8 1.4
-tap_rail ns 7.55 69.55 142.45 70.15
+tap_rail ns 7.55 79.55 142.45 80.15
 
 # Place the tail row, M9 and the units as one 15-finger device
-# Strip 0 is M9's drain (nbias), odd strips are sources (vss) and the other
-# even strips are the units' drains (tail). Every gate is on nbias.
+# Finger 0 is M9 with its drain on strip 0 (nbias). Fingers 3 to 12 are the
+# five units with their drains on strips 4 to 12 (tail), and fingers 1, 2, 13
+# and 14 are dummies. Every other strip is a source on vss.
 set tail_fingers 15
 set tail_pitch 2.29
 set tail_bottom 1.8
@@ -169,28 +174,44 @@ foreach x [list [expr {$centre - $dummy_offset}] [expr {$centre + $dummy_offset}
     rect metal1 [expr {$right - 0.115}] 1.4 [expr {$right + 0.115}] $tail_bottom
 }
 set tail_track 2.9
-for {set index 0} {$index <= $tail_fingers} {incr index} {
+set tail_drains {4 6 8 10 12}
+for {set index 1} {$index <= $tail_fingers} {incr index} {
     set x [strip $tail_fingers $tail_pitch $index]
-    if {$index % 2} {
-        rect metal1 [expr {$x - 0.115}] 1.4 [expr {$x + 0.115}] $tail_bottom
-    } elseif {$index > 0} {
+    if {$index in $tail_drains} {
         via12 $x $tail_track
+    } else {
+        rect metal1 [expr {$x - 0.115}] 1.4 [expr {$x + 0.115}] $tail_bottom
     }
 }
-span 6 $tail_track 1.0
 
-# Tie M9's drain to the gate strip and take nbias out at both ends
-set first [strip $tail_fingers $tail_pitch 0]
-set last [strip $tail_fingers $tail_pitch $tail_fingers]
+# Take the tail track to the right line only
+# The left line gets tail through the pair rows, and the gap left of the
+# row lets kick climb to M10.
+to_slot right 6 [strip $tail_fingers $tail_pitch 4] $tail_track 1.0
+
+# Tie M9's gate to its drain and take nbias out to the left line
 set gate_low [expr {$tail_top + 0.16}]
 set gate_high [expr {$tail_top + 0.56}]
-rect metal1 [expr {$first - 0.115}] $gate_low [expr {$last - 0.165}] $gate_high
+set tail_gate_y [expr {$tail_top + 0.36}]
+set first [strip $tail_fingers $tail_pitch 0]
+rect metal1 [expr {$first - 0.115}] $gate_low [expr {[strip $tail_fingers $tail_pitch 1] - 0.165}] $gate_high
 rect metal1 [expr {$first - 0.115}] $tail_top [expr {$first + 0.115}] $gate_high
-set gate_y [expr {$tail_top + 0.36}]
-via12 [expr {$first + 0.4}] $gate_y
-via12 [expr {$last - 0.4}] $gate_y
-to_slot left 3 [expr {$first + 0.4}] $gate_y 0.4
-to_slot right 3 [expr {$last - 0.4}] $gate_y 0.4
+via12 [expr {$first + 0.4}] $tail_gate_y
+to_slot left 3 [expr {$first + 0.4}] $tail_gate_y 0.4
+
+# Tie each pair of inner dummies to the source strip between them
+foreach middle {2 14} {
+    set x [strip $tail_fingers $tail_pitch $middle]
+    rect metal1 [expr {$x - $tail_pitch + 0.165}] $gate_low [expr {$x + $tail_pitch - 0.165}] [expr {$tail_top + 0.39}]
+    rect metal1 [expr {$x - 0.115}] $tail_top [expr {$x + 0.115}] [expr {$tail_top + 0.39}]
+}
+
+# Strap the unit gates and take ntail out at the right edge
+set first [strip $tail_fingers $tail_pitch 3]
+set last [strip $tail_fingers $tail_pitch 13]
+rect metal1 [expr {$first + 0.165}] $gate_low [expr {$last - 0.165}] $gate_high
+via12 [expr {$last - 0.4}] $tail_gate_y
+rect metal2 [expr {$last - 0.6}] [expr {$tail_gate_y - 0.2}] 149.7 [expr {$tail_gate_y + 0.2}]
 
 # Place the input pair, each row a 20-finger device between two dummies
 # Even strips are tail and odd strips drains. Fingers 0 to 9 form the left
@@ -201,7 +222,8 @@ set pair_plan {{A B} {B A} {B A} {A B}}
 set pair_dummy [beside $pair_fingers $pair_pitch 4]
 set inp_reach {left 0 right 0}
 set inn_reach {left 0 right 0}
-set mirror_reach {left 999 right 999}
+set c1_reach {left 999 right 5.7}
+set c2_reach {left 999 right 999}
 for {set row 0} {$row < 4} {incr row} {
     set rail [expr {15.0 + 7.0 * $row}]
     set bottom [expr {$rail + 0.95}]
@@ -220,6 +242,9 @@ for {set row 0} {$row < 4} {incr row} {
 
     # Strap every source to the tail track
     set source_y [expr {$bottom + 1.6}]
+    if {$row == 0} {
+        set tail_low [expr {$source_y - 0.5}]
+    }
     for {set index 0} {$index <= $pair_fingers} {incr index 2} {
         via12 [strip $pair_fingers $pair_pitch $index] $source_y
     }
@@ -243,11 +268,12 @@ for {set row 0} {$row < 4} {incr row} {
             set drain_slot 1
             set gate_slot 4
             dict set inp_reach $side [expr {max([dict get $inp_reach $side], $gate_y)}]
+            dict set c1_reach $side [expr {min([dict get $c1_reach $side], $drain_y)}]
         } else {
             set drain_slot 2
             set gate_slot 5
             dict set inn_reach $side [expr {max([dict get $inn_reach $side], $gate_y)}]
-            dict set mirror_reach $side [expr {min([dict get $mirror_reach $side], $drain_y)}]
+            dict set c2_reach $side [expr {min([dict get $c2_reach $side], $drain_y)}]
         }
         if {$side eq "left"} {
             to_slot left $drain_slot [strip $pair_fingers $pair_pitch [expr {$last - 1}]] $drain_y 1.0
@@ -272,8 +298,101 @@ rect metal2 1.3 [expr {$inp_y - 0.25}] [expr {[slot right 4] + 0.25}] [expr {$in
 via12 [slot left 4] $inp_y
 via12 [slot right 4] $inp_y
 
+# Place the cascodes, four two-finger units as ABBA between two dummies
+# MC1 and MC2 share no terminal but the gate, so every unit is a device of
+# its own. Its outer strips are sources (c1 or c2), the middle one the drain.
+set cascode_bottom 44.45
+set cascode_top [expr {$cascode_bottom + 5.0}]
+set cascode_y [origin $cascode_bottom 5 ntop]
+set unit_pitch 3.14
+set c1_track [expr {$cascode_bottom + 0.8}]
+set c2_track [expr {$cascode_bottom + 2.0}]
+set kick_track [expr {$cascode_bottom + 3.2}]
+set mirror_track [expr {$cascode_bottom + 4.4}]
+set count {A 0 B 0}
+foreach piece {A B B A} index {0 1 2 3} {
+    set x [expr {$centre + ($index - 1.5) * $unit_pitch}]
+    dict incr count $piece
+    device XC$piece[dict get $count $piece] sky130_fd_pr__nfet_01v8_lvt {w 5 l 1 nf 2 guard 0 botc 0} $x $cascode_y
+    if {$piece eq "A"} {
+        set source $c1_track
+        set drain $kick_track
+    } else {
+        set source $c2_track
+        set drain $mirror_track
+    }
+    via12 [expr {$x - 1.29}] $source
+    via12 [expr {$x + 1.29}] $source
+    via12 $x $drain
+}
+foreach side {left right} sign {-1 1} {
+    set x [expr {$centre + $sign * (1.5 * $unit_pitch + 2.495)}]
+    device DC$side sky130_fd_pr__nfet_01v8_lvt {w 5 l 1 nf 1 guard 0 botc 0} $x $cascode_y
+    dummy_tie [expr {$x - 0.645}] [expr {$x + 0.645}] $cascode_top 0.16
+    foreach strip_x [list [expr {$x - 0.645}] [expr {$x + 0.645}]] {
+        rect metal1 [expr {$strip_x - 0.115}] 43.6 [expr {$strip_x + 0.115}] $cascode_bottom
+    }
+}
+
+# Run the four tracks out to both channels, and kick on to right line 3
+span 1 $c1_track 0.5
+span 2 $c2_track 0.5
+span 1 $kick_track 0.5
+to_slot right 3 [slot right 1] $kick_track 0.5
+span 2 $mirror_track 0.5
+
+# Strap the cascode gates (vcas)
+set first [expr {$centre - 1.5 * $unit_pitch - 1.29}]
+set last [expr {$centre + 1.5 * $unit_pitch + 1.29}]
+set vcas_y [expr {$cascode_top + 0.36}]
+rect metal1 [expr {$first + 0.165}] [expr {$cascode_top + 0.16}] [expr {$last - 0.165}] [expr {$cascode_top + 0.56}]
+via12 [expr {$first + 0.365}] $vcas_y
+via12 [expr {$last - 0.365}] $vcas_y
+
+# Place MR left of the cascodes with its gates at the bottom
+# Its own n-well reaches up into the load well, and its sources rise to the
+# first load rail.
+set mr_x 45.0
+set mr_bottom 44.65
+set mr_top [expr {$mr_bottom + 8.0}]
+set mr_pitch 4.29
+device XMR sky130_fd_pr__pfet_01v8_lvt {w 8 l 4 nf 4 guard 0 topc 0} $mr_x [origin $mr_bottom 8 pbottom]
+for {set index 0} {$index <= 4} {incr index} {
+    set x [expr {$mr_x + ($index - 2) * $mr_pitch}]
+    if {$index % 2} {
+        via12 $x $vcas_y
+    } else {
+        rect metal1 [expr {$x - 0.115}] $mr_top [expr {$x + 0.115}] 53.0
+    }
+}
+
+# Strap MR's gates and take pflat out at the left edge
+set first [expr {$mr_x - 2 * $mr_pitch}]
+set last [expr {$mr_x + 2 * $mr_pitch}]
+set pflat_y [expr {$mr_bottom - 0.405}]
+rect metal1 [expr {$first + 0.165}] [expr {$mr_bottom - 0.605}] [expr {$last - 0.165}] [expr {$mr_bottom - 0.205}]
+via12 [expr {$first + 0.365}] $pflat_y
+rect metal2 0.4 [expr {$pflat_y - 0.2}] [expr {$first + 0.565}] [expr {$pflat_y + 0.2}]
+
+# Place MCB right of the cascodes, a diode on vcas with its source on tail
+set mcb_x 90.0
+set mcb_top [expr {$cascode_bottom + 0.5}]
+set mcb_tail_y 44.2
+device XMCB sky130_fd_pr__nfet_01v8 {w 0.5 l 4 nf 1 guard 0 botc 0} $mcb_x [origin $cascode_bottom 0.5 ntop]
+set source [expr {$mcb_x - 2.145}]
+set drain [expr {$mcb_x + 2.145}]
+rect metal1 [expr {$source - 0.115}] [expr {$mcb_tail_y - 0.2}] [expr {$source + 0.115}] $mcb_top
+via12 $source $mcb_tail_y
+to_slot right 6 $source $mcb_tail_y 0.4
+rect metal1 [expr {$source + 0.165}] [expr {$mcb_top + 0.16}] [expr {$drain + 0.115}] [expr {$mcb_top + 0.39}]
+rect metal1 [expr {$drain - 0.115}] $mcb_top [expr {$drain + 0.115}] [expr {$vcas_y + 0.2}]
+via12 $drain $vcas_y
+
+# Join MR's drains, the cascode gates and MCB on one vcas track
+rect metal2 [expr {$mr_x - $mr_pitch - 0.2}] [expr {$vcas_y - 0.2}] [expr {$drain + 0.2}] [expr {$vcas_y + 0.2}]
+
 # Draw the n-well for the load and output rows
-rect nwell 6.0 44.0 144.0 70.5
+rect nwell 6.0 51.0 144.0 80.5
 
 # Place the mirror load, four rows of 30 fingers with dummies 0 and 29
 # Even strips 2 to 28 are drains, A (mirror, M3) and B (kick, M4) in turn.
@@ -281,7 +400,7 @@ rect nwell 6.0 44.0 144.0 70.5
 set load_fingers 30
 set load_pitch 4.29
 for {set row 0} {$row < 4} {incr row} {
-    set rail [expr {44.5 + 5.0 * $row}]
+    set rail [expr {53.0 + 5.0 * $row}]
     set bottom [expr {$rail + 0.95}]
     set top [expr {$bottom + 3.0}]
     tap_rail ns 7.55 $rail 142.45 [expr {$rail + 0.6}]
@@ -322,48 +441,53 @@ for {set row 0} {$row < 4} {incr row} {
     rect metal1 [expr {$last + 0.165}] $gate_low [expr {$outer + 0.115}] [expr {$top + 0.435}]
 }
 
-# Place the output row, 58 fingers with dummies 0 and 57
-# Even strips 2 and 56 are M8's drains (nbias) and 4 to 54 are M7's (vbg).
-set out_fingers 58
+# Place the output row, 54 fingers between two dummies
+# Strips 0 and 54 are M8's drains (nbias), the other even strips M7's (vbg)
+# and the odd strips sources.
+set out_fingers 54
 set out_pitch 2.29
-set rail 64.5
+set rail 73.0
 set bottom [expr {$rail + 0.95}]
-set top [expr {$bottom + 3.0}]
+set top [expr {$bottom + 4.5}]
 tap_rail ns 7.55 $rail 142.45 [expr {$rail + 0.6}]
-device XO sky130_fd_pr__pfet_01v8_lvt {w 3 l 2 nf 58 guard 0 botc 0} $centre [origin $bottom 3 ptop]
-set nbias_y [expr {$bottom + 0.7}]
-set vbg_y [expr {$bottom + 2.0}]
+set out_y [origin $bottom 4.5 ptop]
+device XO sky130_fd_pr__pfet_01v8_lvt {w 4.5 l 2 nf 54 guard 0 botc 0} $centre $out_y
+set dummy_offset [beside $out_fingers $out_pitch 2]
+foreach side {left right} sign {-1 1} {
+    set x [expr {$centre + $sign * $dummy_offset}]
+    device DO$side sky130_fd_pr__pfet_01v8_lvt {w 4.5 l 2 nf 1 guard 0 botc 0} $x $out_y
+    dummy_tie [expr {$x - 1.145}] [expr {$x + 1.145}] $top 0.205
+    foreach strip_x [list [expr {$x - 1.145}] [expr {$x + 1.145}]] {
+        rect metal1 [expr {$strip_x - 0.115}] [expr {$rail + 0.6}] [expr {$strip_x + 0.115}] $bottom
+    }
+}
+set nbias_y [expr {$bottom + 0.9}]
+set vbg_y [expr {$bottom + 2.9}]
 for {set index 0} {$index <= $out_fingers} {incr index} {
     set x [strip $out_fingers $out_pitch $index]
-    if {$index % 2 || $index == 0 || $index == $out_fingers} {
+    if {$index % 2} {
         rect metal1 [expr {$x - 0.115}] [expr {$rail + 0.6}] [expr {$x + 0.115}] $bottom
-    } elseif {$index == 2 || $index == 56} {
+    } elseif {$index == 0 || $index == $out_fingers} {
         via12 $x $nbias_y
     } else {
         via12 $x $vbg_y
     }
 }
-to_slot left 3 [strip $out_fingers $out_pitch 2] $nbias_y 0.8
-to_slot right 3 [strip $out_fingers $out_pitch 56] $nbias_y 0.8
-rect metal2 [expr {[strip $out_fingers $out_pitch 4] - 0.2}] [expr {$vbg_y - 0.5}] 148.7 [expr {$vbg_y + 0.5}]
 
-# Take the output gates out to both kick lines and tie the dummies
-set first [strip $out_fingers $out_pitch 1]
-set last [strip $out_fingers $out_pitch 57]
-set gate_low [expr {$top + 0.205}]
+# Join both M8 drains to the left nbias line and run vbg out to the right
+to_slot left 3 [strip $out_fingers $out_pitch $out_fingers] $nbias_y 0.8
+rect metal2 [expr {[strip $out_fingers $out_pitch 2] - 0.2}] [expr {$vbg_y - 0.6}] 148.7 [expr {$vbg_y + 0.6}]
+
+# Take the output gates out to both kick lines
+set first [strip $out_fingers $out_pitch 0]
+set last [strip $out_fingers $out_pitch $out_fingers]
 set gate_high [expr {$top + 0.605}]
 set gate_y [expr {$top + 0.405}]
-rect metal1 [expr {$first + 0.165}] $gate_low [expr {$last - 0.165}] $gate_high
+rect metal1 [expr {$first + 0.165}] [expr {$top + 0.205}] [expr {$last - 0.165}] $gate_high
 via12 [expr {$first + 0.365}] $gate_y
 via12 [expr {$last - 0.365}] $gate_y
 to_slot left 1 [expr {$first + 0.365}] $gate_y 0.4
 to_slot right 1 [expr {$last - 0.365}] $gate_y 0.4
-set outer [strip $out_fingers $out_pitch 0]
-rect metal1 [expr {$outer - 0.115}] $top [expr {$outer + 0.115}] [expr {$top + 0.435}]
-rect metal1 [expr {$outer - 0.115}] $gate_low [expr {$first - 0.165}] [expr {$top + 0.435}]
-set outer [strip $out_fingers $out_pitch 58]
-rect metal1 [expr {$outer - 0.115}] $top [expr {$outer + 0.115}] [expr {$top + 0.435}]
-rect metal1 [expr {$last + 0.165}] $gate_low [expr {$outer + 0.115}] [expr {$top + 0.435}]
 set kick_top $gate_high
 
 # Place the enable logic at the lower left
@@ -415,44 +539,47 @@ via12 $m10 $logic_gate
 rect metal2 [expr {$m11 - 0.2}] [expr {$logic_gate - 0.15}] [expr {$inverter2 - 0.25}] [expr {$logic_gate + 0.15}]
 rect metal2 [expr {$inverter2 + 0.07}] [expr {$logic_gate - 0.15}] [expr {$m10 + 0.2}] [expr {$logic_gate + 0.15}]
 
-# Connect M11's drain to nbias, M10's to kick and the island's tap to vdd
+# Connect M11's drain to nbias and the island's tap to vdd
 via12 [expr {$m11 + 0.22}] [expr {$logic_n + 0.5}]
 to_slot left 3 [expr {$m11 + 0.22}] [expr {$logic_n + 0.5}] 0.3
-via12 [expr {$m10 + 0.22}] [expr {$logic_p + 0.5}]
-rect metal2 [expr {$m10 + 0.07}] [expr {$logic_p + 0.35}] [expr {$m10 + 0.37}] 11.4
-to_slot left 1 [expr {$m10 + 0.22}] 11.2 0.4
 via12 12.8 10.3
 to_slot left 7 12.8 10.3 0.3
 
-# Place the nulling resistor below CC, kick end to the right kick line
-device XRZ sky130_fd_pr__res_high_po_1p41 {l 20 guard 0} 110.0 5.7 90
-via12 121.0 5.7
-to_slot right 1 121.0 5.7 0.5
+# Bring kick to M10's drain from right line 3, under the tail track
+set kick_x 21.5
+set kick_low 1.9
+via12 [expr {$m10 + 0.22}] [expr {$logic_p + 0.5}]
+rect metal2 [expr {$m10 + 0.02}] [expr {$logic_p + 0.3}] [expr {$kick_x + 0.2}] [expr {$logic_p + 0.7}]
+rect metal2 [expr {$kick_x - 0.2}] [expr {$kick_low - 0.2}] [expr {$kick_x + 0.2}] [expr {$logic_p + 0.7}]
+to_slot right 3 $kick_x $kick_low 0.4
 
-# Tie the other end up to CC's bottom plate (zero) outside the cap
-set zero_x 99.0
-via12 $zero_x 5.7
-rect metal2 [expr {$zero_x - 0.4}] 5.3 [expr {$zero_x + 0.4}] 6.1
-cut via2 $zero_x 5.7 0.4
-rect metal3 [expr {$zero_x - 0.5}] 5.2 [expr {$zero_x + 0.5}] 8.3
+# Tie CC's bottom plate (c1) to the right c1 line below the cap
+set cc_bottom 13.0
+set c1_x 99.0
+to_slot right 1 $c1_x 5.7 0.8
+rect metal2 [expr {$c1_x - 0.4}] 5.3 [expr {$c1_x + 0.4}] 6.1
+cut via2 $c1_x 5.7 0.4
+rect metal3 [expr {$c1_x - 0.5}] 5.2 [expr {$c1_x + 0.5}] [expr {$cc_bottom + 0.3}]
 
 # Draw the channel lines
 # Slot 0 is vss beside the NMOS rows and vdd beside the PMOS rows, and slot 7
 # brings vdd to the logic.
 foreach side {left right} {
     channel $side 0 0.2 43.6
-    channel $side 0 44.5 70.2
-    channel $side 2 [expr {[dict get $mirror_reach $side] - 0.5}] 63.05
+    channel $side 0 53.0 80.2
+    channel $side 1 [expr {[dict get $c1_reach $side] - 0.5}] [expr {$c1_track + 0.25}]
+    channel $side 1 [expr {$kick_track - 0.25}] $kick_top
+    channel $side 2 [expr {[dict get $c2_reach $side] - 0.5}] [expr {$c2_track + 0.25}]
+    channel $side 2 [expr {$mirror_track - 0.25}] [expr {$mirror_y + 0.4}]
     channel $side 4 13.9 [expr {[dict get $inp_reach $side] + 0.2}]
     channel $side 5 12.9 [expr {[dict get $inn_reach $side] + 0.2}]
-    channel $side 6 2.4 $tail_reach
 }
-channel left 1 11.0 $kick_top
-channel right 1 5.2 $kick_top
+channel left 6 $tail_low $tail_reach
+channel right 6 2.4 [expr {$mcb_tail_y + 0.25}]
 channel left 3 5.45 [expr {$nbias_y + 0.4}]
-channel right 3 11.96 [expr {$nbias_y + 0.4}]
-channel left 7 10.15 70.2
-rect metal1 0.55 69.5 [slot left 0] 70.2
+channel right 3 [expr {$kick_low - 0.25}] [expr {$kick_track + 0.25}]
+channel left 7 10.15 80.2
+rect metal1 0.55 79.5 [slot left 0] 80.2
 
 # Place the MIM caps over the devices
 # The generator's check clamps a side to 30 um, which no rule requires, so
@@ -464,7 +591,7 @@ set cc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 66 l 66]
 box values [um 3.3] [um 1.0] [um 3.3] [um 1.0]
 getcell $cb
 identify XCB
-box values [um 80.3] [um 8.0] [um 80.3] [um 8.0]
+box values [um 80.3] [um $cc_bottom] [um 80.3] [um $cc_bottom]
 getcell $cc h
 identify XCC
 
@@ -489,11 +616,13 @@ foreach {x y left right} [list 1.7 $inp_y 1.3 5.0 148.3 $vbg_y 146.0 148.7] {
 pin inp metal2 1 1.3 [expr {$inp_y - 0.4}] 2.1 [expr {$inp_y + 0.4}]
 pin inn metal2 2 [expr {[slot left 5] - 0.25}] [expr {$inn_y - 0.25}] 4.0 [expr {$inn_y + 0.25}]
 pin vbg metal2 3 147.9 [expr {$vbg_y - 0.4}] 148.7 [expr {$vbg_y + 0.4}]
-pin kick metal1 4 [expr {[slot left 1] - 0.25}] 20.0 [expr {[slot left 1] + 0.25}] 21.0
+pin kick metal1 4 [expr {[slot left 1] - 0.25}] 50.5 [expr {[slot left 1] + 0.25}] 51.5
 pin nbias metal1 5 [expr {[slot left 3] - 0.25}] 8.0 [expr {[slot left 3] + 0.25}] 9.0
-pin en metal1 6 [expr {[lindex $inverters 0] - 0.145}] [expr {$logic_n + 1.16}] [expr {[lindex $inverters 0] + 0.145}] [expr {$logic_p - 0.205}]
-pin vdd metal1 7 60.0 69.5 90.0 70.2
-pin vss metal1 8 60.0 0.2 90.0 1.4
+pin ntail metal2 6 148.9 [expr {$tail_gate_y - 0.2}] 149.7 [expr {$tail_gate_y + 0.2}]
+pin pflat metal2 7 0.4 [expr {$pflat_y - 0.2}] 1.2 [expr {$pflat_y + 0.2}]
+pin en metal1 8 [expr {[lindex $inverters 0] - 0.145}] [expr {$logic_n + 1.16}] [expr {[lindex $inverters 0] + 0.145}] [expr {$logic_p - 0.205}]
+pin vdd metal1 9 60.0 79.5 90.0 80.2
+pin vss metal1 10 60.0 0.2 90.0 1.4
 
 # Write the GDS
 file mkdir [file dirname $gds]
