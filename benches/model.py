@@ -32,8 +32,8 @@ BUFFER_INPUTS_V = (0.78, 0.82)
 OFFSET_TEMP_C = 27.0
 DRAWS = 20
 NOISE_SWEEP = "dec 20 10 100k"
-NOISE_GROUPS = {"xamp": "amplifier", "xres": "resistors", "xpnp": "pnp", "xstart": "startup"}
-CORE_CELLS = {"amplifier": ["kg_error_amp"], "core": ["kg_pnp_array", "kg_core_res"]}
+NOISE_GROUPS = {"xamp": "amplifier", "xres": "resistors", "xpnp": "pnp", "xstart": "startup", "xbias": "bias"}
+CORE_CELLS = {"amplifier": ["kg_error_amp", "kg_bias"], "core": ["kg_pnp_array", "kg_core_res"]}
 
 CORE_SWEEP = "core_c{:02d}.txt"
 CORE_OFFSET = "core_offset.txt"
@@ -63,10 +63,11 @@ def core_deck(header, cells, vdd, code, control):
     for bit, level in zip(trim.BITS, trim.code_levels(code, vdd)):
         lines += [f"v{bit} {bit}_drive 0 dc {level}", f"r{bit} {bit}_drive {bit} {trim.PIN_OHMS}"]
     lines += ["xpnp e1 e8 0 kg_pnp_array",
-              "xres vbg e1 e8 inp_tap inn vtap trim4 trim3 trim2 trim1 trim0 vdd 0 kg_core_res",
+              "xres vbg e1 e8 inp_tap inn vtap trim4 trim3 trim2 trim1 trim0 vbg 0 kg_core_res",
               "vos inp_tap inp dc 0 ac 1",
-              "xamp inp inn vbg kick nbias en vdd 0 kg_error_amp",
-              "xstart vbg kick en vdd 0 kg_startup", ""]
+              "xamp inp inn vbg kick nbias nflat pflat en vdd 0 kg_error_amp",
+              "xstart vbg kick en vdd 0 kg_startup",
+              "xbias vtap nbias nflat pflat en vdd 0 kg_bias", ""]
     return "\n".join(lines + control + [".end"]) + "\n"
 
 
@@ -128,7 +129,7 @@ def core_control(vdd, corner_temp, with_offsets):
     for code in FIT_CODES:
         lines += [f"echo model core sweep code {code}", *trim.code_setting(code, vdd), "destroy all",
                   f"dc temp {TEMPS[0]:g} {TEMPS[-1]:g} {trim.STEP:g}", *trim.stop_unless_done(f"core sweep at code {code}"),
-                  f"wrdata {CORE_SWEEP.format(code)} v(vbg) v(vtap) v(nbias)"]
+                  f"wrdata {CORE_SWEEP.format(code)} v(vbg) v(vtap) v(nflat)"]
     return lines + [".endc"]
 
 
@@ -158,7 +159,7 @@ def simulate(folder, name, deck):
 # Results on disk
 
 def read_core_sweep(path):
-    """Temperature, vbg, vtap and nbias of one core sweep."""
+    """Temperature, vbg, vtap and the buffer's bias (nflat) of one core sweep."""
     table = read_table(path, 4)
     if table.shape[0] != TEMPS.size or not np.allclose(table[:, 0], TEMPS, rtol=0, atol=1e-6):
         raise InputFileError(path, f"holds {table.shape[0]} temperatures, expected {TEMPS.size} from -40 to 125 C")

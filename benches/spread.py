@@ -18,6 +18,7 @@ BLOCKS = {
     "amp": "kg_error_amp",
     "buf": "kg_buffer",
     "start": "kg_startup",
+    "bias": "kg_bias",
 }
 SUBCKT = re.compile(r"^(\.subckt\s+(\S+).*(?:\n\+.*)*)", re.I | re.M)
 VOUT = re.compile(r"^\s*v\(vout\)\s*=\s*(\S+)", re.M)

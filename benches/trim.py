@@ -27,18 +27,37 @@ PIN_OHMS = 1e3
 SUPPLY_OHMS = 1.0
 BITS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 
-# Every DC point of the reference with its core extracted costs about 0.5 s
-# to 1 s, because each one needs gmin stepping, so every sweep takes 15 C steps. On a
-# curvature of 15 ppm/C that reads the box TC at most 0.2 ppm/C low.
+# Sweeps take 15 C steps. On a curvature of 15 ppm/C that reads the box TC at
+# most 0.2 ppm/C low.
 STEP = 15.0
 TEMPS = np.arange(-40.0, 125.1, STEP)
 
 DECK = "trim.sp"
 LOG = "ngspice.log"
+START_DECK = "start.sp"
+START_LOG = "start.log"
+START_POINT = "op_start.txt"
+NODESETS = "nodesets.inc"
 OPERATING_POINTS = "op_27c.txt"
 CHECKED = "checked.txt"
 FINAL = "final.txt"
 SCRIPT = "stage{}.ngs"
+
+# Newton stalls on the pnp emitters. It raises a junction voltage only in
+# small limited steps, so from 0 V, or from the 27 C solution at -40 C, the
+# emitters never climb to their Vbe before the iteration limit, while from
+# above they settle in a few iterations. Each search therefore solves the
+# middle code once and starts every later point from that solution, with the
+# emitters set to where they would be at the coldest temperature. The core
+# resistor string and its switch tree are left out, because a code change
+# strands their nodes away from the old path.
+NODESET_SKIP = re.compile(r"#|branch|^i\(|^xtop\.xres\.|^xtop\.in[pn]$|^(supply|vdd|en|range|trim\d)(_drive)?$")
+EMITTERS = ("xtop.e1", "xtop.e8")
+BANDGAP_V = 1.17
+
+# Newton near this core converges slowly, so a point that meets the default
+# tolerance can still be 0.1 mV off and the curves wobble. The search tightens it.
+RELTOL = 1e-6
 
 # Lines of the ngspice log that void the search. A transient operating point
 # counts as a failure because the core can settle there in its off state.
@@ -60,8 +79,9 @@ def sweep_file(range_high, code):
 
 # Deck and control commands
 
-def netlist(header, cells, vdd):
+def netlist(header, cells, vdd, nodesets=None):
     lines = ["* Keelgap trim search", f".include {header}", f".include {cells}", f".include {TOP}", "",
+             *([f".include {nodesets}"] if nodesets else []),
              f"vsupply supply 0 dc {vdd}", f"rsupply supply vdd {SUPPLY_OHMS}",
              f"ven en_drive 0 dc {vdd}", f"ren en_drive en {PIN_OHMS}",
              f"vrange range_drive 0 dc {vdd}", f"rrange range_drive range {PIN_OHMS}"]
@@ -111,13 +131,34 @@ def call_back(folder, stage):
             f"source {folder / SCRIPT.format(stage)}"]
 
 
+def start_point(vdd):
+    # KLU solves each point in less than half the time of the default solver,
+    # but ngspice refuses it for noise, so the decks with a noise run keep the default.
+    where = f"start range 1 code {MID_CODE}"
+    return [".control", f"option klu reltol={RELTOL:g}", f"echo trim {where}", *setting(1, MID_CODE, vdd),
+            "option temp=27", "op", *stop_unless_done(where), f"print all > {START_POINT}", ".endc", ".end"]
+
+
+def write_nodesets(folder):
+    found = {}
+    for line in (folder / START_POINT).read_text(errors="replace").splitlines():
+        match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match and not NODESET_SKIP.search(match.group(1)):
+            found[match.group(1)] = float(match.group(2))
+    if not any(name == "xtop.vbg" for name in found):
+        raise SearchFailed(f"{START_POINT} holds no vbg, so the start point was not written")
+    # Move each emitter along Vbe = Vg - (Vg - Vbe0) T / T0 to the coldest temperature
+    for name in EMITTERS:
+        if name not in found:
+            raise SearchFailed(f"{START_POINT} holds no {name}")
+        found[name] = BANDGAP_V - (BANDGAP_V - found[name]) * (TEMPS[0] + KELVIN) / (27.0 + KELVIN)
+    lines = [f".nodeset v({name})={value:.9g}" for name, value in found.items()]
+    (folder / NODESETS).write_text("\n".join(lines) + "\n")
+    return len(lines)
+
+
 def stage_one(vdd, folder):
-    # Skip the direct Newton attempt at each point. It fails on this circuit
-    # before every gmin stepping and costs 40 % of the run, and skipping it
-    # moves no result by more than 0.1 uV. KLU solves each point in less than
-    # half the time of the default solver and gives the same figures, but
-    # ngspice refuses it for noise, so the decks with a noise run keep the default.
-    lines = [".control", "set appendwrite", "set wr_singlescale", "option noopiter", "option klu"]
+    lines = [".control", "set appendwrite", "set wr_singlescale", f"option klu reltol={RELTOL:g}"]
     for code in CODES:
         lines += operating_point(1, int(code), vdd)
     lines += operating_point(0, MID_CODE, vdd)
@@ -253,13 +294,27 @@ def run_deck(folder, deck, log):
         raise SearchFailed(f"{deck}: ngspice exited with code {done.returncode}")
 
 
+def gmin_points(folder, log):
+    text = (folder / log).read_text(errors="replace")
+    return len(re.findall(r"^Note: Starting dynamic gmin stepping", text, re.M))
+
+
 def run_ngspice(folder, header, cells, vdd):
     write_spiceinit(folder)
-    (folder / DECK).write_text("\n".join(netlist(header, cells, vdd) + stage_one(vdd, folder)) + "\n")
-    stale = [OPERATING_POINTS, CHECKED, FINAL, SCRIPT.format(2), SCRIPT.format(3)]
+    stale = [START_POINT, NODESETS, OPERATING_POINTS, CHECKED, FINAL, SCRIPT.format(2), SCRIPT.format(3)]
     for path in [*(folder / name for name in stale), *folder.glob("sweep_r*.txt")]:
         path.unlink(missing_ok=True)
+
+    # Solve the middle code from cold, then start every point of the search from it
+    (folder / START_DECK).write_text("\n".join(netlist(header, cells, vdd) + start_point(vdd)) + "\n")
+    run_deck(folder, START_DECK, START_LOG)
+    count = write_nodesets(folder)
+    print(f"start point solved, {count} nodesets")
+
+    (folder / DECK).write_text("\n".join(netlist(header, cells, vdd, NODESETS) + stage_one(vdd, folder)) + "\n")
     run_deck(folder, DECK, LOG)
+    print(f"gmin stepping: {gmin_points(folder, START_LOG)} at the start point, "
+          f"{gmin_points(folder, LOG)} in the search")
 
 
 def search(folder, header, cells, vdd):

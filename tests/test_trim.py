@@ -83,3 +83,24 @@ def test_a_missing_low_range_middle_code_fails(tmp_path):
     (tmp_path / trim.OPERATING_POINTS).write_text("".join(f" 1.0 {100 + code} 1.2\n" for code in range(32)))
     with pytest.raises(trim.SearchFailed, match="range 0 code 16"):
         trim.read_operating_points(tmp_path)
+
+
+def test_nodesets_skip_the_string_and_move_the_emitters(tmp_path):
+    (tmp_path / trim.START_POINT).write_text("vout = 1.2\nxtop.vbg = 1.22\nxtop.e1 = 0.75\nxtop.e8 = 0.70\n"
+                                             "xtop.xres.sel0_1 = 0.85\nxtop.inn = 0.85\ntrim4 = 1.8\n"
+                                             "m.xtop.xamp.xm1.msky130_fd_pr__nfet_01v8#body = 0\nvsupply#branch = -1e-4\n")
+    count = trim.write_nodesets(tmp_path)
+    text = (tmp_path / trim.NODESETS).read_text()
+    print(text)
+    assert count == 4
+    assert "xres" not in text and "inn" not in text and "trim4" not in text and "#" not in text
+    cold = (trim.TEMPS[0] + 273.15) / 300.15
+    emitter = float(text.split("v(xtop.e1)=")[1].split()[0])
+    assert emitter == pytest.approx(trim.BANDGAP_V - (trim.BANDGAP_V - 0.75) * cold)
+    assert emitter > 0.75
+
+
+def test_a_start_point_without_vbg_fails(tmp_path):
+    (tmp_path / trim.START_POINT).write_text("vout = 1.2\n")
+    with pytest.raises(trim.SearchFailed, match="vbg"):
+        trim.write_nodesets(tmp_path)
