@@ -32,15 +32,17 @@ erange range_drive 0 vsupply 0 {range}
 rrange range_drive range 1k
 .param code=16
 .include benches/trim_code.inc
+vcode code_probe 0 {code}
 cload vout 0 10p
 
 .control
-save v(vout) v(fb) v(range) v(vdd) vinj#branch
+save v(vout) v(fb) v(range) v(vdd) v(code_probe) vinj#branch
 
 * refuse an operating point in the zero-current state
+* Each code moves the output by about 0.21 % of nominal from code 16.
 op
 let vout_op = v(vout)
-let nominal = 0.9 + 0.3 * (v(range) gt 0.5 * v(vdd))
+let nominal = (0.9 + 0.3 * (v(range) gt 0.5 * v(vdd))) * (1 + 0.0021 * (v(code_probe) - 16))
 if abs(vout_op - nominal) gt 0.05 * nominal
   echo "error: operating point has vout = $&vout_op V"
   quit 1
