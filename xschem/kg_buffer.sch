@@ -232,9 +232,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 mult=1}
-T {cascodes, wide and short
-for gm: the Cc current
-enters at c1} -160 -480 0 0 0.2 0.2 {}
+T {wide, short cascodes for gm,
+Cc enters at c1} -160 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 -400 0 0 {name=MC1
 W=80
 L=0.5
@@ -325,6 +324,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 mult=1}
+T {1:1 bias mirror} 540 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 700 -700 0 0 {name=MPC
 W=4
 L=4
@@ -364,6 +364,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 mult=1}
+T {W4 diodes keep vcas
+at 1.3 V at ss_cold} 740 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 900 -100 0 0 {name=MVD
 W=1
 L=0.5
@@ -417,7 +419,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 mult=1}
-T {sink, three 5 uA nbias units;
+T {sink, three 5 uA nbias units,
 the string adds 12 to 16 uA} 1440 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1600 200 0 0 {name=MS2
 W=10
@@ -465,8 +467,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -400 200 0 0 {name=CV model=cap_mim_m3_1 W=32 
 T {2.1 pF, holds vin against
 the pair gate coupling} -360 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2300 -700 0 0 {name=RF1 model=res_high_po_2p85 L=74 mult=1 spiceprefix=X}
-T {string, nine 8.5k units; low R
-for noise, and it helps the sink} 2340 -780 0 0 0.2 0.2 {}
+T {string, nine 8.5k units,
+low R for noise and sink current} 2340 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2300 -600 0 0 {name=RF2 model=res_high_po_2p85 L=74 mult=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2300 -500 0 0 {name=RF3 model=res_high_po_2p85 L=74 mult=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2300 -400 0 0 {name=RF4 model=res_high_po_2p85 L=74 mult=1 spiceprefix=X}
