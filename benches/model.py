@@ -36,6 +36,8 @@ NOISE_GROUPS = {"xamp": "amplifier", "xres": "resistors", "xpnp": "pnp", "xstart
 CORE_CELLS = {"amplifier": ["kg_error_amp", "kg_bias"], "core": ["kg_pnp_array", "kg_core_res"]}
 
 CORE_SWEEP = "core_c{:02d}.txt"
+CORE_START = "core_start.txt"
+CORE_NODESETS = "core_nodesets{}.inc"
 CORE_OFFSET = "core_offset.txt"
 CORE_NOISE = "core_noise.txt"
 CORE_NOISE_TOTALS = "core_noise_totals.txt"
@@ -125,12 +127,30 @@ def core_control(vdd, corner_temp, with_offsets):
             lines += [f"alter vos dc={offset}", "op", *trim.stop_unless_done(f"core offset {offset} V"),
                       f"let point = {point}", f"wrdata {CORE_OFFSET} point v(vtap)"]
         lines.append("alter vos dc=0")
-    lines.append("option klu")
-    for code in FIT_CODES:
-        lines += [f"echo model core sweep code {code}", *trim.code_setting(code, vdd), "destroy all",
-                  f"dc temp {TEMPS[0]:g} {TEMPS[-1]:g} {trim.STEP:g}", *trim.stop_unless_done(f"core sweep at code {code}"),
-                  f"wrdata {CORE_SWEEP.format(code)} v(vbg) v(vtap) v(nflat)"]
+
+    # Keep the middle code's solution, from which the sweeps start as in the trim search
+    lines += ["option klu", "echo model core start", *trim.code_setting(trim.MID_CODE, vdd), "destroy all",
+              "option temp=27", "op", *trim.stop_unless_done("core start"), f"print all > {CORE_START}"]
     return lines + [".endc"]
+
+
+def core_points(vdd):
+    lines = []
+    for code in FIT_CODES:
+        where = f"core point code {code}"
+        lines += [f"echo model {where}", *trim.code_setting(code, vdd), "destroy all", "option temp=27", "op",
+                  *trim.stop_unless_done(where), f"print all > {trim.TREE_FILE.format(code)}"]
+    return lines
+
+
+def core_sweep(vdd, code, cold):
+    where = f"core sweep code {code}"
+    lines = [f"echo model {where}", *trim.code_setting(code, vdd)]
+    if cold:
+        lines += ["destroy all", f"option temp={TEMPS[0]:g}", "op", *trim.stop_unless_done(f"core cold point code {code}"),
+                  f"print all > {trim.COLD_POINT}"]
+    return lines + ["destroy all", f"dc temp {TEMPS[0]:g} {TEMPS[-1]:g} {trim.STEP:g}", *trim.stop_unless_done(where),
+                    f"wrdata {CORE_SWEEP.format(code)} v(vbg) v(vtap) v(nflat)"]
 
 
 def buffer_control(nbias_at, corner_temp, vdd):
@@ -271,9 +291,32 @@ def transistor_curves(folder, header, cells, vdd, codes):
 
 # Bench
 
+def with_nodesets(deck, nodesets):
+    # The core deck has no netlist lines of its own after the supply, so the nodesets go before the control
+    return deck.replace(".control", f".include {nodesets}\n.control", 1)
+
+
 def run_core(folder, header, cells, vdd, corner_temp, with_offsets):
     print("simulating the core at codes " + " ".join(map(str, FIT_CODES)), flush=True)
     simulate(folder, "core", core_deck(header, cells, vdd, trim.MID_CODE, core_control(vdd, corner_temp, with_offsets)))
+
+    # Start each sweep from its own code's solution, as the trim search does
+    for path in [folder / trim.COLD_POINT, *(folder / trim.TREE_FILE.format(code) for code in FIT_CODES)]:
+        path.unlink(missing_ok=True)
+    rest, tree = trim.start_nodesets(folder, top="", point=CORE_START)
+    tree += [name for name in rest if name.endswith("_tap") and name != "vtap"]
+    rest = {name: value for name, value in rest.items() if name not in tree}
+    trim.write_nodesets(folder / CORE_NODESETS.format(""), rest)
+    tight = trim.control(core_points(vdd))[:-1]
+    simulate(folder, "core_points", with_nodesets(core_deck(header, cells, vdd, trim.MID_CODE, tight), CORE_NODESETS.format("")))
+    cold = None
+    for code in (trim.MID_CODE, *[code for code in FIT_CODES if code != trim.MID_CODE]):
+        nodesets = CORE_NODESETS.format(f"_c{code:02d}")
+        trim.write_nodesets(folder / nodesets, trim.sweep_nodesets(folder, cold or rest, tree, code))
+        deck = core_deck(header, cells, vdd, code, trim.control(core_sweep(vdd, code, cold is None))[:-1])
+        simulate(folder, f"core_sweep_c{code:02d}", with_nodesets(deck, nodesets))
+        if cold is None:
+            cold = trim.cold_nodesets(folder, top="")
 
 
 def run_blocks(folder, header, cells, vdd, corner_temp, nbias):

@@ -32,32 +32,37 @@ BITS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 STEP = 15.0
 TEMPS = np.arange(-40.0, 125.1, STEP)
 
-DECK = "trim.sp"
-LOG = "ngspice.log"
-START_DECK = "start.sp"
-START_LOG = "start.log"
+DECKS = ("start", "points", "range0", "sweep_r1_c{:02d}", "sweep_r0_c{:02d}")
 START_POINT = "op_start.txt"
 NODESETS = "nodesets.inc"
+TREE_FILE = "op_27c_c{:02d}.txt"
+CHECK_FILE = "check_r{}_c{:02d}.txt"
+COLD_POINT = "op_cold.txt"
 OPERATING_POINTS = "op_27c.txt"
 CHECKED = "checked.txt"
 FINAL = "final.txt"
-SCRIPT = "stage{}.ngs"
 
-# Newton stalls on the pnp emitters. It raises a junction voltage only in
-# small limited steps, so from 0 V, or from the 27 C solution at -40 C, the
-# emitters never climb to their Vbe before the iteration limit, while from
-# above they settle in a few iterations. Each search therefore solves the
-# middle code once and starts every later point from that solution, with the
-# emitters set to where they would be at the coldest temperature. The core
-# resistor string and its switch tree are left out, because a code change
-# strands their nodes away from the old path.
-NODESET_SKIP = re.compile(r"#|branch|^i\(|^xtop\.xres\.|^xtop\.in[pn]$|^(supply|vdd|en|range|trim\d)(_drive)?$")
-EMITTERS = ("xtop.e1", "xtop.e8")
+# Newton stalls on the pnp emitters and on the switch tree. It raises a
+# junction voltage only in small limited steps, so from 0 V, or from the 27 C
+# solution at -40 C, the emitters never climb to their Vbe before the
+# iteration limit, while from above they settle in a few iterations. The
+# tree's nodes at -40 C need their own code's values to start from. Each
+# search therefore solves the middle code once, starts the 27 C points from
+# that solution without the core string and its tree (a code change strands
+# their nodes away from the old path), and starts each temperature sweep
+# from its own code's 27 C solution, with the emitters set to where they
+# would be at the coldest temperature.
+NODESET_SKIP = re.compile(r"#|branch|^i\(|^(supply|vdd|en|range|trim\d)(_drive)?$")
+TOP = "xtop."
 BANDGAP_V = 1.17
 
 # Newton near this core converges slowly, so a point that meets the default
-# tolerance can still be 0.1 mV off and the curves wobble. The search tightens it.
-RELTOL = 1e-6
+# tolerance can still be 0.1 mV off and the curves wobble. The search tightens
+# it for every point that gives a figure. The start point, which only seeds
+# the others, keeps the default, because gmin stepping from 0 V fails at the
+# tight tolerance at ss_hot.
+RELTOL = 1e-7
+DRAW_CHECK_V = 1e-7
 
 # Lines of the ngspice log that void the search. A transient operating point
 # counts as a failure because the core can settle there in its off state.
@@ -124,46 +129,104 @@ def stop_unless_done(where):
             f"echo error: the {where} did not converge", "quit 1", "end"]
 
 
-def call_back(folder, stage):
-    # Decide the next sweeps from what is on disk, then run them in this same
-    # circuit so that a mismatch sample keeps its draw.
-    return [f"shell {sys.executable} {Path(__file__).resolve()} --stage {stage} {folder}",
-            f"source {folder / SCRIPT.format(stage)}"]
+def control(lines, tight=True):
+    # KLU solves each point in less than half the time of the default solver,
+    # but ngspice refuses it for noise, so the decks with a noise run keep the default.
+    options = f"option klu reltol={RELTOL:g}" if tight else "option klu"
+    return [".control", "set appendwrite", "set wr_singlescale", options, *lines, ".endc", ".end"]
 
 
 def start_point(vdd):
-    # KLU solves each point in less than half the time of the default solver,
-    # but ngspice refuses it for noise, so the decks with a noise run keep the default.
     where = f"start range 1 code {MID_CODE}"
-    return [".control", f"option klu reltol={RELTOL:g}", f"echo trim {where}", *setting(1, MID_CODE, vdd),
-            "option temp=27", "op", *stop_unless_done(where), f"print all > {START_POINT}", ".endc", ".end"]
+    return [f"echo trim {where}", *setting(1, MID_CODE, vdd), "option temp=27", "op", *stop_unless_done(where),
+            f"print all > {START_POINT}"]
 
 
-def write_nodesets(folder):
-    found = {}
-    for line in (folder / START_POINT).read_text(errors="replace").splitlines():
-        match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if match and not NODESET_SKIP.search(match.group(1)):
-            found[match.group(1)] = float(match.group(2))
-    if not any(name == "xtop.vbg" for name in found):
-        raise SearchFailed(f"{START_POINT} holds no vbg, so the start point was not written")
-    # Move each emitter along Vbe = Vg - (Vg - Vbe0) T / T0 to the coldest temperature
-    for name in EMITTERS:
-        if name not in found:
-            raise SearchFailed(f"{START_POINT} holds no {name}")
-        found[name] = BANDGAP_V - (BANDGAP_V - found[name]) * (TEMPS[0] + KELVIN) / (27.0 + KELVIN)
-    lines = [f".nodeset v({name})={value:.9g}" for name, value in found.items()]
-    (folder / NODESETS).write_text("\n".join(lines) + "\n")
-    return len(lines)
-
-
-def stage_one(vdd, folder):
-    lines = [".control", "set appendwrite", "set wr_singlescale", f"option klu reltol={RELTOL:g}"]
+def points(vdd):
+    # Keep each code's whole solution, from which its sweep starts
+    lines = []
     for code in CODES:
-        lines += operating_point(1, int(code), vdd)
-    lines += operating_point(0, MID_CODE, vdd)
-    lines += temperature_sweep(1, MID_CODE, vdd)
-    return lines + call_back(folder, 2) + [".endc", ".end"]
+        lines += operating_point(1, int(code), vdd) + [f"print all > {TREE_FILE.format(int(code))}"]
+    return lines + operating_point(0, MID_CODE, vdd)
+
+
+def checked_sweep(range_high, code, vdd, cold=False):
+    # Repeat the code's 27 C point first, so that a sweep in its own run is
+    # known to hold the same mismatch draw as the points
+    where = f"check range {int(range_high)} code {code}"
+    lines = [f"echo trim {where}", *setting(range_high, code, vdd), "destroy all", "option temp=27", "op",
+             *stop_unless_done(where), f"let point = {100 * int(range_high) + code}",
+             f"wrdata {CHECK_FILE.format(int(range_high), code)} point v(vout)"]
+    if cold:
+        where = f"cold point range {int(range_high)} code {code}"
+        lines += [f"echo trim {where}", "destroy all", f"option temp={TEMPS[0]:g}", "op", *stop_unless_done(where),
+                  f"print all > {COLD_POINT}"]
+    return lines + temperature_sweep(range_high, code, vdd)
+
+
+# Starting points
+
+def read_solution(path):
+    if not path.exists():
+        raise SearchFailed(f"the run before wrote no {path.name}")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise SearchFailed(f"{path.name} holds an unreadable value: {line.strip()[:80]}") from None
+    return found
+
+
+def in_tree(name, top=TOP):
+    return name.startswith(f"{top}xres.") or name in (f"{top}inp", f"{top}inn")
+
+
+def cold_emitters(found, source, top=TOP):
+    # Move each emitter along Vbe = Vg - (Vg - Vbe0) T / T0 to the coldest temperature
+    for name in (f"{top}e1", f"{top}e8"):
+        if name not in found:
+            raise SearchFailed(f"{source} holds no {name}")
+        found[name] = BANDGAP_V - (BANDGAP_V - found[name]) * (TEMPS[0] + KELVIN) / (27.0 + KELVIN)
+    return found
+
+
+def write_nodesets(path, found):
+    path.write_text("".join(f".nodeset v({name})={value:.9g}\n" for name, value in found.items()))
+    return len(found)
+
+
+def start_nodesets(folder, top=TOP, point=START_POINT):
+    """Nodesets of every node off the string and tree, and the tree's node names."""
+    found = {name: value for name, value in read_solution(folder / point).items() if not NODESET_SKIP.search(name)}
+    if f"{top}vbg" not in found:
+        raise SearchFailed(f"{point} holds no vbg, so the start point was not written")
+    tree = [name for name in found if in_tree(name, top)]
+    if not tree:
+        raise SearchFailed(f"{point} holds no node of the core string")
+    rest = cold_emitters({name: value for name, value in found.items() if not in_tree(name, top)}, point, top)
+    return rest, tree
+
+
+def cold_nodesets(folder, top=TOP):
+    """Nodesets of every node off the string and tree, from the middle code at the coldest temperature."""
+    found = read_solution(folder / COLD_POINT)
+    rest = {name: value for name, value in found.items() if not NODESET_SKIP.search(name) and not in_tree(name, top)}
+    missing = [name for name in (f"{top}vbg", f"{top}e1", f"{top}e8") if name not in rest]
+    if missing:
+        raise SearchFailed(f"{COLD_POINT} holds no {missing[0]}")
+    return rest
+
+
+def sweep_nodesets(folder, rest, tree, code):
+    found = read_solution(folder / TREE_FILE.format(code))
+    missing = [name for name in tree if name not in found]
+    if missing:
+        raise SearchFailed(f"{TREE_FILE.format(code)} misses {len(missing)} tree nodes, first {missing[0]}")
+    return {**rest, **{name: found[name] for name in tree}}
 
 
 # Results on disk
@@ -240,29 +303,9 @@ def settle(folder, outputs, checked):
     return choice, tcs
 
 
-def write_stage(folder, stage, vdd):
-    lines = ["*ng_script"]
-    if stage == 2:
-        *_, checked = predict(folder)
-        (folder / CHECKED).write_text(" ".join(map(str, checked)) + "\n")
-        _, measured = read_operating_points(folder)
-        for code in checked:
-            if code not in measured:
-                lines += operating_point(0, code, vdd)
-            if not (folder / sweep_file(1, code)).exists():
-                lines += temperature_sweep(1, code, vdd)
-        lines += call_back(folder, 3)
-    else:
-        outputs, _ = read_operating_points(folder)
-        choice, _ = settle(folder, outputs, read_codes(folder / CHECKED))
-        (folder / FINAL).write_text(f"{choice.code}\n")
-        lines += temperature_sweep(0, choice.code, vdd)
-    (folder / SCRIPT.format(stage)).write_text("\n".join(lines) + "\n")
-
-
 # Search
 
-def log_failures(folder, log=LOG):
+def log_failures(folder, log):
     # The decks echo "trim ..." or "model ..." ahead of each analysis
     try:
         text = (folder / log).read_text(errors="replace")
@@ -299,22 +342,73 @@ def gmin_points(folder, log):
     return len(re.findall(r"^Note: Starting dynamic gmin stepping", text, re.M))
 
 
+def simulate(folder, header, cells, vdd, name, lines, nodesets=None, tight=True):
+    deck = f"{name}.sp"
+    (folder / deck).write_text("\n".join(netlist(header, cells, vdd, nodesets) + control(lines, tight)) + "\n")
+    run_deck(folder, deck, f"{name}.log")
+    return gmin_points(folder, f"{name}.log")
+
+
+def check_draw(folder, outputs, range_high, code):
+    table = read_table(folder / CHECK_FILE.format(range_high, code), 3, increasing=False)
+    if table.shape[0] != 1:
+        raise SearchFailed(f"{CHECK_FILE.format(range_high, code)} holds {table.shape[0]} points, expected one")
+    moved = abs(table[0, 2] - outputs[range_high][code])
+    if moved > DRAW_CHECK_V:
+        raise SearchFailed(f"range {range_high} code {code} moved {moved * 1e6:.3f} uV between runs, so the mismatch draw differs")
+
+
 def run_ngspice(folder, header, cells, vdd):
     write_spiceinit(folder)
-    stale = [START_POINT, NODESETS, OPERATING_POINTS, CHECKED, FINAL, SCRIPT.format(2), SCRIPT.format(3)]
-    for path in [*(folder / name for name in stale), *folder.glob("sweep_r*.txt")]:
-        path.unlink(missing_ok=True)
+    stale = [START_POINT, NODESETS, OPERATING_POINTS, CHECKED, FINAL]
+    stale.append(COLD_POINT)
+    for pattern in ("sweep_r*.txt", "op_27c_c*.txt", "check_r*.txt", "nodesets_*.inc"):
+        stale += [path.name for path in folder.glob(pattern)]
+    for name in stale:
+        (folder / name).unlink(missing_ok=True)
 
-    # Solve the middle code from cold, then start every point of the search from it
-    (folder / START_DECK).write_text("\n".join(netlist(header, cells, vdd) + start_point(vdd)) + "\n")
-    run_deck(folder, START_DECK, START_LOG)
-    count = write_nodesets(folder)
-    print(f"start point solved, {count} nodesets")
+    # Solve the middle code from cold, then the 27 C points from it
+    fallbacks = simulate(folder, header, cells, vdd, "start", start_point(vdd), tight=False)
+    rest, tree = start_nodesets(folder)
+    write_nodesets(folder / NODESETS, rest)
+    print(f"start point solved, {len(rest)} nodesets and {len(tree)} tree nodes")
+    fallbacks += simulate(folder, header, cells, vdd, "points", points(vdd), NODESETS)
 
-    (folder / DECK).write_text("\n".join(netlist(header, cells, vdd, NODESETS) + stage_one(vdd, folder)) + "\n")
-    run_deck(folder, DECK, LOG)
-    print(f"gmin stepping: {gmin_points(folder, START_LOG)} at the start point, "
-          f"{gmin_points(folder, LOG)} in the search")
+    outputs, _ = read_operating_points(folder)
+
+    # Sweep each code in its own run. The middle code starts from the start
+    # point with its emitters set cold and keeps its point at -40 C, from
+    # which the other sweeps start, each with its own code's tree.
+    def sweep(range_high, code, start, cold=False):
+        name = f"sweep_r{range_high}_c{code:02d}"
+        nodesets = f"nodesets_r{range_high}_c{code:02d}.inc"
+        write_nodesets(folder / nodesets, sweep_nodesets(folder, start, tree, code))
+        count = simulate(folder, header, cells, vdd, name, checked_sweep(range_high, code, vdd, cold), nodesets)
+        check_draw(folder, outputs, range_high, code)
+        return count
+
+    fallbacks += sweep(1, MID_CODE, rest, cold=True)
+    cold = cold_nodesets(folder)
+
+    # Choose the codes to check, and take the 0.9 V range at each of them
+    *_, checked = predict(folder)
+    (folder / CHECKED).write_text(" ".join(map(str, checked)) + "\n")
+    others = [code for code in checked if code != MID_CODE]
+    if others:
+        fallbacks += simulate(folder, header, cells, vdd, "range0",
+                              [line for code in others for line in operating_point(0, code, vdd)], NODESETS)
+    outputs, _ = read_operating_points(folder)
+    for code in others:
+        fallbacks += sweep(1, code, cold)
+    choice, _ = settle(folder, outputs, checked)
+    (folder / FINAL).write_text(f"{choice.code}\n")
+    fallbacks += sweep(0, choice.code, cold)
+
+    # Keep only the solutions of the codes that were swept
+    for code in CODES:
+        if int(code) not in checked:
+            (folder / TREE_FILE.format(int(code))).unlink(missing_ok=True)
+    print(f"gmin stepping: {fallbacks} points, the start point included")
 
 
 def search(folder, header, cells, vdd):
@@ -383,15 +477,6 @@ def cpu_seconds():
 
 
 def main(argv):
-    # Write the next stage when called back from inside the ngspice run
-    if argv[:1] == ["--stage"]:
-        try:
-            write_stage(Path(argv[2]), int(argv[1]), float(os.environ["SIGNOFF_VDD"]))
-        except (SearchFailed, ValueError, KeyError) as error:
-            print(f"error: trim stage {argv[1]} failed: {error}")
-            return 1
-        return 0
-
     try:
         folder, header, cells, vdd = signoff_inputs()
     except KeyError as missing:

@@ -145,3 +145,36 @@ in the README.
    * - The noise bench gave no figure once the whole configuration used the KLU solver.
      - ngspice 45 has no noise analysis with KLU.
      - Only the decks without a noise run choose KLU in their own control section: the trim search, and the model bench after its core noise run. The trim search's figures at tt are the same to six digits, and its points take about half the time.
+   * - The core's PSRR stopped near 47 dB at 10 kHz whatever the amplifier did.
+     - The trim tree's PMOS switches had their n-wells and gate drivers on VDD, so supply ripple reached the ladder through the well and gate capacitance.
+     - The tree has its own rail, vtree, taken from vbg in the top, so that nothing of the tree sees VDD.
+   * - The error amplifier's Miller capacitor held the output device's gate to vbg at high frequency, so the device's current followed the supply.
+     - The capacitor ran from vbg to kick, the gate of the output device.
+     - The capacitor runs from vbg into c1, the source of the NMOS cascode MC1 (indirect compensation), and kick is left to follow VDD through the mirror.
+   * - A PMOS cascode on the amplifier's mirror left the output device no headroom at code 31 with a 1.62 V supply.
+     - The cascoded mirror takes about 0.3 V more of VDD than a plain one, and vbg leaves only 0.36 V above it at ss_hot.
+     - Only the pair's drains are cascoded, with NMOS lvt devices (MC1, MC2), and the mirror stays plain.
+   * - The trim search failed on the second-cut core with "Transient op started", after 156 s of CPU, at the -40 C point of the middle code's sweep.
+     - Newton stalls on the pnp emitters. It raises a junction voltage only in small limited steps, so it cannot bring e1 and e8 from 0 V, or from their 27 C values, up to their Vbe at -40 C, and gmin stepping then fails at the search's tolerance.
+     - The search solves the middle code once and starts every later point from that solution by .nodeset, with the emitters set to their Vbe predicted at -40 C and the core string's nodes left free. Every point then converges by Newton, and a search takes 17 s to 23 s of CPU at tt.
+   * - The search's temperature curves wobbled by up to 0.5 mV from point to point at code 31.
+     - Near this core Newton converges slowly, so a point that meets the default tolerance (reltol 1e-4) can still be 0.1 mV to 0.5 mV from the solution.
+     - The search tightens reltol to 1e-6. A run at 1e-7 moves no point by more than 0.09 uV.
+   * - The buffer's first cascode compensation left only 18 to 55 degrees of phase margin.
+     - vcas was a diode on the pair's tail, so the input's common mode reached c1 and fed through Cc into x.
+     - vcas is taken up from VSS through a regular and an lvt nfet diode, fed with 1 uA.
+   * - The buffer's loop gain came back above 0 dB near 20 MHz.
+     - The cascode's gm was about equal to the pair's, so the non-dominant pair of poles peaked. A gain booster on c1 and a series RC on x made it worse.
+     - The pair was cut to W/L 12.5 (W 50 um, L 4 um, the same area), and the mirror was slowed (L 6 um), so that only half of the signal reaches x above the crossover.
+   * - The buffer's cascode MC1 was in triode at ss_cold.
+     - The first vcas stack (two W 1 um, L 4 um diodes) gave 1.51 V at -40 C, with x at 0.86 V.
+     - The stack's diodes are W 4 um, L 2 um, which gives 1.30 V at ss_cold and 1.03 V at ff_hot.
+   * - load_dc was 5.5 mV at ff_hot with 20 uA pushed into the output.
+     - A strong output device (W 60 um, L 1 um) left x within 0.25 V of VDD, so M4 left saturation when the output device had to turn down.
+     - M5 was cut to W 24 um, and the mirror widened to W 40 um for a lower Vdsat.
+   * - The buffer with its string gave 17.8 uV of noise after the first change.
+     - The string of nine 25.5 kOhm units alone gave 13.8 uV.
+     - The unit was cut to 8.5 kOhm. The string now carries the current that a fourth sink unit would, so the noise fell to 14.6 uV with no added supply current.
+   * - stab_buf_codes refused its operating point at ff_hot, code 0 (VOUT 5.1 % under nominal).
+     - The deck judged every code against the nominal of code 16, while code 0 lies 3.4 % lower by design.
+     - The deck judges the output against the value expected at its code, 0.21 % of nominal a code from code 16.

@@ -45,10 +45,10 @@ def test_prediction_moves_the_flattest_code():
 
 
 def test_log_failures_names_the_point(tmp_path):
-    (tmp_path / trim.LOG).write_text("trim point range 1 code 3\nNote: all good\n"
+    (tmp_path / "points.log").write_text("trim point range 1 code 3\nNote: all good\n"
                                      "trim point range 1 code 4\nNote: Transient op started\n"
                                      "trim sweep range 0 code 17\nError: no such vector vout\n")
-    failures = trim.log_failures(tmp_path)
+    failures = trim.log_failures(tmp_path, "points.log")
     assert len(failures) == 2
     assert failures[0].startswith("point range 1 code 4")
     assert failures[1].startswith("sweep range 0 code 17")
@@ -85,22 +85,29 @@ def test_a_missing_low_range_middle_code_fails(tmp_path):
         trim.read_operating_points(tmp_path)
 
 
-def test_nodesets_skip_the_string_and_move_the_emitters(tmp_path):
+def test_start_nodesets_hold_the_tree_apart_and_move_the_emitters(tmp_path):
     (tmp_path / trim.START_POINT).write_text("vout = 1.2\nxtop.vbg = 1.22\nxtop.e1 = 0.75\nxtop.e8 = 0.70\n"
                                              "xtop.xres.sel0_1 = 0.85\nxtop.inn = 0.85\ntrim4 = 1.8\n"
                                              "m.xtop.xamp.xm1.msky130_fd_pr__nfet_01v8#body = 0\nvsupply#branch = -1e-4\n")
-    count = trim.write_nodesets(tmp_path)
-    text = (tmp_path / trim.NODESETS).read_text()
-    print(text)
-    assert count == 4
-    assert "xres" not in text and "inn" not in text and "trim4" not in text and "#" not in text
+    rest, tree = trim.start_nodesets(tmp_path)
+    print("start nodesets", rest, "tree", tree)
+    assert sorted(rest) == ["vout", "xtop.e1", "xtop.e8", "xtop.vbg"]
+    assert tree == ["xtop.xres.sel0_1", "xtop.inn"]
     cold = (trim.TEMPS[0] + 273.15) / 300.15
-    emitter = float(text.split("v(xtop.e1)=")[1].split()[0])
-    assert emitter == pytest.approx(trim.BANDGAP_V - (trim.BANDGAP_V - 0.75) * cold)
-    assert emitter > 0.75
+    assert rest["xtop.e1"] == pytest.approx(trim.BANDGAP_V - (trim.BANDGAP_V - 0.75) * cold)
+    assert rest["xtop.e1"] > 0.75
+
+
+def test_a_sweep_starts_from_its_own_tree(tmp_path):
+    (tmp_path / trim.TREE_FILE.format(3)).write_text("xtop.xres.sel0_1 = 0.0\nxtop.inn = 0.83\nxtop.vbg = 1.2\n")
+    found = trim.sweep_nodesets(tmp_path, {"xtop.vbg": 1.22}, ["xtop.xres.sel0_1", "xtop.inn"], 3)
+    assert found == {"xtop.vbg": 1.22, "xtop.xres.sel0_1": 0.0, "xtop.inn": 0.83}
+    (tmp_path / trim.TREE_FILE.format(4)).write_text("xtop.inn = 0.83\n")
+    with pytest.raises(trim.SearchFailed, match="misses 1 tree nodes"):
+        trim.sweep_nodesets(tmp_path, {}, ["xtop.xres.sel0_1", "xtop.inn"], 4)
 
 
 def test_a_start_point_without_vbg_fails(tmp_path):
     (tmp_path / trim.START_POINT).write_text("vout = 1.2\n")
     with pytest.raises(trim.SearchFailed, match="vbg"):
-        trim.write_nodesets(tmp_path)
+        trim.start_nodesets(tmp_path)

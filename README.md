@@ -89,9 +89,9 @@ Inputs swing between vss and vdd. A high is at least 0.8·vdd and a low at most 
 | `make model-records` | the model trimmed over 1000 draws of offsets a corner, from the model bench's parameters in the last signoff run, written to `doc/model_records.rst` |
 | `make datasheet-plots` | the datasheet's plots from the last signoff run (`RUN="..."` names it in each plot) |
 
-The leaf cells are xschem schematics in `xschem/`. kg_error_amp, kg_startup and kg_buffer are drawn by hand, with the reason for each size beside the device. The regular cells, kg_pnp_array and kg_core_res, are typed out by `scripts/gen_core.py`, and each of their files says so. Change the script, run it, and commit both, because a test compares the committed schematics with what the script writes. `make netlist` turns the schematics into `build/netlist/CELL.spice` and checks their port order.
+The leaf cells are xschem schematics in `xschem/`. kg_error_amp, kg_startup, kg_bias and kg_buffer are drawn by hand, with the reason for each size beside the device. The regular cells, kg_pnp_array and kg_core_res, are typed out by `scripts/gen_core.py`, and each of their files says so. Change the script, run it, and commit both, because a test compares the committed schematics with what the script writes. `make netlist` turns the schematics into `build/netlist/CELL.spice` and checks their port order.
 
-The benches are plain ngspice decks in `benches/`. The trim search is a command bench, `benches/trim.py`, which runs the whole reference in one ngspice session for each corner and mismatch sample. The model bench, `benches/model.py`, fits the model to runs of the core and of the buffer, runs the trim search's rule on the whole reference, and compares the two; with `--fit` it fits the core alone. The spread bench, `benches/spread.py`, gives each block's share of the untrimmed spread. The measurement code (box TC, curvature fit, trim choice, PSRR and integrated noise) and the model of error and noise (`keelgap/model.py`) are the Python package `keelgap`.
+The benches are plain ngspice decks in `benches/`. The trim search is a command bench, `benches/trim.py`, which runs the whole reference for each corner and mismatch sample. It solves the middle code once, then starts every other point from that solution, so that each point converges by Newton. A search takes 17 s to 23 s of CPU at tt with the core extracted (the bench prints its time and the number of points that needed gmin stepping), against 156 s for the earlier search, which started every point from 0 V and failed on this circuit. On the first circuit, where the earlier search still worked, the two agree within 0.01 uV at every operating point and within 0.09 uV on the 1.2 V curves, but one point of the 0.9 V curve (-40 C) moved by 0.29 uV, past the 0.1 uV aim, because the earlier search met only the default tolerance there (see the Design review, G8). The model bench, `benches/model.py`, fits the model to runs of the core and of the buffer, runs the trim search's rule on the whole reference, and compares the two; with `--fit` it fits the core alone. The spread bench, `benches/spread.py`, gives each block's share of the untrimmed spread. The measurement code (box TC, curvature fit, trim choice, PSRR and integrated noise) and the model of error and noise (`keelgap/model.py`) are the Python package `keelgap`.
 
 ## Sign-off
 
