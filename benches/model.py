@@ -102,11 +102,13 @@ def mismatch_header(header):
     return re.sub(r"(^\.option.*?)\s+seed\s*=\s*\d+", r"\1", text, flags=re.I | re.M)
 
 
-def draws_control(name, probe):
-    # Reload the circuit for every seed, because a reset keeps the last draw
+def draws_control(name, probe, newton=False):
+    # Reload the circuit for every seed, because a reset keeps the last draw.
+    # A core draw starts from the nominal core's nodesets and tries Newton first.
+    first = [] if newton else ["option noopiter"]
     lines = [".control", "set appendwrite", "set wr_singlescale"]
     for seed in range(1, DRAWS + 1):
-        lines += [f"echo model draw {name} {seed}", f"setseed {seed}", "mc_source", "option noopiter", "option klu",
+        lines += [f"echo model draw {name} {seed}", f"setseed {seed}", "mc_source", *first, "option klu",
                   f"option temp={OFFSET_TEMP_C:g}", "op", *trim.stop_unless_done(f"draw {seed} of {name}"),
                   f"let point = {seed}", f"wrdata {DRAWN.format(name)} point {probe}"]
     return lines + [".endc"]
@@ -332,7 +334,7 @@ def run_blocks(folder, header, cells, vdd, corner_temp, nbias):
         print(f"drawing {DRAWS} mismatch samples of the {name}", flush=True)
         (folder / f"cells_{name}.spice").write_text(spread.silence_others(text, kept))
         simulate(folder, f"draws_{name}", core_deck(folder / "header_mismatch.spice", folder / f"cells_{name}.spice",
-                                                    vdd, trim.MID_CODE, draws_control(name, "v(vtap)")))
+                                                    vdd, trim.MID_CODE, draws_control(name, "v(vtap)", True)).replace(".control", f".include {CORE_NODESETS.format('')}\n.control", 1))
     print(f"drawing {DRAWS} mismatch samples of the buffer", flush=True)
     (folder / "cells_buffer.spice").write_text(spread.silence_others(text, ["kg_buffer"]))
     simulate(folder, "draws_buffer", buffer_deck(folder / "header_mismatch.spice", folder / "cells_buffer.spice", vdd,

@@ -53,7 +53,7 @@ FINAL = "final.txt"
 # from its own code's 27 C solution, with the emitters set to where they
 # would be at the coldest temperature.
 NODESET_SKIP = re.compile(r"#|branch|^i\(|^(supply|vdd|en|range|trim\d)(_drive)?$")
-TOP = "xtop."
+INSTANCE = "xtop."
 BANDGAP_V = 1.17
 
 # Newton near this core converges slowly, so a point that meets the default
@@ -181,11 +181,11 @@ def read_solution(path):
     return found
 
 
-def in_tree(name, top=TOP):
+def in_tree(name, top=INSTANCE):
     return name.startswith(f"{top}xres.") or name in (f"{top}inp", f"{top}inn")
 
 
-def cold_emitters(found, source, top=TOP):
+def cold_emitters(found, source, top=INSTANCE):
     # Move each emitter along Vbe = Vg - (Vg - Vbe0) T / T0 to the coldest temperature
     for name in (f"{top}e1", f"{top}e8"):
         if name not in found:
@@ -199,7 +199,7 @@ def write_nodesets(path, found):
     return len(found)
 
 
-def start_nodesets(folder, top=TOP, point=START_POINT):
+def start_nodesets(folder, top=INSTANCE, point=START_POINT):
     """Nodesets of every node off the string and tree, and the tree's node names."""
     found = {name: value for name, value in read_solution(folder / point).items() if not NODESET_SKIP.search(name)}
     if f"{top}vbg" not in found:
@@ -211,7 +211,7 @@ def start_nodesets(folder, top=TOP, point=START_POINT):
     return rest, tree
 
 
-def cold_nodesets(folder, top=TOP):
+def cold_nodesets(folder, top=INSTANCE):
     """Nodesets of every node off the string and tree, from the middle code at the coldest temperature."""
     found = read_solution(folder / COLD_POINT)
     rest = {name: value for name, value in found.items() if not NODESET_SKIP.search(name) and not in_tree(name, top)}
