@@ -129,11 +129,24 @@ def stop_unless_done(where):
             f"echo error: the {where} did not converge", "quit 1", "end"]
 
 
-def control(lines, tight=True):
+def control(lines, tight=True, extra=()):
     # KLU solves each point in less than half the time of the default solver,
     # but ngspice refuses it for noise, so the decks with a noise run keep the default.
     options = f"option klu reltol={RELTOL:g}" if tight else "option klu"
-    return [".control", "set appendwrite", "set wr_singlescale", options, *lines, ".endc", ".end"]
+    return [".control", "set appendwrite", "set wr_singlescale", options, *extra, *lines, ".endc", ".end"]
+
+
+# A seed only starts the points that give figures, so it may come from a
+# transient operating point. The fallback ramps the supply over 10 us and runs
+# 20 us, as the chip starts, and the seed is refused unless vbg regulates.
+SEED_TRIES = ((), ("optran 0 0 0 50n 20u 10u",))
+SEED_VBG_V = (1.0, 1.4)
+
+
+def cold_point(vdd):
+    where = f"cold point range 1 code {MID_CODE}"
+    return [f"echo trim {where}", *setting(1, MID_CODE, vdd), f"option temp={TEMPS[0]:g}", "op",
+            *stop_unless_done(where), f"print all > {COLD_POINT}"]
 
 
 def start_point(vdd):
@@ -150,17 +163,13 @@ def points(vdd):
     return lines + operating_point(0, MID_CODE, vdd)
 
 
-def checked_sweep(range_high, code, vdd, cold=False):
+def checked_sweep(range_high, code, vdd):
     # Repeat the code's 27 C point first, so that a sweep in its own run is
     # known to hold the same mismatch draw as the points
     where = f"check range {int(range_high)} code {code}"
     lines = [f"echo trim {where}", *setting(range_high, code, vdd), "destroy all", "option temp=27", "op",
              *stop_unless_done(where), f"let point = {100 * int(range_high) + code}",
              f"wrdata {CHECK_FILE.format(int(range_high), code)} point v(vout)"]
-    if cold:
-        where = f"cold point range {int(range_high)} code {code}"
-        lines += [f"echo trim {where}", "destroy all", f"option temp={TEMPS[0]:g}", "op", *stop_unless_done(where),
-                  f"print all > {COLD_POINT}"]
     return lines + temperature_sweep(range_high, code, vdd)
 
 
@@ -305,7 +314,7 @@ def settle(folder, outputs, checked):
 
 # Search
 
-def log_failures(folder, log):
+def log_failures(folder, log, transient=False):
     # The decks echo "trim ..." or "model ..." ahead of each analysis
     try:
         text = (folder / log).read_text(errors="replace")
@@ -315,7 +324,7 @@ def log_failures(folder, log):
     for line in text.splitlines():
         if line.startswith(("trim ", "model ")):
             where = line.split(" ", 1)[1]
-        elif FAILURE.search(line):
+        elif FAILURE.search(line) and not (transient and re.search(r"transient op started", line, re.I)):
             failures.append(f"{where}: {line.strip()[:160]}")
     return failures
 
@@ -324,13 +333,13 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
 
 
-def run_deck(folder, deck, log):
+def run_deck(folder, deck, log, transient=False):
     """Run one deck in batch, and refuse a log that reports a failure."""
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     with open(folder / log, "w") as output:
         done = subprocess.run([*LINE_BUFFERED, "ngspice", "-b", deck], cwd=folder, stdout=output,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
-    failures = log_failures(folder, log)
+    failures = log_failures(folder, log, transient)
     if failures:
         raise SearchFailed(f"{deck}: ngspice reported {len(failures)} failures, first at {failures[0]}")
     if done.returncode != 0:
@@ -347,6 +356,26 @@ def simulate(folder, header, cells, vdd, name, lines, nodesets=None, tight=True)
     (folder / deck).write_text("\n".join(netlist(header, cells, vdd, nodesets) + control(lines, tight)) + "\n")
     run_deck(folder, deck, f"{name}.log")
     return gmin_points(folder, f"{name}.log")
+
+
+def seed(folder, header, cells, vdd, name, lines, point, nodesets=None):
+    """Solve a seed, at the default tolerance and then by the supply ramp, and return its fallbacks."""
+    errors = []
+    for attempt, extra in enumerate(SEED_TRIES):
+        (folder / point).unlink(missing_ok=True)
+        deck, log = f"{name}{attempt}.sp", f"{name}{attempt}.log"
+        (folder / deck).write_text("\n".join(netlist(header, cells, vdd, nodesets) + control(lines, False, extra)) + "\n")
+        try:
+            run_deck(folder, deck, log, transient=bool(extra))
+            vbg = read_solution(folder / point).get(f"{INSTANCE}vbg", 0.0)
+            if not SEED_VBG_V[0] <= vbg <= SEED_VBG_V[1]:
+                raise SearchFailed(f"{point} has vbg = {vbg:.4f} V, so the core did not start")
+            if attempt:
+                print(f"{name}: {errors[-1]}; solved by the supply ramp")
+            return gmin_points(folder, log) + attempt
+        except SearchFailed as error:
+            errors.append(str(error))
+    raise SearchFailed(" and then ".join(errors))
 
 
 def check_draw(folder, outputs, range_high, code):
@@ -367,28 +396,40 @@ def run_ngspice(folder, header, cells, vdd):
     for name in stale:
         (folder / name).unlink(missing_ok=True)
 
-    # Solve the middle code from cold, then the 27 C points from it
-    fallbacks = simulate(folder, header, cells, vdd, "start", start_point(vdd), tight=False)
+    # Solve the middle code from cold, then the 27 C points from it. A mismatch
+    # sample takes its seed from the same corner without mismatch, which is
+    # nearer to a solution by Newton than the sample from cold.
+    text = Path(header).read_text()
+    nominal, drawn = re.subn(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)1\b", r"\g<1>0", text, flags=re.I | re.M)
+    if drawn:
+        (folder / "header_nominal.spice").write_text(nominal)
+    fallbacks = seed(folder, folder / "header_nominal.spice" if drawn else header, cells, vdd, "start", start_point(vdd),
+                     START_POINT)
     rest, tree = start_nodesets(folder)
     write_nodesets(folder / NODESETS, rest)
     print(f"start point solved, {len(rest)} nodesets and {len(tree)} tree nodes")
     fallbacks += simulate(folder, header, cells, vdd, "points", points(vdd), NODESETS)
-
     outputs, _ = read_operating_points(folder)
 
-    # Sweep each code in its own run. The middle code starts from the start
-    # point with its emitters set cold and keeps its point at -40 C, from
-    # which the other sweeps start, each with its own code's tree.
-    def sweep(range_high, code, start, cold=False):
+    # Solve the middle code at -40 C, with its emitters set cold, as the seed of every sweep
+    write_nodesets(folder / "nodesets_cold.inc", sweep_nodesets(folder, rest, tree, MID_CODE))
+    fallbacks += seed(folder, header, cells, vdd, "cold", cold_point(vdd), COLD_POINT, "nodesets_cold.inc")
+    cold = cold_nodesets(folder)
+
+    # Sweep each code in its own run, from the cold seed with its own code's tree
+    def sweep(range_high, code):
         name = f"sweep_r{range_high}_c{code:02d}"
         nodesets = f"nodesets_r{range_high}_c{code:02d}.inc"
-        write_nodesets(folder / nodesets, sweep_nodesets(folder, start, tree, code))
-        count = simulate(folder, header, cells, vdd, name, checked_sweep(range_high, code, vdd, cold), nodesets)
+        if code == MID_CODE:
+            start = {**cold, **{node: value for node, value in read_solution(folder / COLD_POINT).items() if node in tree}}
+        else:
+            start = sweep_nodesets(folder, cold, tree, code)
+        write_nodesets(folder / nodesets, start)
+        count = simulate(folder, header, cells, vdd, name, checked_sweep(range_high, code, vdd), nodesets)
         check_draw(folder, outputs, range_high, code)
         return count
 
-    fallbacks += sweep(1, MID_CODE, rest, cold=True)
-    cold = cold_nodesets(folder)
+    fallbacks += sweep(1, MID_CODE)
 
     # Choose the codes to check, and take the 0.9 V range at each of them
     *_, checked = predict(folder)
@@ -399,16 +440,16 @@ def run_ngspice(folder, header, cells, vdd):
                               [line for code in others for line in operating_point(0, code, vdd)], NODESETS)
     outputs, _ = read_operating_points(folder)
     for code in others:
-        fallbacks += sweep(1, code, cold)
+        fallbacks += sweep(1, code)
     choice, _ = settle(folder, outputs, checked)
     (folder / FINAL).write_text(f"{choice.code}\n")
-    fallbacks += sweep(0, choice.code, cold)
+    fallbacks += sweep(0, choice.code)
 
     # Keep only the solutions of the codes that were swept
     for code in CODES:
         if int(code) not in checked:
             (folder / TREE_FILE.format(int(code))).unlink(missing_ok=True)
-    print(f"gmin stepping: {fallbacks} points, the start point included")
+    print(f"fallbacks: {fallbacks} points fell back to gmin stepping or the supply ramp, the seeds included")
 
 
 def search(folder, header, cells, vdd):
