@@ -94,7 +94,7 @@ review-enable: netlist layout
 
 # each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst
 crossings: netlist layout
-	$(PYTHON) scripts/crossings.py --out doc/crossings.rst -j 4
+	$(PYTHON) scripts/crossings.py --out doc/crossings.rst -j 1 -p 8
 
 # the model against the whole reference at five codes, every corner
 review-model: netlist layout

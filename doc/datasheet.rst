@@ -10,10 +10,10 @@ output at 27 C, and one code serves both ranges.
 Every figure in this datasheet names the run that made it and says whether it
 comes from the transistors or from the model. Transistor figures are
 simulated with the pnp array, the core resistors and the error amplifier
-extracted from their layouts (capacitance only), and with the start-up and the
-buffer as schematics with junction areas and estimated wire loads. Only SIGNOFF
+extracted from their layouts (capacitance only), and with the start-up, the
+bias and the buffer as schematics with junction areas and estimated wire loads. Only SIGNOFF
 PASS is signed off. The reference's configuration (``signoff/keelgap.toml``)
-ends SIGNOFF PASS with the start-up and the buffer simulated from their
+ends SIGNOFF PASS with the start-up, the bias and the buffer simulated from their
 schematics, and the drawn core's configuration (``signoff/keelgap_core.toml``)
 ends SIGNOFF OPEN, so the design as a whole is not signed off. What is not met
 yet is listed at the end.
@@ -30,8 +30,10 @@ Block diagram
                 │                 │     │     │     ▼      ▼
                 └──── vbg ◄───────┴─────┴── kg_core_res ──vtap──► kg_buffer ──► VOUT (10 pF)
     TRIM[4:0] ──────────────────────────────►  │     │             ▲    ▲
-                                            e1 │     │ e8      RANGE   nbias
+                                            e1 │     │ e8      RANGE   nflat
                                             kg_pnp_array (2 + 16 units)
+
+    kg_bias: vtap ──► flat bias ──► nflat (amplifier tail, buffer), pflat (amplifier cascode)
 
 The core is an op-amp bandgap on a 1:8 pnp pair (two units of
 pnp_05v5_W3p40L3p40 against sixteen), with 30 uA in each branch. It makes
@@ -39,7 +41,15 @@ vbg, about 1.22 V. The trim code moves the error amplifier's inverting input
 along a ladder across a short segment of one R1, which changes the weight of
 ΔVbe. A divider takes vtap, about 0.8 V, from vbg, and the buffer amplifies it
 by 1.5 or 1.125 into VOUT. The start-up circuit kicks the core out of its
-zero-current state and lets go once it senses that vbg has risen.
+zero-current state and lets go once it senses that vbg has risen. The bias
+cell, kg_bias, sets a current nearly flat in temperature from vtap across a
+poly resistor, and feeds the error amplifier's tail, its cascode bias and the
+buffer, so that only the core's own branches carry a PTAT current.
+
+The error amplifier and the buffer are compensated through the source of a
+cascode over their input pairs, not onto the gates of their output devices.
+Those gates therefore follow VDD through their mirrors, so that supply ripple
+up to the loops' crossover does not reach the output.
 
 Pins
 ----
@@ -93,13 +103,13 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit db336b2, ``signoff run signoff/keelgap.toml`` in
-``make check`` on a clean clone. Each is the worst over the four corners, and
-over 30 fixed-seed mismatch samples a corner where the row has samples (tt,
-ss_cold and ff_hot). TC and accuracy are after trim by the search's rule (see
-Trimming). The box TC is read from a sweep at 15 C steps from -40 C to 125 C.
-Source "transistors" means the whole reference with the core extracted, and
-"model" means the model of error and noise described below.
+The figures below come from ``signoff run signoff/keelgap.toml -j 8`` at
+commit a5e671d. Each is the worst over the four corners, and over 30
+fixed-seed mismatch samples at every corner where the row has samples. TC and
+accuracy are after trim by the search's rule (see Trimming). The box TC is
+read from a sweep at 15 C steps from -40 C to 125 C. Source "transistors"
+means the whole reference with the core extracted, and "model" means the model
+of error and noise described below.
 
 .. list-table::
    :header-rows: 1
@@ -113,121 +123,199 @@ Source "transistors" means the whole reference with the core extracted, and
    * - Output at code 16, 27 C
      - tt, 1.2 V range
      - 1.188 V to 1.212 V
-     - 1.2008 V
+     - 1.1983 V
      - transistors, tt
    * - Output at code 16
      - 1.2 V range
      - 1.164 V to 1.236 V
-     - 1.1976 V to 1.2021 V
-     - transistors, ss_cold to ss_hot
+     - 1.1936 V to 1.1983 V
+     - transistors, every corner
    * - Output at code 16
      - 0.9 V range
      - 0.873 V to 0.927 V
-     - 0.9018 V worst
+     - 0.8952 V worst
      - transistors, ff_hot
    * - TC after trim
      - 1.2 V range
      - at most 50 ppm/C
-     - 15.8 ppm/C
-     - transistors, ss_cold
+     - 20.5 ppm/C
+     - transistors, ff_hot
    * - TC after trim
      - 0.9 V range
      - at most 50 ppm/C
-     - 15.8 ppm/C
-     - transistors, ss_cold
+     - 20.5 ppm/C
+     - transistors, ff_hot
    * - TC after trim, over mismatch
-     - 1.2 V range
+     - 1.2 V range, 30 samples at every corner
      - at most 50 ppm/C
-     - 34.9 ppm/C
-     - transistors, ss_cold, sample 19
+     - 40.8 ppm/C
+     - transistors, ss_cold, sample 26
    * - Output error at 27 C after trim
-     - both ranges, over mismatch
+     - 1.2 V range, 30 samples at every corner
      - within ±0.5 %
-     - -0.400 %
-     - transistors, ff_hot, sample 9
+     - -0.385 %
+     - transistors, ss_hot, sample 9
+   * - Output error at 27 C after trim
+     - 0.9 V range, 30 samples at every corner
+     - within ±0.5 %
+     - +0.400 %
+     - transistors, ss_cold, sample 17
    * - Output noise, 10 Hz to 100 kHz
      - 1.2 V range, code 16
      - at most 120 uVrms
-     - 88.1 uVrms
+     - 95.5 uVrms
      - transistors, ff_hot
    * - PSRR at 1 kHz
      - code 16, both ranges
      - at least 45 dB
-     - 57.3 dB
-     - transistors, ss_cold, 1.2 V range
+     - 57.8 dB
+     - transistors, ff_hot, 1.2 V range
    * - PSRR at 1 kHz
      - codes 0 and 31, both ranges
      - at least 45 dB
-     - 56.0 dB
-     - transistors
+     - 54.4 dB
+     - transistors, ss_hot, code 31, 1.2 V range
    * - PSRR at 1 kHz
      - ff_hot at 1.62 V, codes 0, 16 and 31
      - at least 45 dB
-     - 52.8 dB
-     - transistors
+     - 46.8 dB
+     - transistors, ff_hot, code 31, 1.2 V range
+   * - PSRR at 10 kHz
+     - code 16, both ranges
+     - at least 45 dB
+     - 57.7 dB
+     - transistors, ff_hot, 1.2 V range
+   * - PSRR at 100 kHz
+     - code 16, both ranges
+     - at least 30 dB
+     - 43.7 dB
+     - transistors, ss_cold, 1.2 V range
+   * - Least PSRR, 1 kHz to 10 MHz
+     - code 16, both ranges
+     - at least 10 dB
+     - 17.7 dB
+     - transistors, ss_cold, 1.2 V range
+   * - Supply step, 100 mV, 100 ns edges
+     - up and down, both ranges
+     - at most 30 mV
+     - 5.24 mV
+     - transistors, ss_cold, 1.2 V range
+   * - Load regulation
+     - ±20 uA DC, both ranges
+     - at most 1 mV
+     - 0.76 mV
+     - transistors, ff_hot, 0.9 V range
+   * - Load step, 0 to 20 uA, 100 ns edges
+     - sourced and sunk, both ranges
+     - at most 40 mV
+     - 8.04 mV
+     - transistors, ss_cold, 1.2 V range
+   * - Load step settling to 0.1 %
+     - sourced and sunk, both ranges
+     - at most 2 us
+     - 0.20 us
+     - transistors, ff_hot, 0.9 V range
    * - Start-up to 0.1 % of final
      - after a 10 us supply ramp, both ranges
      - at most 50 us
-     - 0.78 us
-     - transistors, ss_cold, 1.2 V range
+     - 2.07 us
+     - transistors, ss_cold, 0.9 V range
    * - Phase margin, core loop
-     - 10 pF on vout
+     - 10 pF on vout, codes 0, 16 and 31
      - at least 55 deg
-     - 75.2 deg
-     - transistors, ss_hot
+     - 88.5 deg
+     - transistors, ss_hot, code 0
    * - Phase margin, buffer
-     - 10 pF on vout
+     - 10 pF on vout, codes 0, 16 and 31, both ranges
      - at least 55 deg
-     - 67.7 deg
-     - transistors, ss_hot, 1.2 V range
+     - 63.1 deg
+     - transistors, ff_hot, code 31, 1.2 V range
    * - Supply current
-     - tt
+     - tt, code 16
      - at most 200 uA
-     - 185.2 uA
-     - transistors, 1.2 V range
+     - 173.9 uA
+     - transistors, tt, 1.2 V range
+   * - Supply current
+     - every corner, code 31, both ranges
+     - at most 240 uA
+     - 232.3 uA
+     - transistors, ss_hot, code 31, 1.2 V range
    * - Output with EN low
      - 
      - at most 10 mV
-     - 0.72 mV
+     - 0.39 mV
      - transistors, ff_hot
    * - Trim step at 27 C
      - 1.2 V range, neighbouring codes
      - 1.5 mV to 3.0 mV
-     - 2.53 mV to 2.63 mV
+     - 2.52 mV to 2.61 mV
      - transistors, every corner
+   * - Trim step at 27 C, over mismatch
+     - 30 samples at every corner
+     - 1.5 mV to 3.0 mV
+     - 2.40 mV to 2.76 mV
+     - transistors
    * - Trim span at 27 C
      - codes 0 and 31 against code 16
      - at least -3 % and +3 %
-     - -3.41 % and +3.20 %
+     - -3.40 % and +3.18 %
      - transistors, every corner
+   * - Trim span at 27 C, over mismatch
+     - 30 samples at every corner
+     - at least -3 % and +3 %
+     - -3.35 % and +3.13 %
+     - transistors
    * - Model against transistors
      - -40 C to 125 C at the search's code, 1.2 V range
      - at most 1.5 mV
-     - 0.28 mV
+     - 0.23 mV
      - model, ss_cold
    * - TC after trim, stretch
      - tt
      - at most 25 ppm/C
-     - 15.2 ppm/C
+     - 18.0 ppm/C
      - transistors, tt
    * - Output noise, stretch
      - tt
      - at most 60 uVrms
-     - 79.8 uVrms (missed)
+     - 83.0 uVrms (missed)
      - transistors, tt
+
+Supply rejection and load
+-------------------------
+
+VOUT rejects supply ripple by at least 57.8 dB at 1 kHz, 57.7 dB at 10 kHz
+and 43.7 dB at 100 kHz, and by at least 17.7 dB at every frequency from
+1 kHz to 10 MHz, so ripple is never amplified (code 16, both ranges, every
+corner). A 100 mV supply step with 100 ns edges, up or down, moves VOUT by at
+most 5.24 mV (ss_cold, 1.2 V range). The PSRR plot below gives the 1.2 V range
+at the four corners from 10 Hz to 10 MHz.
+
+The output drives 10 pF and a DC load of up to 20 uA in either direction.
+20 uA drawn from VOUT or pushed into it moves it by at most 0.76 mV (ff_hot,
+0.9 V range). A 0 to 20 uA step with 100 ns edges, drawn or pushed in, moves
+VOUT by at most 8.04 mV (ss_cold, 1.2 V range), and it is back within 0.1 % of
+its settled value 0.20 us after the edge at worst. The output stage is a
+PMOS source with a class-A sink, three bias units of about 5.6 uA each, and
+the feedback string's 12 uA to 16 uA also carries current to VSS. A current
+pushed into VOUT can be taken only by these, so do not push in more than
+20 uA. No load beyond 20 uA either way has been simulated.
+
+The reference draws at most 173.9 uA at tt and at most 232.3 uA at any corner
+(ss_hot, code 31, 1.2 V range), each from a transient after start-up.
 
 Untrimmed spread
 ----------------
 
-Before trim, the 1.2 V output at code 16 and 27 C spreads with a sigma of
-5.5 mV to 5.7 mV (0.45 % to 0.47 %) at the four corners. The error
-amplifier's offset gives 4.4 mV to 4.7 mV of it, the core resistors and the
-pnp array together 3.1 mV to 3.2 mV, and the buffer 0.7 mV to 0.8 mV (model,
-the CI run of commit db336b2). The spread bench, which draws mismatch in the whole reference and
-then in one block at a time, gives 5.5 mV to 5.8 mV (``make review-spread``).
-Over the 30 samples a corner of the CI run of commit db336b2, the untrimmed output lies
-between -0.68 % and +1.47 % of nominal. The narrowest span of the trim over
-mismatch is +3.15 %, which covers about 6.5 sigma.
+Before trim, the 1.2 V output at code 16 and 27 C spreads with a model sigma
+of 6.38 mV to 6.70 mV (0.53 % to 0.56 %) at the four corners. The error
+amplifier's offset gives 5.45 mV to 5.85 mV of it, the core resistors and the
+pnp array together 3.09 mV to 3.16 mV, and the buffer 0.99 mV to 1.04 mV
+(model bench, signoff run at commit a5e671d). Over the 30 samples at tt of that
+run, the untrimmed output lies between -1.01 % and +1.14 % of nominal. The
+narrowest span of the trim over mismatch, at every corner, is +3.13 %, which
+covers about 5.6 sigma. The spread bench (``make review-spread``) has not been
+run on the second cut of the output path.
 
 Trimming
 --------
@@ -235,8 +323,8 @@ Trimming
 The trim code is a plain binary number on trim4 to trim0. Each code moves the
 1.2 V output at 27 C by about 2.56 mV (0.21 %), and a higher code gives a
 higher output. Codes 0 and 31 reach about -3.4 % and +3.2 % of the output at
-code 16 (steps of 2.53 mV to 2.63 mV and spans of -3.41 % and +3.20 % at the
-four corners, in the CI run of commit db336b2). The step grows with temperature, because each code adds a part of
+code 16 (steps of 2.52 mV to 2.61 mV and spans of -3.40 % and +3.18 % at the
+four corners, in the signoff run at commit a5e671d). The step grows with temperature, because each code adds a part of
 ΔVbe, which is proportional to absolute temperature.
 
 To trim a part at 27 C alone:
@@ -251,10 +339,11 @@ The 1.2 V output at 27 C then lies within ±0.11 % of nominal over the
 model's draws.
 Because the amplifier's offset shifts vbg by a constant and the trim answers
 it with a change of slope, a trim at 27 C alone leaves some TC. Over 1000
-draws of offsets a corner, the model gives a box TC of at most 54.6 ppm/C
+draws of offsets a corner, the model gave a box TC of at most 54.6 ppm/C
 after this trim, over the 50 ppm/C limit in 3 of the 4000 draws, and
 at most 41.7 ppm/C for 99 % of them (``make model-records``, from the models
-of the CI run of commit db336b2; the table is in Model records).
+of the CI run of commit db336b2, on the first cut of the output path, and not
+rerun since; the table is in Model records).
 
 The TC and accuracy rows of this datasheet use the trim search's rule, which
 needs the output over temperature. Among the codes that put the 27 C output
@@ -270,9 +359,8 @@ Ranges
 ------
 
 RANGE selects the buffer's feedback tap. One trim code serves both ranges,
-because the ranges differ only in the buffer's gain, 1.4994 to 1.4995 and
-1.1248 to 1.1249 in the model's buffer runs of the CI run of commit db336b2
-(a ratio of 0.7501). The search's rule checks both ranges
+because the ranges differ only in the buffer's gain, 1.4998 and 1.1249 in the
+model's buffer runs of the signoff run at commit a5e671d (a ratio of 0.7500). The search's rule checks both ranges
 at 27 C, and the 0.9 V output after trim lies within the same ±0.4 % window.
 The time to settle after a change of RANGE has not been simulated.
 
@@ -280,8 +368,9 @@ Enable and start-up
 -------------------
 
 With EN high the reference starts on its own after the supply rises. After a
-10 us supply ramp, VOUT is within 0.1 % of its final value 0.78 us
-after the ramp ends at worst (ss_cold, in the CI run of commit db336b2). With EN low every current is off and
+10 us supply ramp, VOUT is within 0.1 % of its final value 2.07 us
+after the ramp ends at worst (ss_cold, 0.9 V range, in the signoff run at
+commit a5e671d). At tt and ff_hot it has settled before the ramp ends. With EN low every current is off and
 VOUT is pulled to vss. The start-up after EN rises on a supply that is already
 up has not been simulated, since the start-up bench ties EN to the supply
 through 1 kOhm.
@@ -305,7 +394,7 @@ mismatch in each block alone, and the noise from .noise runs of the core and
 of the buffer. The model picks its own code with the search's rule, and is
 compared with the transistors at the code that the transistor search chose.
 
-.. list-table:: Model at the search's code (CI run of commit db336b2)
+.. list-table:: Model at the search's code (signoff run at commit a5e671d)
    :header-rows: 1
 
    * - Corner
@@ -318,53 +407,55 @@ compared with the transistors at the code that the transistor search chose.
      - Untrimmed sigma (mV)
      - Noise (uVrms)
    * - tt
-     - 16, 16
-     - 1.1385
-     - 273.4
-     - 267.5
-     - 33.7
-     - 0.25
-     - 5.57
-     - 79.8
+     - 18, 18
+     - 1.1240
+     - 335.2
+     - 324.2
+     - 37.4
+     - 0.13
+     - 6.53
+     - 83.0
    * - ss_cold
-     - 17, 17
-     - 1.1353
-     - 291.3
-     - 285.4
-     - 33.3
-     - 0.28
-     - 5.66
-     - 75.3
+     - 18, 18
+     - 1.1298
+     - 314.8
+     - 309.1
+     - 32.6
+     - 0.23
+     - 6.70
+     - 74.8
    * - ff_hot
-     - 14, 14
-     - 1.1463
-     - 233.8
-     - 231.3
-     - 30.2
-     - 0.24
-     - 5.49
-     - 88.0
+     - 18, 18
+     - 1.1071
+     - 394.8
+     - 377.9
+     - 40.7
+     - 0.14
+     - 6.38
+     - 95.5
    * - ss_hot
-     - 15, 15
-     - 1.1393
-     - 267.7
-     - 259.5
-     - 36.7
-     - 0.20
-     - 5.64
-     - 87.2
+     - 16, 16
+     - 1.1355
+     - 286.3
+     - 278.0
+     - 36.1
+     - 0.19
+     - 6.63
+     - 95.1
 
 The model's noise is the core's noise at vtap through the buffer's gain plus
-the buffer's own, and it lies within 0.11 uV of the transistors' noise bench
-at every corner. At codes 0, 8, 16, 24 and 31 the model lies within 0.41 mV of
-the transistors at every corner (``make review-model``, run before the trim
-search moved to the KLU solver, as the Design review says).
+the buffer's own, and it lies within 0.06 uV of the transistors' noise bench
+at every corner in the same run. ``make review-model``, which compares the
+model with the transistors at codes 0, 8, 16, 24 and 31, has not been run on
+the second cut of the output path.
 
 Main curves
 -----------
 
 Each plot is written by ``make datasheet-plots`` (``scripts/plot_datasheet.py``)
-from the run folders of the CI run of commit db336b2, and its footer names that run.
+from the run folders of the signoff run at commit a5e671d, and its footer names
+that run. The PSRR plot runs from 10 Hz to 10 MHz at the four corners, and the
+step plots give the 1.2 V range at code 16 at the four corners.
 
 .. image:: datasheet_vout_temperature.png
 
@@ -378,15 +469,20 @@ from the run folders of the CI run of commit db336b2, and its footer names that 
 
 .. image:: datasheet_startup.png
 
+.. image:: datasheet_supply_step.png
+
+.. image:: datasheet_load_step.png
+
 Layout
 ------
 
 The three cells of the core are drawn by one Magic Tcl script each
 (``layout/``), DRC-clean and LVS-matched in the drawn core's own
-configuration in the CI run of commit db336b2. The sizes are the extents of
-the GDS files that ``make layout`` draws, whose areas (1680.8, 31256 and
-11100 um²) signoff reports in that run. The start-up and the buffer are not
-drawn yet.
+configuration (``signoff run signoff/keelgap_core.toml`` at commit 6df1242,
+whose layouts are those of commit a5e671d). The sizes are the extents of the
+GDS files that ``make layout`` draws, whose areas (1680.8, 31256 and
+12013 um²) signoff reports in that run. The start-up, the bias and the buffer
+are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -403,9 +499,10 @@ drawn yet.
      - the R1 pair interleaved in one row with end dummies, R2 between
        dummies, the ladder with its segment in one block
    * - kg_error_amp
-     - 149.6 um × 74.2 um
+     - 149.6 um × 80.3 um
      - the input pair as a common-centroid quad with dummies, the mirror
-       interdigitated
+       interdigitated, the cascodes as ABBA between dummies, the five tail
+       units together
 
 .. image:: layout_kg_pnp_array.png
 
@@ -418,7 +515,12 @@ Not met yet
 
 The sign-off lists these in ``signoff/pending``:
 
-- The start-up and the buffer have no layout, so the drawn core's
+- The start-up, the bias and the buffer have no layout, so the drawn core's
   configuration cannot judge its row function_1v2 on a whole drawn reference,
-  although it is met with the core extracted (1.1976 V to 1.2021 V).
-- The stretch row for noise is missed: 79.8 uVrms at tt against 60 uVrms.
+  although it is met with the core extracted (1.1936 V to 1.1983 V).
+- The stretch row for noise is missed: 83.0 uVrms at tt against 60 uVrms.
+  The filtered tap of the next cut is its planned fix.
+- The feedback string's Kelvin sense at the VOUT pin and the strings' return
+  to the core's VSS point belong to the macro's layout, which is not drawn.
+- The trim search's CPU aim of 40 s a search is missed at ss_cold: up to
+  47.6 s, 30.8 s at the median.

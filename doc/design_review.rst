@@ -248,6 +248,123 @@ model-records`` on that run's model parameters.
      - rows trim_inflection_low and trim_inflection_high; the planted fault
        r2_drawn_short, caught by trim_inflection_low
 
+Fifth review
+------------
+
+The reference with its core drawn was reviewed against what a converter's
+reference meets on a chip: supply ripple and steps above 1 kHz, load steps, the
+supply current over the corners, and the time of the trim search in CI. The
+failing cases are the figures of that review, from the schematic unless marked
+extracted. The figures of the fixes are from ``signoff run
+signoff/keelgap.toml -j 8`` at commit a5e671d, with the core extracted and
+the start-up, the bias and the buffer from their schematics, unless an entry
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - PSRR fell from about 60 dB at 1 kHz to 40 to 48 dB at 10 kHz, 20 to
+       28 dB at 100 kHz and 3 to 5 dB at 1 MHz, and ripple was amplified
+       (-0.5 to -2.2 dB) at its worst frequency. A 100 mV supply step with
+       100 ns edges moved VOUT by 65 to 73 mV. Both Miller capacitors tied an
+       output device's gate to its output at high frequency, so that the
+       gate could not follow VDD, and the trim tree's wells sat on VDD.
+     - serious
+     - The buffer's Cc (about 4.2 pF) runs from VOUT into c1, the source of
+       the cascode MC1 over the input pair, and the error amplifier's Cc runs
+       from vbg into the source of its cascode MC1, so that both output gates
+       follow VDD through their mirrors. The trim tree has its own rail,
+       vtree, taken from vbg. PSRR is at least 57.7 dB at 10 kHz (ff_hot),
+       43.7 dB at 100 kHz and 17.7 dB at its least from 1 kHz to 10 MHz
+       (ss_cold, 1.2 V range). A supply step moves VOUT by at most 5.24 mV
+       (ss_cold, 1.2 V range). At 1 kHz PSRR stays at least 57.8 dB, 54.4 dB
+       at codes 0 and 31, and 46.8 dB at ff_hot with a 1.62 V supply.
+     - rows psrr_10k, psrr_100k, psrr_floor and supply_step at every corner
+       and both ranges; psrr, psrr_codes and psrr_low_supply
+   * - G3
+     - The buffer's sink was its class-A current, 28 uA at tt and 21.8 uA
+       at ss_cold, so a 10 uA load step moved VOUT by 19 mV and a sunk load
+       beyond about 22 uA at ss_cold lost regulation.
+     - serious
+     - The sink is three units of the flat 5 uA bias with the feedback
+       string, whose nine 8.5 kOhm units carry 12 uA to 16 uA, and the
+       output device is cut to W 24 um so that the mirror keeps saturation
+       when the load pushes current in. 20 uA drawn or pushed in moves VOUT
+       by at most 0.76 mV (ff_hot, 0.9 V range). A 0 to 20 uA step with
+       100 ns edges, sourced and sunk, moves it by at most 8.04 mV (ss_cold,
+       1.2 V range), and it is back within 0.1 % in at most 0.20 us.
+     - rows load_dc, load_step and load_step_settle at every corner and
+       both ranges; the datasheet's load limits
+   * - G4
+     - The supply current was PTAT, 185 uA at tt and 268 uA to 293 uA hot,
+       because the amplifier's tail and the buffer's bias were copies of the
+       core's current.
+     - serious
+     - A new cell, kg_bias, sets 2.5 uA from vtap across a 320 kOhm
+       res_high_po resistor with an OTA and a follower, and hands it out as
+       5 uA units (nflat) and a PMOS gate (pflat). The amplifier's tail (ten
+       units, 50 uA), the buffer's tail and sink and the amplifier's cascode
+       bias take it, and only the core branches stay PTAT. The reference
+       draws 173.9 uA at tt and at most 232.3 uA at every corner (ss_hot,
+       code 31, 1.2 V range), which leaves 7.7 uA for the filter and its
+       comparator.
+     - rows supply_current (tt) and supply_current_corners (every corner,
+       both ranges, code 31, from a transient)
+   * - G7
+     - Making the first cut's currents flat would still have given 216 uA
+       to 236 uA at ff_hot, before any new branch.
+     - serious
+     - The buffer was sized to 43 uA at tt and 45 uA hot with its string,
+       and the total was checked at every corner before the load rows were
+       tuned. The most is 229.4 uA at ff_hot and 232.3 uA at ss_hot, both at
+       code 31 on the 1.2 V range.
+     - row supply_current_corners
+   * - G8
+     - Every point of the trim search fell back to gmin stepping, so a
+       search took 150 s or more of CPU, and on the second-cut core it
+       failed with a transient operating point at -40 C.
+     - serious
+     - Newton stalls on the pnp emitters, which it raises only in small
+       limited steps, and on the switch tree's nodes. The search solves the
+       middle code once, starts every 27 C point from that solution, and
+       runs each temperature sweep in its own ngspice run from the middle
+       code's -40 C solution with its own code's tree, so that no point that
+       gives a figure falls back to gmin stepping. A mismatch sample takes
+       its first point from the same corner without mismatch, and a seed
+       that still fails comes from a transient with the supply ramped over
+       10 us. The search tightens reltol to 1e-7, because the default let a
+       point stop up to 0.5 mV from its solution. A search takes 23.2 s to
+       47.6 s of CPU, 30.8 s at the median, so the 40 s aim is missed by six
+       ss_cold samples (pending, with three recorded attempts), and the
+       configuration takes 13.6 minutes on 8 cores. On the first circuit
+       (``signoff sim signoff/keelgap.toml trim --corner tt --samples 0`` at
+       commit 0bb92c2, with the earlier ``benches/trim.py`` and with that
+       of commit a5e671d) the search takes 22.9 s against 75.1 s and
+       chooses the same code, with the TC figures within 0.002 ppm/C, the
+       operating points within 0.01 uV and the 1.2 V curves within 0.01 uV.
+       One point, -40 C on the 0.9 V curve, moved by 0.29 uV, past the
+       0.1 uV aim, because the earlier search had met only the default
+       tolerance there. The same search at reltol 1e-6 and 1e-7 differs by
+       no more than 0.09 uV.
+     - the trim bench's time and its count of gmin-stepped points in every
+       run log; the model bench's core sweeps start the same way
+   * - G9
+     - Capacitance-only extraction cannot see the resistance of the wire
+       from the feedback string's top to the VOUT pin, nor of the strings'
+       return to VSS (about 1.8 mV at 20 uA for 100 um of minimum metal1).
+     - moderate
+     - Not built. The feedback string must sense VOUT at the pin on its own
+       wire, and the strings must return to the core's VSS point, in the
+       macro's layout.
+     - signoff/pending (macro_kelvin_sense)
+
 Review runs
 -----------
 

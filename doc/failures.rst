@@ -156,10 +156,10 @@ in the README.
      - Only the pair's drains are cascoded, with NMOS lvt devices (MC1, MC2), and the mirror stays plain.
    * - The trim search failed on the second-cut core with "Transient op started", after 156 s of CPU, at the -40 C point of the middle code's sweep.
      - Newton stalls on the pnp emitters. It raises a junction voltage only in small limited steps, so it cannot bring e1 and e8 from 0 V, or from their 27 C values, up to their Vbe at -40 C, and gmin stepping then fails at the search's tolerance.
-     - The search solves the middle code once and starts every later point from that solution by .nodeset, with the emitters set to their Vbe predicted at -40 C and the core string's nodes left free. Every point then converges by Newton, and a search takes 17 s to 23 s of CPU at tt.
+     - The search solves the middle code once and starts every later point from that solution by .nodeset, with the emitters set to their Vbe predicted at -40 C and the core string's nodes left free. Every point at tt then converges by Newton, and a search takes 17 s to 23 s of CPU.
    * - The search's temperature curves wobbled by up to 0.5 mV from point to point at code 31.
      - Near this core Newton converges slowly, so a point that meets the default tolerance (reltol 1e-4) can still be 0.1 mV to 0.5 mV from the solution.
-     - The search tightens reltol to 1e-6. A run at 1e-7 moves no point by more than 0.09 uV.
+     - The search tightens reltol to 1e-7 for every point that gives a figure. A run at 1e-6 moved points by up to 0.5 uV against it.
    * - The buffer's first cascode compensation left only 18 to 55 degrees of phase margin.
      - vcas was a diode on the pair's tail, so the input's common mode reached c1 and fed through Cc into x.
      - vcas is taken up from VSS through a regular and an lvt nfet diode, fed with 1 uA.
@@ -178,3 +178,12 @@ in the README.
    * - stab_buf_codes refused its operating point at ff_hot, code 0 (VOUT 5.1 % under nominal).
      - The deck judged every code against the nominal of code 16, while code 0 lies 3.4 % lower by design.
      - The deck judges the output against the value expected at its code, 0.21 % of nominal a code from code 16.
+   * - With the nodesets of one run, 24 of the 30 tt samples still failed on the sweep of a code other than 16, and the nominal search failed at ss_hot, all with transient operating points at -40 C.
+     - Starting at -40 C, Newton also needs the switch tree's nodes near their own code's values, and a nodeset taken at code 16 holds them on the wrong path.
+     - Each sweep runs in its own ngspice run, with nodesets from its own code's 27 C solution for the tree and from the middle code's -40 C solution for the rest. A check point at 27 C in each run must repeat the first run's value within 0.1 uV, which shows that the mismatch draw is the same.
+   * - 18 of the 90 samples at ss_cold and ss_hot failed at the search's first point, solved from 0 V, and 4 at the middle code's -40 C point, with transient operating points.
+     - Gmin stepping from 0 V fails at these samples even at the default tolerance.
+     - A sample takes its first point from the same corner without mismatch, and a seed that still fails is solved by a transient with the supply ramped over 10 us, which is accepted only as a seed and only when vbg regulates.
+   * - The trim and accuracy rows over mismatch were judged at tt alone, although the specification asks for 30 samples at every corner.
+     - signoff runs a row with samples and no corners at the typical corner alone, and the specification's sample rows list no corners.
+     - The project's own rows with ``_corners`` judge the same figures over the same samples at all four corners, and the project's trim rows over mismatch list all four corners.

@@ -2,6 +2,7 @@
 """Crossing runs of the specification's ranges."""
 
 import argparse
+import concurrent.futures
 import re
 import subprocess
 import sys
@@ -41,7 +42,9 @@ FIGURE = re.compile(r"(\w+)=([-+.0-9eE]+)")
 
 
 def run(bench, corner, sweep, jobs):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(jobs)]
+    # Give each run its own folder, so that runs side by side do not share one
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(jobs),
+               "--out", f"build/crossings/{bench}_{corner}"]
     for values in sweep:
         command += ["--at", values]
     print(f"running {bench} at {corner} {' '.join(sweep)}", flush=True)
@@ -83,31 +86,36 @@ def limit_text(limits):
 def main():
     parser = argparse.ArgumentParser(description="Run each block's shortest bench at the crossings.")
     parser.add_argument("--out", default="doc/crossings.rst")
-    parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="cores for each run")
+    parser.add_argument("-p", "--parallel", type=int, default=1, help="runs side by side")
     args = parser.parse_args()
 
+    # Start every run, then read them back in order
+    plan = [(corner, bench, sweep, figures) for corner in CROSSINGS
+            for bench, sweep, figures in (SKEWED_RUNS if corner in SKEWED else RUNS)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.parallel) as pool:
+        done = [pool.submit(run, bench, corner, sweep, args.jobs) for corner, bench, sweep, _ in plan]
     rows, misses, failures = [], [], []
-    for corner, words in CROSSINGS.items():
-        for bench, sweep, figures in (SKEWED_RUNS if corner in SKEWED else RUNS):
-            results, error = run(bench, corner, sweep, args.jobs)
-            if error:
-                failures.append(f"{bench} at {corner} did not run: {error}")
-                rows.append([corner, bench, "", "", "", "did not run"])
-                continue
-            for where, values in results:
-                for name, limits in figures.items():
-                    if name not in values:
-                        failures.append(f"{bench} at {corner} {where} printed no {name}")
-                        rows.append([corner, f"{bench} {where}".strip(), name, "", limit_text(limits), "not printed"])
-                        continue
-                    value = float(values[name])
-                    met = judge(value, limits)
-                    result = "met" if met else "missed"
-                    if name == "vn_uvrms" and met and value > NOISE_MARGIN_UV:
-                        result = "met, under 15 % margin"
-                    if not met:
-                        misses.append(f"{bench} at {corner} {where}: {name} = {value:g}")
-                    rows.append([corner, f"{bench} {where}".strip(), name, f"{value:.4g}", limit_text(limits), result])
+    for (corner, bench, sweep, figures), future in zip(plan, done):
+        results, error = future.result()
+        if error:
+            failures.append(f"{bench} at {corner} did not run: {error}")
+            rows.append([corner, bench, "", "", "", "did not run"])
+            continue
+        for where, values in results:
+            for name, limits in figures.items():
+                if name not in values:
+                    failures.append(f"{bench} at {corner} {where} printed no {name}")
+                    rows.append([corner, f"{bench} {where}".strip(), name, "", limit_text(limits), "not printed"])
+                    continue
+                value = float(values[name])
+                met = judge(value, limits)
+                result = "met" if met else "missed"
+                if name == "vn_uvrms" and met and value > NOISE_MARGIN_UV:
+                    result = "met, under 15 % margin"
+                if not met:
+                    misses.append(f"{bench} at {corner} {where}: {name} = {value:g}")
+                rows.append([corner, f"{bench} {where}".strip(), name, f"{value:.4g}", limit_text(limits), result])
 
     text = [
         "Crossings",
@@ -117,7 +125,7 @@ def main():
         "specification's ranges, outside CI, by ``make crossings``, which calls",
         f"``scripts/crossings.py`` on the configuration ``{CONFIG}``. The pnp array,",
         "the core resistors and the error amplifier are simulated from their",
-        "extracted layouts (capacitance only), the start-up and the buffer from",
+        "extracted layouts (capacitance only), the start-up, the bias and the buffer from",
         "their schematics. The crossings are:",
         "",
     ]

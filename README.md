@@ -10,47 +10,84 @@ Keelgap is a trimmed, low-noise bandgap voltage reference for SKY130, meant as t
              │                 │     │     │     ▼      ▼
              └──── vbg ◄───────┴─────┴── kg_core_res ──vtap──► kg_buffer ──► VOUT (10 pF)
  TRIM[4:0] ──────────────────────────────►  │     │             ▲    ▲
-                                         e1 │     │ e8      RANGE   nbias
+                                         e1 │     │ e8      RANGE   nflat
                                          kg_pnp_array (2 + 16 units)
+
+ kg_bias: vtap ──► flat bias ──► nflat (amplifier tail, buffer), pflat (amplifier cascode)
 ```
 
-The pnp array, the core resistors with their trim ladder and switch tree, and the error amplifier are drawn in Magic, DRC-clean and LVS-matched, and every row below is simulated with these three cells extracted (capacitance only). The start-up and the buffer are still schematics, simulated with junction areas and estimated wire loads, and the wires between the blocks are estimated loads in the SPICE top.
+The pnp array, the core resistors with their trim ladder and switch tree, and the error amplifier are drawn in Magic, DRC-clean and LVS-matched, and every row below is simulated with these three cells extracted (capacitance only). The start-up, the flat bias cell and the buffer are still schematics, simulated with junction areas and estimated wire loads, and the wires between the blocks are estimated loads in the SPICE top. The error amplifier and the buffer are compensated into the source of a cascode over their input pairs, so that their output devices' gates follow VDD and the output rejects supply ripple up to 10 MHz. The bias cell sets the amplifier's tail and the buffer's currents nearly flat in temperature, so that only the core branches stay PTAT.
 
 ## Results
 
-The figures below come from the CI run of commit db336b2, `signoff run signoff/keelgap.toml` in `make check` on a clean clone, with the core extracted, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors) and ss_hot (ss, 1.62 V, 125 C, low resistors and capacitors). Each row gives the worst value over the corners, and over 30 fixed-seed mismatch samples a corner where the row has samples. TC and accuracy figures are after trim unless marked untrimmed. The box TC is read from a sweep at 15 C steps from -40 C to 125 C. Every figure comes from the transistors except model_agreement, which compares the model with them. The datasheet (`doc/datasheet.rst`) gives the same figures with their conditions. Only SIGNOFF PASS is signed off. In this run `signoff/keelgap.toml` ended SIGNOFF PASS, with the start-up and the buffer simulated from their schematics, and `signoff/keelgap_core.toml` ended SIGNOFF OPEN, so the design as a whole is not signed off.
+The figures below come from `signoff run signoff/keelgap.toml -j 8` at commit a5e671d, with the core extracted, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors) and ss_hot (ss, 1.62 V, 125 C, low resistors and capacitors). The run took 13.6 minutes on 8 cores. Each row gives the worst value over the corners, and over 30 fixed-seed mismatch samples a corner where the row has samples. TC and accuracy figures are after trim unless marked untrimmed. The box TC is read from a sweep at 15 C steps from -40 C to 125 C. Every figure comes from the transistors except model_agreement, which compares the model with them. The datasheet (`doc/datasheet.rst`) gives the same figures with their conditions. Only SIGNOFF PASS is signed off. In this run `signoff/keelgap.toml` ended SIGNOFF PASS, with the start-up, the bias and the buffer simulated from their schematics, and `signoff/keelgap_core.toml` ended SIGNOFF OPEN, so the design as a whole is not signed off.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical | 1.188 V to 1.212 V | 1.2008 V | tt | met |
-| function_1v2 | 1.164 V to 1.236 V | 1.1976 V | ss_cold | met |
-| function_0v9 | 0.873 V to 0.927 V | 0.9018 V | ff_hot | met |
-| tc_1v2 | at most 50 ppm/C | 15.8 ppm/C | ss_cold | met |
-| tc_0v9 | at most 50 ppm/C | 15.8 ppm/C | ss_cold | met |
-| accuracy_1v2 | within ±0.5 % | -0.400 % | ff_hot, sample 9 | met |
-| accuracy_0v9 | within ±0.5 % | -0.399 % | ff_hot, sample 9 | met |
-| noise_1v2 | at most 120 uV | 88.1 uV | ff_hot | met, 27 % margin |
-| psrr | at least 45 dB | 57.3 dB | ss_cold, 1.2 V range | met |
-| startup | at most 50 us | 0.78 us | ss_cold, 1.2 V range | met |
-| pm_amplifier | at least 55 deg | 75.2 deg | ss_hot | met |
-| pm_buffer | at least 55 deg | 67.7 deg | ss_hot, 1.2 V range | met |
-| supply_current | at most 200 uA | 185.2 uA | tt, 1.2 V range | met |
-| model_agreement | at most 1.5 mV | 0.28 mV | ss_cold | met (model against transistors) |
-| tc_1v2_stretch, tc_0v9_stretch | at most 25 ppm/C at tt | 15.2 ppm/C | tt | met (stretch) |
-| noise_1v2_stretch | at most 60 uV at tt | 79.8 uV | tt | missed (stretch) |
-| tc_1v2_mismatch | at most 50 ppm/C | 34.9 ppm/C | ss_cold, sample 19 | met (reported) |
-| untrimmed_error_1v2 | reported | -0.68 % to +1.47 % | over 90 samples | reported |
-| untrimmed_tc_1v2 | reported | 13.2 to 36.7 ppm/C | over 90 samples | reported |
+| function_typical | 1.188 V to 1.212 V | 1.1983 V | tt | met |
+| function_1v2 | 1.164 V to 1.236 V | 1.1936 V | ff_hot | met |
+| function_0v9 | 0.873 V to 0.927 V | 0.8952 V | ff_hot | met |
+| tc_1v2 | at most 50 ppm/C | 20.5 ppm/C | ff_hot | met |
+| tc_0v9 | at most 50 ppm/C | 20.5 ppm/C | ff_hot | met |
+| accuracy_1v2 | within ±0.5 % (tt samples) | +0.358 % | tt, sample 1 | met |
+| accuracy_0v9 | within ±0.5 % (tt samples) | +0.383 % | tt, sample 17 | met |
+| noise_1v2 | at most 120 uV | 95.5 uV | ff_hot | met, 20 % margin |
+| psrr | at least 45 dB | 57.8 dB | ff_hot, 1.2 V range | met |
+| startup | at most 50 us | 2.07 us | ss_cold, 0.9 V range | met |
+| pm_amplifier | at least 55 deg | 89.0 deg | ss_hot | met |
+| pm_buffer | at least 55 deg | 63.8 deg | ff_hot, 1.2 V range | met |
+| supply_current | at most 200 uA | 173.9 uA | tt, 1.2 V range | met |
+| model_agreement | at most 1.5 mV | 0.23 mV | ss_cold | met (model against transistors) |
+| tc_1v2_stretch | at most 25 ppm/C at tt | 18.0 ppm/C | tt | met (stretch) |
+| noise_1v2_stretch | at most 60 uV at tt | 83.0 uV | tt | missed (stretch) |
+| tc_1v2_mismatch | at most 50 ppm/C (tt samples) | 39.0 ppm/C | tt, sample 26 | met (stretch) |
+| untrimmed_error_1v2 | reported | -1.01 % to +1.14 % | over 30 samples | reported |
+| untrimmed_tc_1v2 | reported | 17.5 to 45.7 ppm/C | over 30 samples | reported |
 
-The project adds rows of its own, in the same run. The trim steps between neighbouring codes lie between 2.53 mV and 2.63 mV at the four corners, and between 2.42 mV and 2.82 mV over mismatch (limits 1.5 mV and 3.0 mV). Codes 0 and 31 reach -3.41 % and +3.20 % of the code 16 output at the four corners, and -3.38 % and +3.15 % over mismatch (limits -3 % and +3 %). PSRR at 1 kHz is at least 56.0 dB at codes 0 and 31 on both ranges at every corner, and at least 52.8 dB at ff_hot with a 1.62 V supply at codes 0, 16 and 31. The output with EN low is 0.72 mV at ff_hot (limit 10 mV). The core's fitted inflection lies between -93.2 C and -85.8 C at code 0 and between 190.6 C and 311.7 C at code 31, so the trim reaches the middle of the temperature range, 42.5 C, at every corner (rows trim_inflection_low and trim_inflection_high, from the model bench's fit of the core alone).
+signoff runs a row with samples and no corners at the typical corner alone, and the specification's sample rows list no corners, so the rows above with samples are judged at tt. The project's rows with `_corners` judge the same figures over the same 30 samples at every corner, and they are the ones that the datasheet gives.
 
-The model of error and noise is fitted at each corner to runs of the blocks and compared with the whole reference at the code that the transistor search chose. It lies within 0.28 mV of the transistors from -40 C to 125 C, chooses the same code as the search at every corner, and predicts an untrimmed sigma of 5.49 mV to 5.66 mV and 75.3 uV to 88.0 uV of output noise. Over 1000 draws of offsets a corner (`make model-records`), the search's rule keeps the box TC at or under 47.5 ppm/C, and a trim at 27 C alone reaches 54.6 ppm/C in the worst draw.
+The project adds rows of its own, in the same run. Every one is met.
 
-Two planted circuit faults and one layout fault are caught in the same run. The error amplifier's inputs exchanged in the top fail the psrr row. R2 drawn at the R1 units' length fails trim_inflection_low, because the core's inflection at code 0 rises to 601 K to 891 K (328 C to 618 C). In the drawn core's configuration, an emitter strap drawn one pitch off is refused by LVS.
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| accuracy_1v2_corners | within ±0.5 % | -0.385 % | ss_hot, sample 9 |
+| accuracy_0v9_corners | within ±0.5 % | +0.400 % | ss_cold, sample 17 |
+| tc_1v2_mismatch_corners | at most 50 ppm/C (stretch) | 40.8 ppm/C | ss_cold, sample 26 |
+| psrr_10k | at least 45 dB | 57.7 dB | ff_hot, 1.2 V range |
+| psrr_100k | at least 30 dB | 43.7 dB | ss_cold, 1.2 V range |
+| psrr_floor | at least 10 dB | 17.7 dB | ss_cold, 1.2 V range |
+| psrr_codes | at least 45 dB | 54.4 dB | ss_hot, code 31, 1.2 V range |
+| psrr_low_supply | at least 45 dB | 46.8 dB | ff_hot, code 31, 1.2 V range |
+| supply_step | at most 30 mV | 5.24 mV | ss_cold, 1.2 V range |
+| load_dc | at most 1 mV | 0.76 mV | ff_hot, 0.9 V range |
+| load_step | at most 40 mV | 8.04 mV | ss_cold, 1.2 V range |
+| load_step_settle | at most 2 us | 0.20 us | ff_hot, 0.9 V range |
+| supply_current_corners | at most 240 uA | 232.3 uA | ss_hot, code 31, 1.2 V range |
+| pm_amplifier_codes | at least 55 deg | 88.5 deg | ss_hot, code 0 |
+| pm_buffer_codes | at least 55 deg | 63.1 deg | ff_hot, code 31, 1.2 V range |
+| trim_step_min | at least 1.5 mV | 2.52 mV | ss_cold |
+| trim_step_max | at most 3.0 mV | 2.61 mV | ss_hot |
+| trim_span_low | at most -3 % | -3.40 % | ss_cold |
+| trim_span_high | at least +3 % | +3.18 % | ss_cold |
+| trim_step_min_mismatch | at least 1.5 mV | 2.40 mV | ss_cold, sample 12 |
+| trim_step_max_mismatch | at most 3.0 mV | 2.76 mV | ss_hot, sample 8 |
+| trim_span_low_mismatch | at most -3 % | -3.35 % | ss_cold, sample 12 |
+| trim_span_high_mismatch | at least +3 % | +3.13 % | ss_cold, sample 3 |
+| trim_inflection_low | at most 315.65 K | 205.3 K | ff_hot |
+| trim_inflection_high | at least 315.65 K | 419.6 K | ff_hot |
+| disabled_output | at most 10 mV | 0.39 mV | ff_hot |
 
-The drawn core has its own configuration, `signoff/keelgap_core.toml`, in the same CI run. Its DRC (KLayout's deck and Magic's full rules), LVS and extraction pass for the three drawn cells. Its one row, function_1v2, is met at all four corners with the core extracted (1.1976 V to 1.2021 V), but the row stays open because the start-up and the buffer have no layout yet.
+The load rows are the output's limits: 20 uA drawn from VOUT or pushed into it, in DC and in steps with 100 ns edges. A larger load is not simulated.
 
-The untrimmed output at code 16 has a sigma of 5.5 mV to 5.8 mV (0.46 % to 0.48 %) at the four corners, 4.4 mV to 4.6 mV of it from the error amplifier and 2.9 mV from the core resistors (`make review-spread`, 60 samples a corner). The narrowest trim span over mismatch, +3.15 %, covers 6.5 sigma.
+The trim search took 23.2 s to 47.6 s of CPU a search in this run, 30.8 s at its median, over its 124 searches, 1 of which needed the supply-ramp fallback for a seed.
+
+The model of error and noise is fitted at each corner to runs of the blocks and compared with the whole reference at the code that the transistor search chose. In the same run it lies within 0.23 mV of the transistors from -40 C to 125 C, chooses the same code as the search at every corner, and predicts an untrimmed sigma of 6.38 mV to 6.70 mV and 74.8 uV to 95.5 uV of output noise.
+
+Two planted circuit faults are caught in the same run. The error amplifier's inputs exchanged in the top fail the psrr row (0.33 dB to 15.1 dB). R2 drawn at the R1 units' length fails trim_inflection_low, because the core's inflection at code 0 rises to 488 K to 653 K (215 C to 380 C).
+
+The drawn core has its own configuration, `signoff/keelgap_core.toml` (`signoff run signoff/keelgap_core.toml` at commit 6df1242, whose layouts are those of this commit). Its DRC (KLayout's deck and Magic's full rules), LVS and extraction pass for the three drawn cells, and a layout fault, an emitter strap drawn one pitch off, is refused by LVS. Its one row, function_1v2, is met at all four corners with the core extracted (1.1936 V to 1.1983 V), but the row stays open because the start-up, the bias and the buffer have no layout yet, so the configuration ends SIGNOFF OPEN.
+
+The untrimmed output at code 16 has a model sigma of 6.38 mV to 6.70 mV (0.53 % to 0.56 %) at the four corners, 5.45 mV to 5.85 mV of it from the error amplifier, 3.09 mV to 3.16 mV from the core and 0.99 mV to 1.04 mV from the buffer (model bench, same run). `make review-spread` has not been run on the second cut. The narrowest trim span over mismatch, +3.13 %, covers 5.6 sigma.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints after every run.
 
@@ -60,9 +97,9 @@ Rows that are not met yet, and parts that are not built yet, are listed in `sign
 |---|---|---|
 | kg_pnp_array | 51.8 um × 32.5 um | Q1's two units at the centre of a 3 × 6 block of units, Q2's sixteen around them, a ring of dummies |
 | kg_core_res | 261.0 um × 119.8 um | the R1 pair interleaved in one row of 5.73 um units with dummies at the ends, R2 beside it, the ladder with its segment in one block, the divider in one row |
-| kg_error_amp | 149.6 um × 74.2 um | the input pair as a common-centroid quad with dummies, the mirror interdigitated, the output device and its replica in one row, both MIM capacitors over the devices |
+| kg_error_amp | 149.6 um × 80.3 um | the input pair as a common-centroid quad with dummies, the mirror interdigitated, the cascodes as ABBA between dummies, the five tail units together between dummies, the output device and its replica in one row, both MIM capacitors over the devices |
 
-The sizes are the drawn GDS files' extents, whose areas signoff reports in the same CI run (1680.8, 31256 and 11100 um²). Each cell is drawn by one Magic Tcl script in `layout/`, and `make layout` writes the GDS files into `build/layout`. The plots in `doc/layout_*.png` are written by `make layout-plots`.
+The sizes are the drawn GDS files' extents, whose areas signoff reports in the drawn core's run (1680.8, 31256 and 12013 um²). Each cell is drawn by one Magic Tcl script in `layout/`, and `make layout` writes the GDS files into `build/layout`. The plots in `doc/layout_*.png` are written by `make layout-plots`.
 
 ## Pins
 
@@ -91,7 +128,7 @@ Inputs swing between vss and vdd. A high is at least 0.8·vdd and a low at most 
 
 The leaf cells are xschem schematics in `xschem/`. kg_error_amp, kg_startup, kg_bias and kg_buffer are drawn by hand, with the reason for each size beside the device. The regular cells, kg_pnp_array and kg_core_res, are typed out by `scripts/gen_core.py`, and each of their files says so. Change the script, run it, and commit both, because a test compares the committed schematics with what the script writes. `make netlist` turns the schematics into `build/netlist/CELL.spice` and checks their port order.
 
-The benches are plain ngspice decks in `benches/`. The trim search is a command bench, `benches/trim.py`, which runs the whole reference for each corner and mismatch sample. It solves the middle code once, then starts every other point from that solution, so that each point converges by Newton. A search takes 17 s to 23 s of CPU at tt with the core extracted (the bench prints its time and the number of points that needed gmin stepping), against 156 s for the earlier search, which started every point from 0 V and failed on this circuit. On the first circuit, where the earlier search still worked, the two agree within 0.01 uV at every operating point and within 0.09 uV on the 1.2 V curves, but one point of the 0.9 V curve (-40 C) moved by 0.29 uV, past the 0.1 uV aim, because the earlier search met only the default tolerance there (see the Design review, G8). The model bench, `benches/model.py`, fits the model to runs of the core and of the buffer, runs the trim search's rule on the whole reference, and compares the two; with `--fit` it fits the core alone. The spread bench, `benches/spread.py`, gives each block's share of the untrimmed spread. The measurement code (box TC, curvature fit, trim choice, PSRR and integrated noise) and the model of error and noise (`keelgap/model.py`) are the Python package `keelgap`.
+The benches are plain ngspice decks in `benches/`. The trim search is a command bench, `benches/trim.py`, which runs the whole reference for each corner and mismatch sample. It takes a seed at the middle code (from the corner without mismatch for a sample), solves the 27 C points from it, and runs each temperature sweep in its own ngspice run from the middle code's -40 C solution with its own code's switch tree, so that every point that gives a figure converges by Newton at a tolerance of 1e-7. A search takes 23 s to 48 s of CPU with the core extracted, 31 s at the median over the 124 searches of the run above, against 156 s for the earlier search, which started every point from 0 V and failed on this circuit. Six of the 124 searches, all at ss_cold, take more than the 40 s aim (40.6 s to 47.6 s), and signoff/pending lists that. The bench prints its time and the number of points that fell back to gmin stepping or to the supply-ramp seed. On the first circuit, where the earlier search still worked, the new one takes 22.9 s against 75.1 s at tt and chooses the same code, with the TC figures within 0.002 ppm/C, every operating point within 0.01 uV and the 1.2 V curves within 0.01 uV, but one point of the 0.9 V curve (-40 C) moved by 0.29 uV, past the 0.1 uV aim, because the earlier search met only the default tolerance there (see the Design review, G8). The model bench, `benches/model.py`, fits the model to runs of the core and of the buffer, runs the trim search's rule on the whole reference, and compares the two; with `--fit` it fits the core alone. The spread bench, `benches/spread.py`, gives each block's share of the untrimmed spread. The measurement code (box TC, curvature fit, trim choice, PSRR and integrated noise) and the model of error and noise (`keelgap/model.py`) are the Python package `keelgap`.
 
 ## Sign-off
 
@@ -114,4 +151,4 @@ The benches are plain ngspice decks in `benches/`. The trim search is a command 
 
 ## Documents
 
-The folder `doc` holds the Datasheet (the user's guide with the results and the main curves), the Model records (the model trimmed over 1000 draws a corner), the Design review (each finding on the plan and on the first circuit, its fix and the run that covers it, with the results of the review runs), Crossings (the last crossing run) and Design failures (each failure met so far, with its cause and fix).
+The folder `doc` holds the Datasheet (the user's guide with the results and the main curves), the Model records (the model trimmed over 1000 draws a corner), the Design review (each finding on the plan, on the first circuit and on the drawn core, its fix and the run that covers it, with the results of the review runs), Crossings (the last crossing run), Design failures (each failure met so far, with its cause and fix), and in `doc/attempts` the records of each attempt at an aim that is still missed.
