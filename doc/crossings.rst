@@ -5,7 +5,7 @@ Each block's shortest bench is run once at the crossings of the
 specification's ranges, outside CI, by ``make crossings``, which calls
 ``scripts/crossings.py`` on the configuration ``review/crossings.toml``. The pnp array,
 the core resistors and the error amplifier are simulated from their
-extracted layouts (capacitance only), the start-up and the buffer from
+extracted layouts (capacitance only), the start-up, the bias and the buffer from
 their schematics. The crossings are:
 
 - ss_cold: ss, 1.62 V, -40 C, passives high
@@ -33,761 +33,2145 @@ Every figure below comes from the last run of this script and is rewritten by it
    * - ss_cold
      - func
      - vout_1v2_v
-     - 1.198
+     - 1.196
      - 1.164 to 1.236
      - met
    * - ss_cold
      - func
      - vout_0v9_v
-     - 0.8983
+     - 0.8972
      - 0.873 to 0.927
      - met
    * - ss_cold
      - func
      - vout_disabled_v
-     - 5.559e-08
+     - 5.968e-06
      - at most 0.01
      - met
    * - ss_cold
      - startup range=0
      - t_settle_us
-     - 0.7726
+     - 2.075
      - at most 50
      - met
    * - ss_cold
      - startup range=1
      - t_settle_us
-     - 0.7836
+     - 2.069
      - at most 50
      - met
    * - ss_cold
      - stab_amp code=0
      - pm_deg
-     - 93.94
+     - 100.9
      - at least 55
      - met
    * - ss_cold
      - stab_amp code=16
      - pm_deg
-     - 89.21
+     - 101.4
      - at least 55
      - met
    * - ss_cold
      - stab_amp code=31
      - pm_deg
-     - 93.48
+     - 102.6
      - at least 55
      - met
    * - ss_cold
-     - stab_buf range=0
+     - stab_buf code=0 range=0
      - pm_deg
-     - 87.64
+     - 71.7
      - at least 55
      - met
    * - ss_cold
-     - stab_buf range=1
+     - stab_buf code=0 range=1
      - pm_deg
-     - 80.34
+     - 69.11
+     - at least 55
+     - met
+   * - ss_cold
+     - stab_buf code=16 range=0
+     - pm_deg
+     - 70.89
+     - at least 55
+     - met
+   * - ss_cold
+     - stab_buf code=16 range=1
+     - pm_deg
+     - 68.23
+     - at least 55
+     - met
+   * - ss_cold
+     - stab_buf code=31 range=0
+     - pm_deg
+     - 70.02
+     - at least 55
+     - met
+   * - ss_cold
+     - stab_buf code=31 range=1
+     - pm_deg
+     - 67.32
      - at least 55
      - met
    * - ss_cold
      - psrr code=0 range=0
      - psrr_1k_db
-     - 58.62
+     - 70.52
      - at least 45
      - met
    * - ss_cold
-     - psrr code=0 range=1
-     - psrr_1k_db
-     - 56.01
-     - at least 45
-     - met
-   * - ss_cold
-     - psrr code=16 range=0
-     - psrr_1k_db
-     - 60.04
-     - at least 45
-     - met
-   * - ss_cold
-     - psrr code=16 range=1
-     - psrr_1k_db
-     - 57.33
-     - at least 45
-     - met
-   * - ss_cold
-     - psrr code=31 range=0
-     - psrr_1k_db
-     - 60.05
-     - at least 45
-     - met
-   * - ss_cold
-     - psrr code=31 range=1
-     - psrr_1k_db
-     - 57.29
-     - at least 45
-     - met
-   * - ss_cold
-     - noise code=0
-     - vn_uvrms
-     - 70.61
-     - at most 120
-     - met
-   * - ss_cold
-     - noise code=16
-     - vn_uvrms
-     - 75.25
-     - at most 120
-     - met
-   * - ss_cold
-     - noise code=31
-     - vn_uvrms
-     - 76.89
-     - at most 120
-     - met
-   * - ff_hot_low
-     - func
-     - vout_1v2_v
-     - 1.202
-     - 1.164 to 1.236
-     - met
-   * - ff_hot_low
-     - func
-     - vout_0v9_v
-     - 0.9014
-     - 0.873 to 0.927
-     - met
-   * - ff_hot_low
-     - func
-     - vout_disabled_v
-     - 0.0007914
-     - at most 0.01
-     - met
-   * - ff_hot_low
-     - startup range=0
-     - t_settle_us
-     - 0.1478
-     - at most 50
-     - met
-   * - ff_hot_low
-     - startup range=1
-     - t_settle_us
-     - 0.2935
-     - at most 50
-     - met
-   * - ff_hot_low
-     - stab_amp code=0
-     - pm_deg
-     - 81.52
-     - at least 55
-     - met
-   * - ff_hot_low
-     - stab_amp code=16
-     - pm_deg
-     - 74.38
-     - at least 55
-     - met
-   * - ff_hot_low
-     - stab_amp code=31
-     - pm_deg
-     - 80.11
-     - at least 55
-     - met
-   * - ff_hot_low
-     - stab_buf range=0
-     - pm_deg
-     - 73.34
-     - at least 55
-     - met
-   * - ff_hot_low
-     - stab_buf range=1
-     - pm_deg
-     - 67.65
-     - at least 55
-     - met
-   * - ff_hot_low
      - psrr code=0 range=0
-     - psrr_1k_db
-     - 59.53
+     - psrr_10k_db
+     - 66.02
      - at least 45
      - met
-   * - ff_hot_low
+   * - ss_cold
+     - psrr code=0 range=0
+     - psrr_100k_db
+     - 47.55
+     - at least 30
+     - met
+   * - ss_cold
+     - psrr code=0 range=0
+     - psrr_floor_db
+     - 18.91
+     - at least 10
+     - met
+   * - ss_cold
      - psrr code=0 range=1
      - psrr_1k_db
-     - 56.15
+     - 66.03
      - at least 45
      - met
-   * - ff_hot_low
+   * - ss_cold
+     - psrr code=0 range=1
+     - psrr_10k_db
+     - 62.45
+     - at least 45
+     - met
+   * - ss_cold
+     - psrr code=0 range=1
+     - psrr_100k_db
+     - 44.58
+     - at least 30
+     - met
+   * - ss_cold
+     - psrr code=0 range=1
+     - psrr_floor_db
+     - 18.11
+     - at least 10
+     - met
+   * - ss_cold
      - psrr code=16 range=0
      - psrr_1k_db
-     - 59.49
+     - 69.31
      - at least 45
      - met
-   * - ff_hot_low
+   * - ss_cold
+     - psrr code=16 range=0
+     - psrr_10k_db
+     - 65.15
+     - at least 45
+     - met
+   * - ss_cold
+     - psrr code=16 range=0
+     - psrr_100k_db
+     - 46.83
+     - at least 30
+     - met
+   * - ss_cold
+     - psrr code=16 range=0
+     - psrr_floor_db
+     - 18.72
+     - at least 10
+     - met
+   * - ss_cold
      - psrr code=16 range=1
      - psrr_1k_db
-     - 55.21
+     - 64.71
      - at least 45
      - met
-   * - ff_hot_low
+   * - ss_cold
+     - psrr code=16 range=1
+     - psrr_10k_db
+     - 61.42
+     - at least 45
+     - met
+   * - ss_cold
+     - psrr code=16 range=1
+     - psrr_100k_db
+     - 43.75
+     - at least 30
+     - met
+   * - ss_cold
+     - psrr code=16 range=1
+     - psrr_floor_db
+     - 17.73
+     - at least 10
+     - met
+   * - ss_cold
      - psrr code=31 range=0
      - psrr_1k_db
-     - 58.3
+     - 67.96
      - at least 45
      - met
-   * - ff_hot_low
+   * - ss_cold
+     - psrr code=31 range=0
+     - psrr_10k_db
+     - 64.27
+     - at least 45
+     - met
+   * - ss_cold
+     - psrr code=31 range=0
+     - psrr_100k_db
+     - 46.22
+     - at least 30
+     - met
+   * - ss_cold
+     - psrr code=31 range=0
+     - psrr_floor_db
+     - 18.62
+     - at least 10
+     - met
+   * - ss_cold
      - psrr code=31 range=1
      - psrr_1k_db
-     - 52.76
+     - 63.27
      - at least 45
      - met
-   * - ff_hot_low
+   * - ss_cold
+     - psrr code=31 range=1
+     - psrr_10k_db
+     - 60.37
+     - at least 45
+     - met
+   * - ss_cold
+     - psrr code=31 range=1
+     - psrr_100k_db
+     - 43.02
+     - at least 30
+     - met
+   * - ss_cold
+     - psrr code=31 range=1
+     - psrr_floor_db
+     - 17.41
+     - at least 10
+     - met
+   * - ss_cold
      - noise code=0
      - vn_uvrms
-     - 82.95
+     - 69.74
      - at most 120
      - met
-   * - ff_hot_low
+   * - ss_cold
      - noise code=16
      - vn_uvrms
-     - 88.67
+     - 74.75
      - at most 120
      - met
-   * - ff_hot_low
+   * - ss_cold
      - noise code=31
      - vn_uvrms
-     - 90.73
+     - 76.8
      - at most 120
      - met
-   * - ss_reslow_cold
-     - func
-     - vout_1v2_v
-     - 1.199
-     - 1.164 to 1.236
+   * - ss_cold
+     - supply_step range=0
+     - supply_step_mv
+     - 4.077
+     - at most 30
      - met
-   * - ss_reslow_cold
-     - func
-     - vout_0v9_v
-     - 0.8992
-     - 0.873 to 0.927
+   * - ss_cold
+     - supply_step range=1
+     - supply_step_mv
+     - 5.237
+     - at most 30
      - met
-   * - ss_reslow_cold
-     - func
-     - vout_disabled_v
-     - 6.234e-08
-     - at most 0.01
-     - met
-   * - ss_reslow_cold
-     - startup range=0
-     - t_settle_us
-     - 0.1529
-     - at most 50
-     - met
-   * - ss_reslow_cold
-     - startup range=1
-     - t_settle_us
+   * - ss_cold
+     - load range=0
+     - load_dc_mv
      - 0.1641
-     - at most 50
+     - at most 1
      - met
-   * - ss_reslow_cold
-     - stab_amp code=0
-     - pm_deg
-     - 81.3
-     - at least 55
+   * - ss_cold
+     - load range=0
+     - load_step_mv
+     - 5.264
+     - at most 40
      - met
-   * - ss_reslow_cold
-     - stab_amp code=16
-     - pm_deg
-     - 74.26
-     - at least 55
+   * - ss_cold
+     - load range=0
+     - load_settle_us
+     - 0.1818
+     - at most 2
      - met
-   * - ss_reslow_cold
-     - stab_amp code=31
-     - pm_deg
-     - 80.16
-     - at least 55
+   * - ss_cold
+     - load range=1
+     - load_dc_mv
+     - 0.1791
+     - at most 1
      - met
-   * - ss_reslow_cold
-     - stab_buf range=0
-     - pm_deg
-     - 75.83
-     - at least 55
+   * - ss_cold
+     - load range=1
+     - load_step_mv
+     - 8.039
+     - at most 40
      - met
-   * - ss_reslow_cold
-     - stab_buf range=1
-     - pm_deg
-     - 70.51
-     - at least 55
+   * - ss_cold
+     - load range=1
+     - load_settle_us
+     - 0.1868
+     - at most 2
      - met
-   * - ss_reslow_cold
-     - psrr code=0 range=0
-     - psrr_1k_db
-     - 63.26
-     - at least 45
+   * - ss_cold
+     - supply code=31 range=0
+     - idd_ua
+     - 145.2
+     - at most 240
      - met
-   * - ss_reslow_cold
-     - psrr code=0 range=1
-     - psrr_1k_db
-     - 60.35
-     - at least 45
+   * - ss_cold
+     - supply code=31 range=1
+     - idd_ua
+     - 149.2
+     - at most 240
      - met
-   * - ss_reslow_cold
-     - psrr code=16 range=0
-     - psrr_1k_db
-     - 64.9
-     - at least 45
-     - met
-   * - ss_reslow_cold
-     - psrr code=16 range=1
-     - psrr_1k_db
-     - 61.69
-     - at least 45
-     - met
-   * - ss_reslow_cold
-     - psrr code=31 range=0
-     - psrr_1k_db
-     - 64.9
-     - at least 45
-     - met
-   * - ss_reslow_cold
-     - psrr code=31 range=1
-     - psrr_1k_db
-     - 61.53
-     - at least 45
-     - met
-   * - ss_reslow_cold
-     - noise code=0
-     - vn_uvrms
-     - 64.25
-     - at most 120
-     - met
-   * - ss_reslow_cold
-     - noise code=16
-     - vn_uvrms
-     - 68.47
-     - at most 120
-     - met
-   * - ss_reslow_cold
-     - noise code=31
-     - vn_uvrms
-     - 70.17
-     - at most 120
-     - met
-   * - ss_reslow_hot
+   * - ff_hot_low
      - func
      - vout_1v2_v
-     - 1.201
+     - 1.193
      - 1.164 to 1.236
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
      - func
      - vout_0v9_v
-     - 0.9008
+     - 0.8948
      - 0.873 to 0.927
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
      - func
      - vout_disabled_v
-     - 3.364e-05
+     - 0.0004212
      - at most 0.01
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
      - startup range=0
      - t_settle_us
-     - 0.2558
+     - 0.03312
      - at most 50
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
      - startup range=1
      - t_settle_us
-     - 0.3135
+     - 0.03747
      - at most 50
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
      - stab_amp code=0
      - pm_deg
-     - 82.56
+     - 88.78
      - at least 55
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
      - stab_amp code=16
      - pm_deg
-     - 75.22
+     - 89.04
      - at least 55
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
      - stab_amp code=31
      - pm_deg
-     - 80.25
+     - 90.25
      - at least 55
      - met
-   * - ss_reslow_hot
-     - stab_buf range=0
+   * - ff_hot_low
+     - stab_buf code=0 range=0
      - pm_deg
-     - 73.39
+     - 64.64
      - at least 55
      - met
-   * - ss_reslow_hot
-     - stab_buf range=1
+   * - ff_hot_low
+     - stab_buf code=0 range=1
      - pm_deg
-     - 67.75
+     - 64.31
      - at least 55
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
+     - stab_buf code=16 range=0
+     - pm_deg
+     - 63.93
+     - at least 55
+     - met
+   * - ff_hot_low
+     - stab_buf code=16 range=1
+     - pm_deg
+     - 63.45
+     - at least 55
+     - met
+   * - ff_hot_low
+     - stab_buf code=31 range=0
+     - pm_deg
+     - 63.22
+     - at least 55
+     - met
+   * - ff_hot_low
+     - stab_buf code=31 range=1
+     - pm_deg
+     - 62.54
+     - at least 55
+     - met
+   * - ff_hot_low
      - psrr code=0 range=0
      - psrr_1k_db
-     - 62.77
+     - 56.38
      - at least 45
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
+     - psrr code=0 range=0
+     - psrr_10k_db
+     - 56.26
+     - at least 45
+     - met
+   * - ff_hot_low
+     - psrr code=0 range=0
+     - psrr_100k_db
+     - 50.02
+     - at least 30
+     - met
+   * - ff_hot_low
+     - psrr code=0 range=0
+     - psrr_floor_db
+     - 20.2
+     - at least 10
+     - met
+   * - ff_hot_low
      - psrr code=0 range=1
      - psrr_1k_db
-     - 59.63
+     - 53.71
      - at least 45
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
+     - psrr code=0 range=1
+     - psrr_10k_db
+     - 53.61
+     - at least 45
+     - met
+   * - ff_hot_low
+     - psrr code=0 range=1
+     - psrr_100k_db
+     - 47.94
+     - at least 30
+     - met
+   * - ff_hot_low
+     - psrr code=0 range=1
+     - psrr_floor_db
+     - 20.88
+     - at least 10
+     - met
+   * - ff_hot_low
      - psrr code=16 range=0
      - psrr_1k_db
-     - 63.67
+     - 53.5
      - at least 45
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
+     - psrr code=16 range=0
+     - psrr_10k_db
+     - 53.42
+     - at least 45
+     - met
+   * - ff_hot_low
+     - psrr code=16 range=0
+     - psrr_100k_db
+     - 48.34
+     - at least 30
+     - met
+   * - ff_hot_low
+     - psrr code=16 range=0
+     - psrr_floor_db
+     - 20.6
+     - at least 10
+     - met
+   * - ff_hot_low
      - psrr code=16 range=1
      - psrr_1k_db
-     - 59.66
+     - 50.77
      - at least 45
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
+     - psrr code=16 range=1
+     - psrr_10k_db
+     - 50.7
+     - at least 45
+     - met
+   * - ff_hot_low
+     - psrr code=16 range=1
+     - psrr_100k_db
+     - 46.09
+     - at least 30
+     - met
+   * - ff_hot_low
+     - psrr code=16 range=1
+     - psrr_floor_db
+     - 20.96
+     - at least 10
+     - met
+   * - ff_hot_low
      - psrr code=31 range=0
      - psrr_1k_db
-     - 62.53
+     - 49.55
      - at least 45
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
+     - psrr code=31 range=0
+     - psrr_10k_db
+     - 49.5
+     - at least 45
+     - met
+   * - ff_hot_low
+     - psrr code=31 range=0
+     - psrr_100k_db
+     - 45.66
+     - at least 30
+     - met
+   * - ff_hot_low
+     - psrr code=31 range=0
+     - psrr_floor_db
+     - 20.96
+     - at least 10
+     - met
+   * - ff_hot_low
      - psrr code=31 range=1
      - psrr_1k_db
-     - 57.47
+     - 46.77
      - at least 45
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
+     - psrr code=31 range=1
+     - psrr_10k_db
+     - 46.72
+     - at least 45
+     - met
+   * - ff_hot_low
+     - psrr code=31 range=1
+     - psrr_100k_db
+     - 43.19
+     - at least 30
+     - met
+   * - ff_hot_low
+     - psrr code=31 range=1
+     - psrr_floor_db
+     - 20.79
+     - at least 10
+     - met
+   * - ff_hot_low
      - noise code=0
      - vn_uvrms
-     - 81.5
+     - 89.6
      - at most 120
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
      - noise code=16
      - vn_uvrms
-     - 87.26
+     - 95.63
      - at most 120
      - met
-   * - ss_reslow_hot
+   * - ff_hot_low
      - noise code=31
      - vn_uvrms
-     - 89.35
+     - 98.21
      - at most 120
      - met
-   * - ff_reshigh_cold
+   * - ff_hot_low
+     - supply_step range=0
+     - supply_step_mv
+     - 3.769
+     - at most 30
+     - met
+   * - ff_hot_low
+     - supply_step range=1
+     - supply_step_mv
+     - 4.513
+     - at most 30
+     - met
+   * - ff_hot_low
+     - load range=0
+     - load_dc_mv
+     - 0.7373
+     - at most 1
+     - met
+   * - ff_hot_low
+     - load range=0
+     - load_step_mv
+     - 7.393
+     - at most 40
+     - met
+   * - ff_hot_low
+     - load range=0
+     - load_settle_us
+     - 0.2048
+     - at most 2
+     - met
+   * - ff_hot_low
+     - load range=1
+     - load_dc_mv
+     - 0.5835
+     - at most 1
+     - met
+   * - ff_hot_low
+     - load range=1
+     - load_step_mv
+     - 6.558
+     - at most 40
+     - met
+   * - ff_hot_low
+     - load range=1
+     - load_settle_us
+     - 0.1406
+     - at most 2
+     - met
+   * - ff_hot_low
+     - supply code=31 range=0
+     - idd_ua
+     - 222.4
+     - at most 240
+     - met
+   * - ff_hot_low
+     - supply code=31 range=1
+     - idd_ua
+     - 227.2
+     - at most 240
+     - met
+   * - ss_reslow_cold
      - func
      - vout_1v2_v
      - 1.197
      - 1.164 to 1.236
      - met
-   * - ff_reshigh_cold
+   * - ss_reslow_cold
      - func
      - vout_0v9_v
      - 0.8981
      - 0.873 to 0.927
      - met
+   * - ss_reslow_cold
+     - func
+     - vout_disabled_v
+     - 5.779e-06
+     - at most 0.01
+     - met
+   * - ss_reslow_cold
+     - startup range=0
+     - t_settle_us
+     - 0.3785
+     - at most 50
+     - met
+   * - ss_reslow_cold
+     - startup range=1
+     - t_settle_us
+     - 0.3732
+     - at most 50
+     - met
+   * - ss_reslow_cold
+     - stab_amp code=0
+     - pm_deg
+     - 97.44
+     - at least 55
+     - met
+   * - ss_reslow_cold
+     - stab_amp code=16
+     - pm_deg
+     - 98.16
+     - at least 55
+     - met
+   * - ss_reslow_cold
+     - stab_amp code=31
+     - pm_deg
+     - 99.72
+     - at least 55
+     - met
+   * - ss_reslow_cold
+     - stab_buf code=0 range=0
+     - pm_deg
+     - 57.19
+     - at least 55
+     - met
+   * - ss_reslow_cold
+     - stab_buf code=0 range=1
+     - pm_deg
+     - 53.45
+     - at least 55
+     - missed
+   * - ss_reslow_cold
+     - stab_buf code=16 range=0
+     - pm_deg
+     - 55.39
+     - at least 55
+     - met
+   * - ss_reslow_cold
+     - stab_buf code=16 range=1
+     - pm_deg
+     - 51.14
+     - at least 55
+     - missed
+   * - ss_reslow_cold
+     - stab_buf code=31 range=0
+     - pm_deg
+     - 53.47
+     - at least 55
+     - missed
+   * - ss_reslow_cold
+     - stab_buf code=31 range=1
+     - pm_deg
+     - 48.71
+     - at least 55
+     - missed
+   * - ss_reslow_cold
+     - psrr code=0 range=0
+     - psrr_1k_db
+     - 67.5
+     - at least 45
+     - met
+   * - ss_reslow_cold
+     - psrr code=0 range=0
+     - psrr_10k_db
+     - 64.72
+     - at least 45
+     - met
+   * - ss_reslow_cold
+     - psrr code=0 range=0
+     - psrr_100k_db
+     - 47.62
+     - at least 30
+     - met
+   * - ss_reslow_cold
+     - psrr code=0 range=0
+     - psrr_floor_db
+     - 12.51
+     - at least 10
+     - met
+   * - ss_reslow_cold
+     - psrr code=0 range=1
+     - psrr_1k_db
+     - 58.54
+     - at least 45
+     - met
+   * - ss_reslow_cold
+     - psrr code=0 range=1
+     - psrr_10k_db
+     - 57.12
+     - at least 45
+     - met
+   * - ss_reslow_cold
+     - psrr code=0 range=1
+     - psrr_100k_db
+     - 42.33
+     - at least 30
+     - met
+   * - ss_reslow_cold
+     - psrr code=0 range=1
+     - psrr_floor_db
+     - 8.804
+     - at least 10
+     - missed
+   * - ss_reslow_cold
+     - psrr code=16 range=0
+     - psrr_1k_db
+     - 65.85
+     - at least 45
+     - met
+   * - ss_reslow_cold
+     - psrr code=16 range=0
+     - psrr_10k_db
+     - 63.35
+     - at least 45
+     - met
+   * - ss_reslow_cold
+     - psrr code=16 range=0
+     - psrr_100k_db
+     - 46.54
+     - at least 30
+     - met
+   * - ss_reslow_cold
+     - psrr code=16 range=0
+     - psrr_floor_db
+     - 11.85
+     - at least 10
+     - met
+   * - ss_reslow_cold
+     - psrr code=16 range=1
+     - psrr_1k_db
+     - 56.72
+     - at least 45
+     - met
+   * - ss_reslow_cold
+     - psrr code=16 range=1
+     - psrr_10k_db
+     - 55.46
+     - at least 45
+     - met
+   * - ss_reslow_cold
+     - psrr code=16 range=1
+     - psrr_100k_db
+     - 41.05
+     - at least 30
+     - met
+   * - ss_reslow_cold
+     - psrr code=16 range=1
+     - psrr_floor_db
+     - 7.488
+     - at least 10
+     - missed
+   * - ss_reslow_cold
+     - psrr code=31 range=0
+     - psrr_1k_db
+     - 64.08
+     - at least 45
+     - met
+   * - ss_reslow_cold
+     - psrr code=31 range=0
+     - psrr_10k_db
+     - 61.91
+     - at least 45
+     - met
+   * - ss_reslow_cold
+     - psrr code=31 range=0
+     - psrr_100k_db
+     - 45.5
+     - at least 30
+     - met
+   * - ss_reslow_cold
+     - psrr code=31 range=0
+     - psrr_floor_db
+     - 11.25
+     - at least 10
+     - met
+   * - ss_reslow_cold
+     - psrr code=31 range=1
+     - psrr_1k_db
+     - 54.95
+     - at least 45
+     - met
+   * - ss_reslow_cold
+     - psrr code=31 range=1
+     - psrr_10k_db
+     - 53.84
+     - at least 45
+     - met
+   * - ss_reslow_cold
+     - psrr code=31 range=1
+     - psrr_100k_db
+     - 39.85
+     - at least 30
+     - met
+   * - ss_reslow_cold
+     - psrr code=31 range=1
+     - psrr_floor_db
+     - 6.289
+     - at least 10
+     - missed
+   * - ss_reslow_cold
+     - noise code=0
+     - vn_uvrms
+     - 63.3
+     - at most 120
+     - met
+   * - ss_reslow_cold
+     - noise code=16
+     - vn_uvrms
+     - 67.88
+     - at most 120
+     - met
+   * - ss_reslow_cold
+     - noise code=31
+     - vn_uvrms
+     - 69.91
+     - at most 120
+     - met
+   * - ss_reslow_cold
+     - supply_step range=0
+     - supply_step_mv
+     - 5.77
+     - at most 30
+     - met
+   * - ss_reslow_cold
+     - supply_step range=1
+     - supply_step_mv
+     - 8.733
+     - at most 30
+     - met
+   * - ss_reslow_cold
+     - load range=0
+     - load_dc_mv
+     - 0.1372
+     - at most 1
+     - met
+   * - ss_reslow_cold
+     - load range=0
+     - load_step_mv
+     - 9.614
+     - at most 40
+     - met
+   * - ss_reslow_cold
+     - load range=0
+     - load_settle_us
+     - 0.3427
+     - at most 2
+     - met
+   * - ss_reslow_cold
+     - load range=1
+     - load_dc_mv
+     - 0.2313
+     - at most 1
+     - met
+   * - ss_reslow_cold
+     - load range=1
+     - load_step_mv
+     - 15.66
+     - at most 40
+     - met
+   * - ss_reslow_cold
+     - load range=1
+     - load_settle_us
+     - 0.436
+     - at most 2
+     - met
+   * - ss_reslow_cold
+     - supply code=31 range=0
+     - idd_ua
+     - 193.7
+     - at most 240
+     - met
+   * - ss_reslow_cold
+     - supply code=31 range=1
+     - idd_ua
+     - 199.1
+     - at most 240
+     - met
+   * - ss_reslow_hot
+     - func
+     - vout_1v2_v
+     - 1.197
+     - 1.164 to 1.236
+     - met
+   * - ss_reslow_hot
+     - func
+     - vout_0v9_v
+     - 0.898
+     - 0.873 to 0.927
+     - met
+   * - ss_reslow_hot
+     - func
+     - vout_disabled_v
+     - 3.579e-05
+     - at most 0.01
+     - met
+   * - ss_reslow_hot
+     - startup range=0
+     - t_settle_us
+     - 0.03785
+     - at most 50
+     - met
+   * - ss_reslow_hot
+     - startup range=1
+     - t_settle_us
+     - 0.04494
+     - at most 50
+     - met
+   * - ss_reslow_hot
+     - stab_amp code=0
+     - pm_deg
+     - 88.48
+     - at least 55
+     - met
+   * - ss_reslow_hot
+     - stab_amp code=16
+     - pm_deg
+     - 88.97
+     - at least 55
+     - met
+   * - ss_reslow_hot
+     - stab_amp code=31
+     - pm_deg
+     - 90.05
+     - at least 55
+     - met
+   * - ss_reslow_hot
+     - stab_buf code=0 range=0
+     - pm_deg
+     - 65.56
+     - at least 55
+     - met
+   * - ss_reslow_hot
+     - stab_buf code=0 range=1
+     - pm_deg
+     - 65.22
+     - at least 55
+     - met
+   * - ss_reslow_hot
+     - stab_buf code=16 range=0
+     - pm_deg
+     - 64.81
+     - at least 55
+     - met
+   * - ss_reslow_hot
+     - stab_buf code=16 range=1
+     - pm_deg
+     - 64.35
+     - at least 55
+     - met
+   * - ss_reslow_hot
+     - stab_buf code=31 range=0
+     - pm_deg
+     - 64.07
+     - at least 55
+     - met
+   * - ss_reslow_hot
+     - stab_buf code=31 range=1
+     - pm_deg
+     - 63.5
+     - at least 55
+     - met
+   * - ss_reslow_hot
+     - psrr code=0 range=0
+     - psrr_1k_db
+     - 64.29
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=0 range=0
+     - psrr_10k_db
+     - 63.36
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=0 range=0
+     - psrr_100k_db
+     - 49.65
+     - at least 30
+     - met
+   * - ss_reslow_hot
+     - psrr code=0 range=0
+     - psrr_floor_db
+     - 19.91
+     - at least 10
+     - met
+   * - ss_reslow_hot
+     - psrr code=0 range=1
+     - psrr_1k_db
+     - 61.52
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=0 range=1
+     - psrr_10k_db
+     - 60.72
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=0 range=1
+     - psrr_100k_db
+     - 47.56
+     - at least 30
+     - met
+   * - ss_reslow_hot
+     - psrr code=0 range=1
+     - psrr_floor_db
+     - 20.58
+     - at least 10
+     - met
+   * - ss_reslow_hot
+     - psrr code=16 range=0
+     - psrr_1k_db
+     - 61.32
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=16 range=0
+     - psrr_10k_db
+     - 60.65
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=16 range=0
+     - psrr_100k_db
+     - 48.34
+     - at least 30
+     - met
+   * - ss_reslow_hot
+     - psrr code=16 range=0
+     - psrr_floor_db
+     - 20.33
+     - at least 10
+     - met
+   * - ss_reslow_hot
+     - psrr code=16 range=1
+     - psrr_1k_db
+     - 58.47
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=16 range=1
+     - psrr_10k_db
+     - 57.9
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=16 range=1
+     - psrr_100k_db
+     - 46.13
+     - at least 30
+     - met
+   * - ss_reslow_hot
+     - psrr code=16 range=1
+     - psrr_floor_db
+     - 20.72
+     - at least 10
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=0
+     - psrr_1k_db
+     - 57.31
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=0
+     - psrr_10k_db
+     - 56.88
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=0
+     - psrr_100k_db
+     - 46.38
+     - at least 30
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=0
+     - psrr_floor_db
+     - 20.7
+     - at least 10
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=1
+     - psrr_1k_db
+     - 54.41
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=1
+     - psrr_10k_db
+     - 54.02
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=1
+     - psrr_100k_db
+     - 44.02
+     - at least 30
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=1
+     - psrr_floor_db
+     - 20.63
+     - at least 10
+     - met
+   * - ss_reslow_hot
+     - noise code=0
+     - vn_uvrms
+     - 89.04
+     - at most 120
+     - met
+   * - ss_reslow_hot
+     - noise code=16
+     - vn_uvrms
+     - 95.1
+     - at most 120
+     - met
+   * - ss_reslow_hot
+     - noise code=31
+     - vn_uvrms
+     - 97.75
+     - at most 120
+     - met
+   * - ss_reslow_hot
+     - supply_step range=0
+     - supply_step_mv
+     - 3.974
+     - at most 30
+     - met
+   * - ss_reslow_hot
+     - supply_step range=1
+     - supply_step_mv
+     - 4.777
+     - at most 30
+     - met
+   * - ss_reslow_hot
+     - load range=0
+     - load_dc_mv
+     - 0.2172
+     - at most 1
+     - met
+   * - ss_reslow_hot
+     - load range=0
+     - load_step_mv
+     - 6.154
+     - at most 40
+     - met
+   * - ss_reslow_hot
+     - load range=0
+     - load_settle_us
+     - 0.1931
+     - at most 2
+     - met
+   * - ss_reslow_hot
+     - load range=1
+     - load_dc_mv
+     - 0.2314
+     - at most 1
+     - met
+   * - ss_reslow_hot
+     - load range=1
+     - load_step_mv
+     - 5.766
+     - at most 40
+     - met
+   * - ss_reslow_hot
+     - load range=1
+     - load_settle_us
+     - 0.1358
+     - at most 2
+     - met
+   * - ss_reslow_hot
+     - supply code=31 range=0
+     - idd_ua
+     - 227.4
+     - at most 240
+     - met
+   * - ss_reslow_hot
+     - supply code=31 range=1
+     - idd_ua
+     - 232.3
+     - at most 240
+     - met
+   * - ff_reshigh_cold
+     - func
+     - vout_1v2_v
+     - 1.195
+     - 1.164 to 1.236
+     - met
+   * - ff_reshigh_cold
+     - func
+     - vout_0v9_v
+     - 0.8965
+     - 0.873 to 0.927
+     - met
    * - ff_reshigh_cold
      - func
      - vout_disabled_v
-     - 4.44e-08
+     - 7.018e-06
      - at most 0.01
      - met
    * - ff_reshigh_cold
      - startup range=0
      - t_settle_us
-     - 0.9582
+     - -0.1306
      - at most 50
      - met
    * - ff_reshigh_cold
      - startup range=1
      - t_settle_us
-     - 0.9698
+     - -0.1812
      - at most 50
      - met
    * - ff_reshigh_cold
      - stab_amp code=0
      - pm_deg
-     - 94.27
+     - 98.64
      - at least 55
      - met
    * - ff_reshigh_cold
      - stab_amp code=16
      - pm_deg
-     - 89.85
+     - 98.58
      - at least 55
      - met
    * - ff_reshigh_cold
      - stab_amp code=31
      - pm_deg
-     - 94.34
+     - 99.82
      - at least 55
      - met
    * - ff_reshigh_cold
-     - stab_buf range=0
+     - stab_buf code=0 range=0
      - pm_deg
-     - 87.71
+     - 71.99
      - at least 55
      - met
    * - ff_reshigh_cold
-     - stab_buf range=1
+     - stab_buf code=0 range=1
      - pm_deg
-     - 80.35
+     - 69.67
+     - at least 55
+     - met
+   * - ff_reshigh_cold
+     - stab_buf code=16 range=0
+     - pm_deg
+     - 71.58
+     - at least 55
+     - met
+   * - ff_reshigh_cold
+     - stab_buf code=16 range=1
+     - pm_deg
+     - 69.22
+     - at least 55
+     - met
+   * - ff_reshigh_cold
+     - stab_buf code=31 range=0
+     - pm_deg
+     - 71.21
+     - at least 55
+     - met
+   * - ff_reshigh_cold
+     - stab_buf code=31 range=1
+     - pm_deg
+     - 68.81
      - at least 55
      - met
    * - ff_reshigh_cold
      - psrr code=0 range=0
      - psrr_1k_db
-     - 58.14
+     - 72.22
      - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=0 range=0
+     - psrr_10k_db
+     - 69.81
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=0 range=0
+     - psrr_100k_db
+     - 52.96
+     - at least 30
+     - met
+   * - ff_reshigh_cold
+     - psrr code=0 range=0
+     - psrr_floor_db
+     - 24.29
+     - at least 10
      - met
    * - ff_reshigh_cold
      - psrr code=0 range=1
      - psrr_1k_db
-     - 55.64
+     - 69.64
      - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=0 range=1
+     - psrr_10k_db
+     - 67.65
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=0 range=1
+     - psrr_100k_db
+     - 51.35
+     - at least 30
+     - met
+   * - ff_reshigh_cold
+     - psrr code=0 range=1
+     - psrr_floor_db
+     - 24.79
+     - at least 10
      - met
    * - ff_reshigh_cold
      - psrr code=16 range=0
      - psrr_1k_db
-     - 59.35
+     - 71.69
      - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=16 range=0
+     - psrr_10k_db
+     - 69.36
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=16 range=0
+     - psrr_100k_db
+     - 52.62
+     - at least 30
+     - met
+   * - ff_reshigh_cold
+     - psrr code=16 range=0
+     - psrr_floor_db
+     - 24.42
+     - at least 10
      - met
    * - ff_reshigh_cold
      - psrr code=16 range=1
      - psrr_1k_db
-     - 56.83
+     - 69.12
      - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=16 range=1
+     - psrr_10k_db
+     - 67.18
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=16 range=1
+     - psrr_100k_db
+     - 50.98
+     - at least 30
+     - met
+   * - ff_reshigh_cold
+     - psrr code=16 range=1
+     - psrr_floor_db
+     - 24.89
+     - at least 10
      - met
    * - ff_reshigh_cold
      - psrr code=31 range=0
      - psrr_1k_db
-     - 59.3
+     - 71.21
      - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=31 range=0
+     - psrr_10k_db
+     - 69.05
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=31 range=0
+     - psrr_100k_db
+     - 52.61
+     - at least 30
+     - met
+   * - ff_reshigh_cold
+     - psrr code=31 range=0
+     - psrr_floor_db
+     - 24.55
+     - at least 10
      - met
    * - ff_reshigh_cold
      - psrr code=31 range=1
      - psrr_1k_db
-     - 56.77
+     - 68.63
      - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=31 range=1
+     - psrr_10k_db
+     - 66.85
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=31 range=1
+     - psrr_100k_db
+     - 50.98
+     - at least 30
+     - met
+   * - ff_reshigh_cold
+     - psrr code=31 range=1
+     - psrr_floor_db
+     - 25
+     - at least 10
      - met
    * - ff_reshigh_cold
      - noise code=0
      - vn_uvrms
-     - 74.05
+     - 74.52
      - at most 120
      - met
    * - ff_reshigh_cold
      - noise code=16
      - vn_uvrms
-     - 78.79
+     - 79.6
      - at most 120
      - met
    * - ff_reshigh_cold
      - noise code=31
      - vn_uvrms
-     - 80.65
+     - 81.86
      - at most 120
+     - met
+   * - ff_reshigh_cold
+     - supply_step range=0
+     - supply_step_mv
+     - 2.951
+     - at most 30
+     - met
+   * - ff_reshigh_cold
+     - supply_step range=1
+     - supply_step_mv
+     - 3.379
+     - at most 30
+     - met
+   * - ff_reshigh_cold
+     - load range=0
+     - load_dc_mv
+     - 0.1709
+     - at most 1
+     - met
+   * - ff_reshigh_cold
+     - load range=0
+     - load_step_mv
+     - 4.727
+     - at most 40
+     - met
+   * - ff_reshigh_cold
+     - load range=0
+     - load_settle_us
+     - 0.1844
+     - at most 2
+     - met
+   * - ff_reshigh_cold
+     - load range=1
+     - load_dc_mv
+     - 0.1769
+     - at most 1
+     - met
+   * - ff_reshigh_cold
+     - load range=1
+     - load_step_mv
+     - 4.534
+     - at most 40
+     - met
+   * - ff_reshigh_cold
+     - load range=1
+     - load_settle_us
+     - 0.1346
+     - at most 2
+     - met
+   * - ff_reshigh_cold
+     - supply code=31 range=0
+     - idd_ua
+     - 143.9
+     - at most 240
+     - met
+   * - ff_reshigh_cold
+     - supply code=31 range=1
+     - idd_ua
+     - 147.9
+     - at most 240
      - met
    * - ff_reshigh_hot
      - func
      - vout_1v2_v
-     - 1.198
+     - 1.189
      - 1.164 to 1.236
      - met
    * - ff_reshigh_hot
      - func
      - vout_0v9_v
-     - 0.8985
+     - 0.8919
      - 0.873 to 0.927
      - met
    * - ff_reshigh_hot
      - func
      - vout_disabled_v
-     - 0.0007218
+     - 0.0003929
      - at most 0.01
      - met
    * - ff_reshigh_hot
      - startup range=0
      - t_settle_us
-     - 0.9467
+     - -0.2746
      - at most 50
      - met
    * - ff_reshigh_hot
      - startup range=1
      - t_settle_us
-     - 0.9514
+     - -0.2846
      - at most 50
      - met
    * - ff_reshigh_hot
      - stab_amp code=0
      - pm_deg
-     - 95.18
+     - 93.02
      - at least 55
      - met
    * - ff_reshigh_hot
      - stab_amp code=16
      - pm_deg
-     - 90.56
+     - 93.28
      - at least 55
      - met
    * - ff_reshigh_hot
      - stab_amp code=31
      - pm_deg
-     - 95.1
+     - 94.35
      - at least 55
      - met
    * - ff_reshigh_hot
-     - stab_buf range=0
+     - stab_buf code=0 range=0
      - pm_deg
-     - 85.84
+     - 73.31
      - at least 55
      - met
    * - ff_reshigh_hot
-     - stab_buf range=1
+     - stab_buf code=0 range=1
      - pm_deg
-     - 78.54
+     - 72.16
+     - at least 55
+     - met
+   * - ff_reshigh_hot
+     - stab_buf code=16 range=0
+     - pm_deg
+     - 72.61
+     - at least 55
+     - met
+   * - ff_reshigh_hot
+     - stab_buf code=16 range=1
+     - pm_deg
+     - 71.4
+     - at least 55
+     - met
+   * - ff_reshigh_hot
+     - stab_buf code=31 range=0
+     - pm_deg
+     - 71.9
+     - at least 55
+     - met
+   * - ff_reshigh_hot
+     - stab_buf code=31 range=1
+     - pm_deg
+     - 70.6
      - at least 55
      - met
    * - ff_reshigh_hot
      - psrr code=0 range=0
      - psrr_1k_db
-     - 57.01
+     - 59.74
      - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=0 range=0
+     - psrr_10k_db
+     - 59.47
+     - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=0 range=0
+     - psrr_100k_db
+     - 49.8
+     - at least 30
+     - met
+   * - ff_reshigh_hot
+     - psrr code=0 range=0
+     - psrr_floor_db
+     - 18.47
+     - at least 10
      - met
    * - ff_reshigh_hot
      - psrr code=0 range=1
      - psrr_1k_db
-     - 54.53
+     - 57.26
      - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=0 range=1
+     - psrr_10k_db
+     - 57.05
+     - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=0 range=1
+     - psrr_100k_db
+     - 48.04
+     - at least 30
+     - met
+   * - ff_reshigh_hot
+     - psrr code=0 range=1
+     - psrr_floor_db
+     - 19.98
+     - at least 10
      - met
    * - ff_reshigh_hot
      - psrr code=16 range=0
      - psrr_1k_db
-     - 57.81
+     - 59.45
      - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=16 range=0
+     - psrr_10k_db
+     - 59.18
+     - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=16 range=0
+     - psrr_100k_db
+     - 49.61
+     - at least 30
+     - met
+   * - ff_reshigh_hot
+     - psrr code=16 range=0
+     - psrr_floor_db
+     - 19.14
+     - at least 10
      - met
    * - ff_reshigh_hot
      - psrr code=16 range=1
      - psrr_1k_db
-     - 55.31
+     - 56.96
      - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=16 range=1
+     - psrr_10k_db
+     - 56.75
+     - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=16 range=1
+     - psrr_100k_db
+     - 47.84
+     - at least 30
+     - met
+   * - ff_reshigh_hot
+     - psrr code=16 range=1
+     - psrr_floor_db
+     - 20.51
+     - at least 10
      - met
    * - ff_reshigh_hot
      - psrr code=31 range=0
      - psrr_1k_db
-     - 57.67
+     - 59.08
      - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=31 range=0
+     - psrr_10k_db
+     - 58.83
+     - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=31 range=0
+     - psrr_100k_db
+     - 49.61
+     - at least 30
+     - met
+   * - ff_reshigh_hot
+     - psrr code=31 range=0
+     - psrr_floor_db
+     - 19.68
+     - at least 10
      - met
    * - ff_reshigh_hot
      - psrr code=31 range=1
      - psrr_1k_db
-     - 55.13
+     - 56.57
      - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=31 range=1
+     - psrr_10k_db
+     - 56.37
+     - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=31 range=1
+     - psrr_100k_db
+     - 47.84
+     - at least 30
+     - met
+   * - ff_reshigh_hot
+     - psrr code=31 range=1
+     - psrr_floor_db
+     - 20.94
+     - at least 10
      - met
    * - ff_reshigh_hot
      - noise code=0
      - vn_uvrms
-     - 90.28
+     - 97.79
      - at most 120
      - met
    * - ff_reshigh_hot
      - noise code=16
      - vn_uvrms
-     - 96.53
+     - 104.4
      - at most 120
-     - met
+     - met, under 15 % margin
    * - ff_reshigh_hot
      - noise code=31
      - vn_uvrms
-     - 98.54
+     - 107.1
      - at most 120
+     - met, under 15 % margin
+   * - ff_reshigh_hot
+     - supply_step range=0
+     - supply_step_mv
+     - 2.882
+     - at most 30
+     - met
+   * - ff_reshigh_hot
+     - supply_step range=1
+     - supply_step_mv
+     - 3.327
+     - at most 30
+     - met
+   * - ff_reshigh_hot
+     - load range=0
+     - load_dc_mv
+     - 3.163
+     - at most 1
+     - missed
+   * - ff_reshigh_hot
+     - load range=0
+     - load_step_mv
+     - 14.84
+     - at most 40
+     - met
+   * - ff_reshigh_hot
+     - load range=0
+     - load_settle_us
+     - 0.222
+     - at most 2
+     - met
+   * - ff_reshigh_hot
+     - load range=1
+     - load_dc_mv
+     - 1.387
+     - at most 1
+     - missed
+   * - ff_reshigh_hot
+     - load range=1
+     - load_step_mv
+     - 9.933
+     - at most 40
+     - met
+   * - ff_reshigh_hot
+     - load range=1
+     - load_settle_us
+     - 0.1847
+     - at most 2
+     - met
+   * - ff_reshigh_hot
+     - supply code=31 range=0
+     - idd_ua
+     - 168.4
+     - at most 240
+     - met
+   * - ff_reshigh_hot
+     - supply code=31 range=1
+     - idd_ua
+     - 172
+     - at most 240
      - met
    * - fs_hot_low
      - psrr code=0 range=0
      - psrr_1k_db
-     - 54.17
+     - 50.6
      - at least 45
+     - met
+   * - fs_hot_low
+     - psrr code=0 range=0
+     - psrr_10k_db
+     - 50.57
+     - at least 45
+     - met
+   * - fs_hot_low
+     - psrr code=0 range=0
+     - psrr_100k_db
+     - 47.8
+     - at least 30
+     - met
+   * - fs_hot_low
+     - psrr code=0 range=0
+     - psrr_floor_db
+     - 19.36
+     - at least 10
      - met
    * - fs_hot_low
      - psrr code=0 range=1
      - psrr_1k_db
-     - 50.86
+     - 47.97
      - at least 45
+     - met
+   * - fs_hot_low
+     - psrr code=0 range=1
+     - psrr_10k_db
+     - 47.95
+     - at least 45
+     - met
+   * - fs_hot_low
+     - psrr code=0 range=1
+     - psrr_100k_db
+     - 45.52
+     - at least 30
+     - met
+   * - fs_hot_low
+     - psrr code=0 range=1
+     - psrr_floor_db
+     - 20.09
+     - at least 10
      - met
    * - fs_hot_low
      - psrr code=16 range=0
      - psrr_1k_db
-     - 52.76
+     - 47.67
      - at least 45
+     - met
+   * - fs_hot_low
+     - psrr code=16 range=0
+     - psrr_10k_db
+     - 47.64
+     - at least 45
+     - met
+   * - fs_hot_low
+     - psrr code=16 range=0
+     - psrr_100k_db
+     - 45.55
+     - at least 30
+     - met
+   * - fs_hot_low
+     - psrr code=16 range=0
+     - psrr_floor_db
+     - 19.81
+     - at least 10
      - met
    * - fs_hot_low
      - psrr code=16 range=1
      - psrr_1k_db
-     - 48.8
+     - 44.98
      - at least 45
+     - missed
+   * - fs_hot_low
+     - psrr code=16 range=1
+     - psrr_10k_db
+     - 44.96
+     - at least 45
+     - missed
+   * - fs_hot_low
+     - psrr code=16 range=1
+     - psrr_100k_db
+     - 43.1
+     - at least 30
+     - met
+   * - fs_hot_low
+     - psrr code=16 range=1
+     - psrr_floor_db
+     - 20.19
+     - at least 10
      - met
    * - fs_hot_low
      - psrr code=31 range=0
      - psrr_1k_db
-     - 50.18
+     - 43.69
      - at least 45
+     - missed
+   * - fs_hot_low
+     - psrr code=31 range=0
+     - psrr_10k_db
+     - 43.67
+     - at least 45
+     - missed
+   * - fs_hot_low
+     - psrr code=31 range=0
+     - psrr_100k_db
+     - 42.16
+     - at least 30
+     - met
+   * - fs_hot_low
+     - psrr code=31 range=0
+     - psrr_floor_db
+     - 20.23
+     - at least 10
      - met
    * - fs_hot_low
      - psrr code=31 range=1
      - psrr_1k_db
-     - 45.41
+     - 40.95
      - at least 45
+     - missed
+   * - fs_hot_low
+     - psrr code=31 range=1
+     - psrr_10k_db
+     - 40.94
+     - at least 45
+     - missed
+   * - fs_hot_low
+     - psrr code=31 range=1
+     - psrr_100k_db
+     - 39.54
+     - at least 30
+     - met
+   * - fs_hot_low
+     - psrr code=31 range=1
+     - psrr_floor_db
+     - 20.01
+     - at least 10
      - met
    * - sf_hot_low
      - psrr code=0 range=0
      - psrr_1k_db
-     - 63.97
+     - 65.66
      - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=0 range=0
+     - psrr_10k_db
+     - 64.52
+     - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=0 range=0
+     - psrr_100k_db
+     - 50.11
+     - at least 30
+     - met
+   * - sf_hot_low
+     - psrr code=0 range=0
+     - psrr_floor_db
+     - 20.82
+     - at least 10
      - met
    * - sf_hot_low
      - psrr code=0 range=1
      - psrr_1k_db
-     - 60.91
+     - 62.85
      - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=0 range=1
+     - psrr_10k_db
+     - 61.9
+     - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=0 range=1
+     - psrr_100k_db
+     - 48.06
+     - at least 30
+     - met
+   * - sf_hot_low
+     - psrr code=0 range=1
+     - psrr_floor_db
+     - 21.39
+     - at least 10
      - met
    * - sf_hot_low
      - psrr code=16 range=0
      - psrr_1k_db
-     - 66.1
+     - 62.92
      - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=16 range=0
+     - psrr_10k_db
+     - 62.1
+     - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=16 range=0
+     - psrr_100k_db
+     - 49
+     - at least 30
+     - met
+   * - sf_hot_low
+     - psrr code=16 range=0
+     - psrr_floor_db
+     - 21.14
+     - at least 10
      - met
    * - sf_hot_low
      - psrr code=16 range=1
      - psrr_1k_db
-     - 62.12
+     - 60.04
      - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=16 range=1
+     - psrr_10k_db
+     - 59.34
+     - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=16 range=1
+     - psrr_100k_db
+     - 46.85
+     - at least 30
+     - met
+   * - sf_hot_low
+     - psrr code=16 range=1
+     - psrr_floor_db
+     - 21.48
+     - at least 10
      - met
    * - sf_hot_low
      - psrr code=31 range=0
      - psrr_1k_db
-     - 66.32
+     - 59.24
      - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=31 range=0
+     - psrr_10k_db
+     - 58.71
+     - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=31 range=0
+     - psrr_100k_db
+     - 47.4
+     - at least 30
+     - met
+   * - sf_hot_low
+     - psrr code=31 range=0
+     - psrr_floor_db
+     - 21.41
+     - at least 10
      - met
    * - sf_hot_low
      - psrr code=31 range=1
      - psrr_1k_db
-     - 61.16
+     - 56.28
      - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=31 range=1
+     - psrr_10k_db
+     - 55.82
+     - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=31 range=1
+     - psrr_100k_db
+     - 45.11
+     - at least 30
+     - met
+   * - sf_hot_low
+     - psrr code=31 range=1
+     - psrr_floor_db
+     - 21.37
+     - at least 10
      - met
 
 Summary
 -------
 
-0 figures missed their limit and 0 runs failed.
+15 figures missed their limit and 0 runs failed.
+
+- stab_buf at ss_reslow_cold code=0 range=1: pm_deg = 53.453
+- stab_buf at ss_reslow_cold code=16 range=1: pm_deg = 51.137
+- stab_buf at ss_reslow_cold code=31 range=0: pm_deg = 53.465
+- stab_buf at ss_reslow_cold code=31 range=1: pm_deg = 48.714
+- psrr at ss_reslow_cold code=0 range=1: psrr_floor_db = 8.8039
+- psrr at ss_reslow_cold code=16 range=1: psrr_floor_db = 7.4881
+- psrr at ss_reslow_cold code=31 range=1: psrr_floor_db = 6.289
+- load at ff_reshigh_hot range=0: load_dc_mv = 3.1634
+- load at ff_reshigh_hot range=1: load_dc_mv = 1.3867
+- psrr at fs_hot_low code=16 range=1: psrr_1k_db = 44.977
+- psrr at fs_hot_low code=16 range=1: psrr_10k_db = 44.957
+- psrr at fs_hot_low code=31 range=0: psrr_1k_db = 43.69
+- psrr at fs_hot_low code=31 range=0: psrr_10k_db = 43.673
+- psrr at fs_hot_low code=31 range=1: psrr_1k_db = 40.951
+- psrr at fs_hot_low code=31 range=1: psrr_10k_db = 40.936

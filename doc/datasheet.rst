@@ -524,3 +524,8 @@ The sign-off lists these in ``signoff/pending``:
   to the core's VSS point belong to the macro's layout, which is not drawn.
 - The trim search's CPU aim of 40 s a search is missed at ss_cold: up to
   47.6 s, 30.8 s at the median.
+- Three crossings of the ranges outside the four sign-off corners miss
+  limits (``make crossings``, listed in Crossings): the buffer's phase margin
+  (48.7 deg) and the least PSRR (6.3 dB) at ss, 1.62 V, -40 C with passives
+  low; load regulation (3.16 mV for 20 uA pushed in) at ff, 1.98 V, 125 C with
+  passives high; and PSRR at 1 kHz (40.9 dB at code 31) at fs, 1.62 V, 125 C.

@@ -372,7 +372,10 @@ The review runs are make targets, longer than CI allows, with their logs in
 ``build/review``. They simulate the pnp array, the core resistors and the
 error amplifier from their extracted layouts, and the start-up and buffer from
 their schematics, except where a run says otherwise. Every figure below is from
-the last run of the command named above its table.
+the last run of the command named above its table. Except for the crossings,
+these runs were last made on the first cut of the output path and have not
+been run on the second cut (the cascoded amplifier, the flat bias and the new
+buffer), so their figures describe the first cut.
 
 R1, core sweep (``make review-core``, the core_sweep bench at each corner).
 Code 16 gives the least box TC of vbg at tt among codes 0, 16 and 31, and the
@@ -469,16 +472,26 @@ together, and the buffer line is the whole buffer.
      - 17.1
      - 19.0
 
-The worst case of the crossings is 98.5 uV, at ff with resistors high,
-125 C, 1.98 V, code 31 (``make crossings``, extracted core), inside the 102 uV
-of the plan's margin. The ladder and tree still add up to 23.5 uV at code 16,
-over their 15 uV budget line.
+The worst case of the crossings for noise is 107.1 uV, at ff with resistors
+high, 125 C, 1.98 V, code 31 (``make crossings`` at commit b921b65, extracted
+core), under the 120 uV limit but over the 102 uV of the plan's margin. The
+first cut gave 98.5 uV there.
 
-The crossings (``make crossings``, extracted core) are listed in Crossings,
-each with its limit. Every figure is met. The least margin is PSRR at fs,
-125 C, 1.62 V, code 31, on the 1.2 V range: 45.4 dB against 45 dB, where the
-slow PMOS output device has the least headroom. The first circuit gave
-32.6 dB there.
+The crossings (``make crossings`` at commit b921b65, extracted core, with the
+second cut of the output path) are listed in Crossings, each with its limit.
+Of 354 figures, 15 miss their limit, and signoff/pending lists them:
+
+- ss, 1.62 V, -40 C, passives low: the buffer's phase margin falls to 48.7
+  to 53.5 deg on four of six settings, and the least PSRR from 1 kHz to
+  10 MHz to 6.3 to 8.8 dB on the 1.2 V range.
+- ff, 1.98 V, 125 C, passives high: 20 uA pushed into VOUT moves it by
+  3.16 mV on the 0.9 V range and 1.39 mV on the 1.2 V range, against 1 mV.
+- fs, 1.62 V, 125 C, passives low: PSRR at 1 kHz and 10 kHz falls to 40.9 dB
+  at code 31 on the 1.2 V range, 43.7 dB at code 31 on the 0.9 V range and
+  44.98 dB at code 16 on the 1.2 V range, against 45 dB. The first cut's
+  review run gave 45.4 dB there.
+
+Their causes have not been analysed yet.
 
 R2, the model at five codes (``make review-model``, the model bench at each
 corner with the whole reference swept at codes 0, 8, 16, 24 and 31). Each

@@ -77,6 +77,8 @@ The project adds rows of its own, in the same run. Every one is met.
 | trim_inflection_high | at least 315.65 K | 419.6 K | ff_hot |
 | disabled_output | at most 10 mV | 0.39 mV | ff_hot |
 
+signoff notes that an operating point of the stability benches at codes 0 and 31 (stab_amp_codes, stab_buf_codes) converged only by ngspice's transient fallback, so a node may be unsettled there. Their margins are taken from that point, which each bench accepts only with the output within 5 % of the value expected at its code. Those benches do not use the trim search's seeds yet.
+
 The load rows are the output's limits: 20 uA drawn from VOUT or pushed into it, in DC and in steps with 100 ns edges. A larger load is not simulated.
 
 The trim search took 23.2 s to 47.6 s of CPU a search in this run, 30.8 s at its median, over its 124 searches, 1 of which needed the supply-ramp fallback for a seed.
@@ -88,6 +90,8 @@ Two planted circuit faults are caught in the same run. The error amplifier's inp
 The drawn core has its own configuration, `signoff/keelgap_core.toml` (`signoff run signoff/keelgap_core.toml` at commit 6df1242, whose layouts are those of this commit). Its DRC (KLayout's deck and Magic's full rules), LVS and extraction pass for the three drawn cells, and a layout fault, an emitter strap drawn one pitch off, is refused by LVS. Its one row, function_1v2, is met at all four corners with the core extracted (1.1936 V to 1.1983 V), but the row stays open because the start-up, the bias and the buffer have no layout yet, so the configuration ends SIGNOFF OPEN.
 
 The untrimmed output at code 16 has a model sigma of 6.38 mV to 6.70 mV (0.53 % to 0.56 %) at the four corners, 5.45 mV to 5.85 mV of it from the error amplifier, 3.09 mV to 3.16 mV from the core and 0.99 mV to 1.04 mV from the buffer (model bench, same run). `make review-spread` has not been run on the second cut. The narrowest trim span over mismatch, +3.13 %, covers 5.6 sigma.
+
+`make crossings` at commit b921b65, outside CI, ran each block's shortest bench at eight crossings of the specification's ranges (listed in Crossings). 15 of its 354 figures miss their limit at three crossings outside the four sign-off corners: the buffer's phase margin (48.7 deg) and the least PSRR (6.3 dB) at ss, 1.62 V, -40 C with passives low, load regulation (3.16 mV) at ff, 1.98 V, 125 C with passives high, and PSRR at 1 kHz and 10 kHz (40.9 dB) at fs, 1.62 V, 125 C. Their causes have not been analysed yet.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints after every run.
 
