@@ -294,7 +294,6 @@ def transistor_curves(folder, header, cells, vdd, codes):
 # Bench
 
 def with_nodesets(deck, nodesets):
-    # The core deck has no netlist lines of its own after the supply, so the nodesets go before the control
     return deck.replace(".control", f".include {nodesets}\n.control", 1)
 
 
@@ -306,19 +305,20 @@ def run_core(folder, header, cells, vdd, corner_temp, with_offsets):
     for path in [folder / trim.COLD_POINT, *(folder / trim.TREE_FILE.format(code) for code in FIT_CODES)]:
         path.unlink(missing_ok=True)
     rest, tree = trim.start_nodesets(folder, top="", point=CORE_START)
-    tree += [name for name in rest if name.endswith("_tap") and name != "vtap"]
-    rest = {name: value for name, value in rest.items() if name not in tree}
+    # The probe source splits the tree's non-inverting output into inp_tap and inp
+    tree.append("inp_tap")
+    rest.pop("inp_tap")
     trim.write_nodesets(folder / CORE_NODESETS.format(""), rest)
-    tight = trim.control(core_points(vdd))[:-1]
+    tight = trim.control(core_points(vdd))
     simulate(folder, "core_points", with_nodesets(core_deck(header, cells, vdd, trim.MID_CODE, tight), CORE_NODESETS.format("")))
     cold = None
     for code in (trim.MID_CODE, *[code for code in FIT_CODES if code != trim.MID_CODE]):
         nodesets = CORE_NODESETS.format(f"_c{code:02d}")
         trim.write_nodesets(folder / nodesets, trim.sweep_nodesets(folder, cold or rest, tree, code))
-        deck = core_deck(header, cells, vdd, code, trim.control(core_sweep(vdd, code, cold is None))[:-1])
+        deck = core_deck(header, cells, vdd, code, trim.control(core_sweep(vdd, code, cold is None)))
         simulate(folder, f"core_sweep_c{code:02d}", with_nodesets(deck, nodesets))
         if cold is None:
-            cold = trim.cold_nodesets(folder, top="")
+            cold, _ = trim.cold_nodesets(folder, top="")
 
 
 def run_blocks(folder, header, cells, vdd, corner_temp, nbias):
@@ -333,8 +333,9 @@ def run_blocks(folder, header, cells, vdd, corner_temp, nbias):
     for name, kept in CORE_CELLS.items():
         print(f"drawing {DRAWS} mismatch samples of the {name}", flush=True)
         (folder / f"cells_{name}.spice").write_text(spread.silence_others(text, kept))
-        simulate(folder, f"draws_{name}", core_deck(folder / "header_mismatch.spice", folder / f"cells_{name}.spice",
-                                                    vdd, trim.MID_CODE, draws_control(name, "v(vtap)", True)).replace(".control", f".include {CORE_NODESETS.format('')}\n.control", 1))
+        deck = core_deck(folder / "header_mismatch.spice", folder / f"cells_{name}.spice", vdd, trim.MID_CODE,
+                         draws_control(name, "v(vtap)", True))
+        simulate(folder, f"draws_{name}", with_nodesets(deck, CORE_NODESETS.format("")))
     print(f"drawing {DRAWS} mismatch samples of the buffer", flush=True)
     (folder / "cells_buffer.spice").write_text(spread.silence_others(text, ["kg_buffer"]))
     simulate(folder, "draws_buffer", buffer_deck(folder / "header_mismatch.spice", folder / "cells_buffer.spice", vdd,

@@ -32,7 +32,6 @@ BITS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 STEP = 15.0
 TEMPS = np.arange(-40.0, 125.1, STEP)
 
-DECKS = ("start", "points", "range0", "sweep_r1_c{:02d}", "sweep_r0_c{:02d}")
 START_POINT = "op_start.txt"
 NODESETS = "nodesets.inc"
 TREE_FILE = "op_27c_c{:02d}.txt"
@@ -49,9 +48,9 @@ FINAL = "final.txt"
 # tree's nodes at -40 C need their own code's values to start from. Each
 # search therefore solves the middle code once, starts the 27 C points from
 # that solution without the core string and its tree (a code change strands
-# their nodes away from the old path), and starts each temperature sweep
-# from its own code's 27 C solution, with the emitters set to where they
-# would be at the coldest temperature.
+# their nodes away from the old path) and with the emitters set to where they
+# would be at the coldest temperature, then solves the middle code at -40 C,
+# and starts each temperature sweep from that point with its own code's tree.
 NODESET_SKIP = re.compile(r"#|branch|^i\(|^(supply|vdd|en|range|trim\d)(_drive)?$")
 INSTANCE = "xtop."
 BANDGAP_V = 1.17
@@ -133,7 +132,7 @@ def control(lines, tight=True, extra=()):
     # KLU solves each point in less than half the time of the default solver,
     # but ngspice refuses it for noise, so the decks with a noise run keep the default.
     options = f"option klu reltol={RELTOL:g}" if tight else "option klu"
-    return [".control", "set appendwrite", "set wr_singlescale", options, *extra, *lines, ".endc", ".end"]
+    return [".control", "set appendwrite", "set wr_singlescale", options, *extra, *lines, ".endc"]
 
 
 # A seed only starts the points that give figures, so it may come from a
@@ -221,13 +220,13 @@ def start_nodesets(folder, top=INSTANCE, point=START_POINT):
 
 
 def cold_nodesets(folder, top=INSTANCE):
-    """Nodesets of every node off the string and tree, from the middle code at the coldest temperature."""
-    found = read_solution(folder / COLD_POINT)
-    rest = {name: value for name, value in found.items() if not NODESET_SKIP.search(name) and not in_tree(name, top)}
+    """Nodesets of the middle code at the coldest temperature, off the string and tree, and of the tree apart."""
+    found = {name: value for name, value in read_solution(folder / COLD_POINT).items() if not NODESET_SKIP.search(name)}
+    rest = {name: value for name, value in found.items() if not in_tree(name, top)}
     missing = [name for name in (f"{top}vbg", f"{top}e1", f"{top}e8") if name not in rest]
     if missing:
         raise SearchFailed(f"{COLD_POINT} holds no {missing[0]}")
-    return rest
+    return rest, {name: value for name, value in found.items() if in_tree(name, top)}
 
 
 def sweep_nodesets(folder, rest, tree, code):
@@ -353,7 +352,7 @@ def gmin_points(folder, log):
 
 def simulate(folder, header, cells, vdd, name, lines, nodesets=None, tight=True):
     deck = f"{name}.sp"
-    (folder / deck).write_text("\n".join(netlist(header, cells, vdd, nodesets) + control(lines, tight)) + "\n")
+    (folder / deck).write_text("\n".join(netlist(header, cells, vdd, nodesets) + control(lines, tight) + [".end"]) + "\n")
     run_deck(folder, deck, f"{name}.log")
     return gmin_points(folder, f"{name}.log")
 
@@ -364,7 +363,7 @@ def seed(folder, header, cells, vdd, name, lines, point, nodesets=None):
     for attempt, extra in enumerate(SEED_TRIES):
         (folder / point).unlink(missing_ok=True)
         deck, log = f"{name}{attempt}.sp", f"{name}{attempt}.log"
-        (folder / deck).write_text("\n".join(netlist(header, cells, vdd, nodesets) + control(lines, False, extra)) + "\n")
+        (folder / deck).write_text("\n".join(netlist(header, cells, vdd, nodesets) + control(lines, False, extra) + [".end"]) + "\n")
         try:
             run_deck(folder, deck, log, transient=bool(extra))
             vbg = read_solution(folder / point).get(f"{INSTANCE}vbg", 0.0)
@@ -389,8 +388,7 @@ def check_draw(folder, outputs, range_high, code):
 
 def run_ngspice(folder, header, cells, vdd):
     write_spiceinit(folder)
-    stale = [START_POINT, NODESETS, OPERATING_POINTS, CHECKED, FINAL]
-    stale.append(COLD_POINT)
+    stale = [START_POINT, NODESETS, COLD_POINT, OPERATING_POINTS, CHECKED, FINAL]
     for pattern in ("sweep_r*.txt", "op_27c_c*.txt", "check_r*.txt", "nodesets_*.inc"):
         stale += [path.name for path in folder.glob(pattern)]
     for name in stale:
@@ -414,16 +412,13 @@ def run_ngspice(folder, header, cells, vdd):
     # Solve the middle code at -40 C, with its emitters set cold, as the seed of every sweep
     write_nodesets(folder / "nodesets_cold.inc", sweep_nodesets(folder, rest, tree, MID_CODE))
     fallbacks += seed(folder, header, cells, vdd, "cold", cold_point(vdd), COLD_POINT, "nodesets_cold.inc")
-    cold = cold_nodesets(folder)
+    cold, cold_tree = cold_nodesets(folder)
 
     # Sweep each code in its own run, from the cold seed with its own code's tree
     def sweep(range_high, code):
         name = f"sweep_r{range_high}_c{code:02d}"
         nodesets = f"nodesets_r{range_high}_c{code:02d}.inc"
-        if code == MID_CODE:
-            start = {**cold, **{node: value for node, value in read_solution(folder / COLD_POINT).items() if node in tree}}
-        else:
-            start = sweep_nodesets(folder, cold, tree, code)
+        start = {**cold, **cold_tree} if code == MID_CODE else sweep_nodesets(folder, cold, tree, code)
         write_nodesets(folder / nodesets, start)
         count = simulate(folder, header, cells, vdd, name, checked_sweep(range_high, code, vdd), nodesets)
         check_draw(folder, outputs, range_high, code)

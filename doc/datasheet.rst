@@ -284,10 +284,11 @@ of error and noise described below.
 Supply rejection and load
 -------------------------
 
-VOUT rejects supply ripple by at least 57.8 dB at 1 kHz, 57.7 dB at 10 kHz
-and 43.7 dB at 100 kHz, and by at least 17.7 dB at every frequency from
-1 kHz to 10 MHz, so ripple is never amplified (code 16, both ranges, every
-corner). A 100 mV supply step with 100 ns edges, up or down, moves VOUT by at
+The figures of this section come from ``signoff run signoff/keelgap.toml
+-j 8`` at commit a5e671d, at the four corners. VOUT rejects supply ripple by
+at least 57.8 dB at 1 kHz, 57.7 dB at 10 kHz and 43.7 dB at 100 kHz, and by
+at least 17.7 dB at every frequency from 1 kHz to 10 MHz, so ripple is never
+amplified (code 16, both ranges, every corner). A 100 mV supply step with 100 ns edges, up or down, moves VOUT by at
 most 5.24 mV (ss_cold, 1.2 V range). The PSRR plot below gives the 1.2 V range
 at the four corners from 10 Hz to 10 MHz.
 
@@ -518,14 +519,18 @@ The sign-off lists these in ``signoff/pending``:
 - The start-up, the bias and the buffer have no layout, so the drawn core's
   configuration cannot judge its row function_1v2 on a whole drawn reference,
   although it is met with the core extracted (1.1936 V to 1.1983 V).
-- The stretch row for noise is missed: 83.0 uVrms at tt against 60 uVrms.
+- The stretch row for noise is missed: 83.0 uVrms at tt against 60 uVrms
+  (signoff run at commit a5e671d).
   The filtered tap of the next cut is its planned fix.
 - The feedback string's Kelvin sense at the VOUT pin and the strings' return
   to the core's VSS point belong to the macro's layout, which is not drawn.
 - The trim search's CPU aim of 40 s a search is missed at ss_cold: up to
-  47.6 s, 30.8 s at the median.
+  47.6 s, 30.8 s at the median (signoff run at commit a5e671d).
+- One point of the trim search's 0.9 V curve, -40 C at tt on the first
+  circuit, moved by 0.29 uV against the earlier search, past the 0.1 uV aim
+  (see the Design review, G8).
 - Three crossings of the ranges outside the four sign-off corners miss
-  limits (``make crossings``, listed in Crossings): the buffer's phase margin
+  limits (``make crossings`` at commit b921b65, listed in Crossings): the buffer's phase margin
   (48.7 deg) and the least PSRR (6.3 dB) at ss, 1.62 V, -40 C with passives
   low; load regulation (3.16 mV for 20 uA pushed in) at ff, 1.98 V, 125 C with
   passives high; and PSRR at 1 kHz (40.9 dB at code 31) at fs, 1.62 V, 125 C.

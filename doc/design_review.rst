@@ -321,7 +321,8 @@ names another run.
      - Making the first cut's currents flat would still have given 216 uA
        to 236 uA at ff_hot, before any new branch.
      - serious
-     - The buffer was sized to 43 uA at tt and 45 uA hot with its string,
+     - The buffer was sized to 43 uA at tt and 45 uA hot with its string
+       (design runs of the buffer alone, not kept),
        and the total was checked at every corner before the load rows were
        tuned. The most is 229.4 uA at ff_hot and 232.3 uA at ss_hot, both at
        code 31 on the 1.2 V range.
@@ -340,7 +341,8 @@ names another run.
        its first point from the same corner without mismatch, and a seed
        that still fails comes from a transient with the supply ramped over
        10 us. The search tightens reltol to 1e-7, because the default let a
-       point stop up to 0.5 mV from its solution. A search takes 23.2 s to
+       point stop up to 0.5 mV from its solution (code 31 at tt, in a design
+       run that is not kept). A search takes 23.2 s to
        47.6 s of CPU, 30.8 s at the median, so the 40 s aim is missed by six
        ss_cold samples (pending, with three recorded attempts), and the
        configuration takes 13.6 minutes on 8 cores. On the first circuit

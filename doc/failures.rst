@@ -187,3 +187,9 @@ in the README.
    * - The trim and accuracy rows over mismatch were judged at tt alone, although the specification asks for 30 samples at every corner.
      - signoff runs a row with samples and no corners at the typical corner alone, and the specification's sample rows list no corners.
      - The project's own rows with ``_corners`` judge the same figures over the same samples at all four corners, and the project's trim rows over mismatch list all four corners.
+   * - With the cascoded error amplifier, the core did not start at ss_cold.
+     - The cascodes' gate vcas depended on the amplifier's own current, which is zero until the core starts.
+     - vcas is fed 1 uA through MR from the flat bias (gate pflat) into a long, narrow diode on the pair's tail (MCB). This note and the next were written from the schematic as it stands, because the runs that found them are not kept.
+   * - The error amplifier's pair M1 went into triode where vcas was low.
+     - vcas left too little drain-source voltage for the pair.
+     - vcas is a diode on the tail (MCB), so it stays one Vgs above the tail, and the cascodes are lvt.
