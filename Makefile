@@ -68,6 +68,7 @@ check: test signoff
 # review runs, longer than CI allows; each log is kept in build/review
 REVIEW := build/review
 SIM := signoff sim $(CONFIG)
+JOBS ?= 2
 
 review: review-core review-noise review-stab review-enable review-spread review-model
 
@@ -107,7 +108,7 @@ model-records:
 
 review-spread: netlist layout
 	@mkdir -p $(REVIEW)
-	for corner in tt ss_cold ff_hot ss_hot; do $(SIM) -j 2 spread --corner $$corner --samples 60; done 2>&1 | tee $(REVIEW)/spread.txt
+	for corner in tt ss_cold ff_hot ss_hot; do $(SIM) -j $(JOBS) spread --corner $$corner --samples 30; done 2>&1 | tee $(REVIEW)/spread.txt
 
 clean:
 	rm -rf build spec

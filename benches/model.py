@@ -280,15 +280,13 @@ def fit_noise(folder, model, corner_temp):
 # Transistors
 
 def transistor_curves(folder, header, cells, vdd, codes):
-    """VOUT over temperature on the 1.2 V range at each code, from the whole reference."""
+    """VOUT over temperature on the 1.2 V range at each code, from the whole reference, seeded as the trim search is."""
     folder.mkdir(exist_ok=True)
     trim.write_spiceinit(folder)
-    control = [".control", "set wr_singlescale", "option noopiter", "option klu"]
-    for code in codes:
-        control += trim.temperature_sweep(1, code, vdd)
-    deck = "\n".join(trim.netlist(header, cells, vdd) + control + [".endc", ".end"]) + "\n"
-    simulate(folder, "review", deck)
-    return {code: trim.read_curve(folder, 1, code) for code in codes}
+    trim.seed(folder, header, cells, vdd, "start", trim.start_point(vdd), trim.START_POINT)
+    rest, tree = trim.start_nodesets(folder)
+    curves, _ = trim.seeded_curves(folder, header, cells, vdd, codes, rest, tree)
+    return curves
 
 
 # Bench

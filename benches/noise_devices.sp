@@ -31,6 +31,17 @@ setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 print all > noise_totals.txt
+
+* the same in three bands, for the filter's budget
+noise v(vout) vsup dec 20 10 1k 1
+setplot noise4
+print all > noise_totals_10_1k.txt
+noise v(vout) vsup dec 20 1k 10k 1
+setplot noise6
+print all > noise_totals_1k_10k.txt
+noise v(vout) vsup dec 20 10k 100k 1
+setplot noise8
+print all > noise_totals_10k_100k.txt
 .endc
 
 .end

@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
-# Untrimmed spread by block
+# Spread by block, untrimmed and after trim
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 
 import trim  # noqa: E402
+from keelgap.measure import KELVIN, box_tc_ppm  # noqa: E402
+from keelgap.wrdata import InputFileError  # noqa: E402
 
 BLOCKS = {
     "pnp": "kg_pnp_array",
@@ -21,7 +23,7 @@ BLOCKS = {
     "bias": "kg_bias",
 }
 SUBCKT = re.compile(r"^(\.subckt\s+(\S+).*(?:\n\+.*)*)", re.I | re.M)
-VOUT = re.compile(r"^\s*v\(vout\)\s*=\s*(\S+)", re.M)
+T0 = 27.0
 
 
 def silence_others(cells, keep):
@@ -39,12 +41,18 @@ def silence_others(cells, keep):
     return SUBCKT.sub(edit, cells)
 
 
-def deck(header, cells, vdd):
-    # Drive the pins as the trim search does, at the middle code on the 1.2 V range
-    lines = trim.netlist(header, cells, vdd)
-    lines[0] = "* Keelgap output at code 16 with mismatch in one block"
-    lines += [".control", *trim.setting(1, trim.MID_CODE, vdd), "option temp=27", "op", "print v(vout)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def middle_curve(folder, header, cells, vdd, name, rest, tree):
+    curves, _ = trim.seeded_curves(folder, header, cells, vdd, [trim.MID_CODE], rest, tree, f"{name}_")
+    return curves[trim.MID_CODE]
+
+
+def trimmed(curve, target):
+    # The trim moves the weight of the PTAT term, so a code changes the output
+    # in proportion to absolute temperature, as the trim search predicts it.
+    # Pull the 27 C output onto the target along that shape.
+    scale = (trim.TEMPS + KELVIN) / (T0 + KELVIN)
+    at_t0 = np.interp(T0, trim.TEMPS, curve)
+    return curve - (at_t0 - target) * scale
 
 
 def main():
@@ -55,21 +63,30 @@ def main():
         print(f"spread: {error}", file=sys.stderr)
         return 2
     trim.write_spiceinit(folder)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
-    for keep in ["all", *BLOCKS]:
-        print(f"running with mismatch in {keep}", flush=True)
-        kept = BLOCKS.values() if keep == "all" else [BLOCKS[keep]]
-        (folder / f"cells_{keep}.spice").write_text(silence_others(cells, kept))
-        (folder / f"spread_{keep}.sp").write_text(deck(header, folder / f"cells_{keep}.spice", vdd))
-        done = subprocess.run(["ngspice", "-b", f"spread_{keep}.sp"], cwd=folder, capture_output=True, text=True,
-                              env=environment)
-        (folder / f"spread_{keep}.log").write_text(done.stdout + done.stderr)
-        found = VOUT.findall(done.stdout)
-        if done.returncode != 0 or len(found) != 1 or re.search(r"^\s*error", done.stdout, re.I | re.M):
-            print(f"spread: the run with mismatch in {keep} failed, see spread_{keep}.log", file=sys.stderr)
-            return 1
-        print(f"vout_{keep}_v = {float(found[0]):.7g}")
+    try:
+        # Seed every run from the circuit without mismatch
+        (folder / "cells_none.spice").write_text(silence_others(cells, []))
+        trim.seed(folder, header, folder / "cells_none.spice", vdd, "start", trim.start_point(vdd), trim.START_POINT)
+        rest, tree = trim.start_nodesets(folder)
+
+        print("running with mismatch in none", flush=True)
+        nominal = middle_curve(folder, header, folder / "cells_none.spice", vdd, "none", rest, tree)
+        target = np.interp(T0, trim.TEMPS, nominal)
+        print(f"vout_none_v = {target:.7g}")
+        print(f"tc_trimmed_none_ppm = {box_tc_ppm(trim.TEMPS, nominal):.4g}")
+
+        for name in ["all", *BLOCKS]:
+            print(f"running with mismatch in {name}", flush=True)
+            kept = BLOCKS.values() if name == "all" else [BLOCKS[name]]
+            (folder / f"cells_{name}.spice").write_text(silence_others(cells, kept))
+            curve = middle_curve(folder, header, folder / f"cells_{name}.spice", vdd, name, rest, tree)
+            print(f"vout_{name}_v = {np.interp(T0, trim.TEMPS, curve):.7g}")
+            print(f"tc_untrimmed_{name}_ppm = {box_tc_ppm(trim.TEMPS, curve):.4g}")
+            print(f"tc_trimmed_{name}_ppm = {box_tc_ppm(trim.TEMPS, trimmed(curve, target)):.4g}")
+    except (trim.SearchFailed, InputFileError) as error:
+        print(f"spread: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -447,6 +447,29 @@ def run_ngspice(folder, header, cells, vdd):
     print(f"fallbacks: {fallbacks} points fell back to gmin stepping or the supply ramp, the seeds included")
 
 
+def seeded_curves(folder, header, cells, vdd, codes, rest, tree, name=""):
+    """The 1.2 V output over temperature at each code, solved from the start point's nodesets as the search solves it."""
+    for code in codes:
+        for stale in (TREE_FILE.format(code), sweep_file(1, code), CHECK_FILE.format(1, code)):
+            (folder / stale).unlink(missing_ok=True)
+    for stale in (OPERATING_POINTS, COLD_POINT):
+        (folder / stale).unlink(missing_ok=True)
+    write_nodesets(folder / NODESETS, rest)
+    lines = []
+    for code in sorted({MID_CODE, *codes}):
+        lines += operating_point(1, code, vdd) + [f"print all > {TREE_FILE.format(code)}"]
+    fallbacks = simulate(folder, header, cells, vdd, f"{name}points", lines, NODESETS)
+    write_nodesets(folder / "nodesets_cold.inc", sweep_nodesets(folder, rest, tree, MID_CODE))
+    fallbacks += seed(folder, header, cells, vdd, f"{name}cold", cold_point(vdd), COLD_POINT, "nodesets_cold.inc")
+    cold, cold_tree = cold_nodesets(folder)
+    for code in codes:
+        start = {**cold, **cold_tree} if code == MID_CODE else sweep_nodesets(folder, cold, tree, code)
+        nodesets = f"nodesets_r1_c{code:02d}.inc"
+        write_nodesets(folder / nodesets, start)
+        fallbacks += simulate(folder, header, cells, vdd, f"{name}sweep_c{code:02d}", temperature_sweep(1, code, vdd), nodesets)
+    return {code: read_curve(folder, 1, code) for code in codes}, fallbacks
+
+
 def search(folder, header, cells, vdd):
     run_ngspice(folder, header, cells, vdd)
 
