@@ -193,3 +193,9 @@ in the README.
    * - The error amplifier's pair M1 went into triode where vcas was low.
      - vcas left too little drain-source voltage for the pair.
      - vcas is a diode on the tail (MCB), so it stays one Vgs above the tail, and the cascodes are lvt.
+   * - ``make review-model`` stopped at the first sweep of the whole reference (code 0) with "Transient op started".
+     - Its sweeps at codes 0, 8, 16, 24 and 31 still started every point from 0 V, which the second cut's core and buffer do not survive.
+     - The review sweeps take their seeds as the trim search does: the start point, each code's own 27 C solution for the tree, and the middle code's -40 C point for the rest. The run at tt then converges, and the model lies within 0.18 mV of the transistors at every code.
+   * - The first spread bench over temperature fell back to a transient operating point, and one of its sweeps settled at 1.273 V where the output is 1.2 V.
+     - A temperature sweep in ngspice solves its first point from 0 V, so it met the same stall of Newton on the emitters and the switch tree as the trim search, and gmin stepping found a false solution.
+     - The spread bench solves each block's curve with the trim search's seeds, and refuses a curve whose 27 C output lies more than 2 % from nominal.
