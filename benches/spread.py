@@ -25,6 +25,9 @@ BLOCKS = {
 SUBCKT = re.compile(r"^(\.subckt\s+(\S+).*(?:\n\+.*)*)", re.I | re.M)
 T0 = 27.0
 
+# An untrimmed output this far from nominal is a false operating point
+FAR = 0.02
+
 
 def silence_others(cells, keep):
     # A local mismatch_factor of zero switches off the draw of every kit device
@@ -43,6 +46,9 @@ def silence_others(cells, keep):
 
 def middle_curve(folder, header, cells, vdd, name, rest, tree):
     curves, _ = trim.seeded_curves(folder, header, cells, vdd, [trim.MID_CODE], rest, tree, f"{name}_")
+    at_t0 = np.interp(T0, trim.TEMPS, curves[trim.MID_CODE])
+    if abs(at_t0 / trim.NOMINAL[1] - 1) > FAR:
+        raise trim.SearchFailed(f"the run with mismatch in {name} settled at {at_t0:.4f} V at 27 C")
     return curves[trim.MID_CODE]
 
 
