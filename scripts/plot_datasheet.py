@@ -39,6 +39,10 @@ STEP_SHOWN_US = (-0.5, 5.0)
 SUPPLY_EDGES = {True: "VDD up 100 mV", False: "VDD down 100 mV"}
 LOAD_EDGES = (("0 to 20 uA drawn", True), ("20 uA drawn to 0", False), ("0 to 20 uA pushed in", False),
               ("20 uA pushed in to 0", True))
+# Events of the start-up events bench: title, start of the window, the event, end of the window (us)
+EVENTS = (("10 us supply ramp", 0.0, 10.0, 60.0), ("EN rising on a live supply", 60.0, 70.05, 120.0),
+          ("EN low for 0.5 us", 120.0, 120.55, 170.0), ("Supply dip to 0.9 V for 10 us", 170.0, 182.0, 232.0))
+EVENT_SHOWN_US = (-12.0, 30.0)
 SIZE_IN = (6.4, 4.0)
 DPI = 100
 
@@ -175,6 +179,16 @@ def read_startup(folder):
     return table[:, 0] * 1e6, table[:, 1], table[:, 2]
 
 
+def read_startup_events(folder):
+    # One time column ahead of v(vout), v(vdd) and v(en)
+    path = folder / "startup_events_wave.txt"
+    table = read_table(path, 4)
+    time_us = table[:, 0] * 1e6
+    if time_us[-1] < EVENTS[-1][3]:
+        raise InputFileError(path, f"ends at {time_us[-1]:.1f} us, before the last event's window")
+    return time_us, table[:, 1], table[:, 2]
+
+
 def read_run(folder, startup_folder):
     spec = folder / "spec"
     require_folder(folder, "signoff run")
@@ -183,7 +197,7 @@ def read_run(folder, startup_folder):
     print(f"plot_datasheet: reading {folder} at {', '.join(corners)}")
 
     run = {"corners": corners, "trim": {}, "model": {}, "noise": {}, "psrr": {}, "startup": {}, "supply_step": {},
-           "load_step": {}}
+           "load_step": {}, "events": {}}
     for corner in corners:
         run["trim"][corner] = read_trim(spec / "trim" / corner)
         run["model"][corner] = read_model(spec / "model" / corner)
@@ -192,6 +206,7 @@ def read_run(folder, startup_folder):
             run["psrr"][corner, range_high] = read_psrr(spec / "psrr" / f"{corner}_range_{range_high}")
         run["supply_step"][corner] = read_supply_step(spec / "supply_step" / f"{corner}_range_{STEP_RANGE}")
         run["load_step"][corner] = read_load_step(spec / "load" / f"{corner}_range_{STEP_RANGE}")
+        run["events"][corner] = read_startup_events(spec / "startup_events" / f"{corner}_range_{STEP_RANGE}")
 
     # Take the start-up at every corner that wrote its waveform, and insist on tt
     startup = startup_folder / "spec" / "startup"
@@ -393,6 +408,37 @@ def plot_startup(run, run_text, path):
     finish(fig, axes, run_text, f"Start-up on a {RAMP_US:g} us supply ramp, code {BENCH_CODE}", path, (handles, labels))
 
 
+def plot_startup_events(run, run_text, path):
+    fig, axes = plt.subplots(2, 2, figsize=(6.4, 5.2), dpi=DPI, squeeze=False, sharey=True)
+    for axis, (title, start, event, end) in zip(axes.flat, EVENTS):
+        for corner in run["corners"]:
+            time_us, vout, vdd = run["events"][corner]
+            window = (time_us >= start) & (time_us <= end)
+            shown = window & (time_us - event >= EVENT_SHOWN_US[0]) & (time_us - event <= EVENT_SHOWN_US[1])
+            shade = colour(corner, run["corners"])
+            axis.plot(time_us[shown] - event, vout[shown], color=shade, linewidth=1, label=corner)
+            axis.plot(time_us[shown] - event, vdd[shown], color=shade, linestyle=":", linewidth=0.8)
+
+            # Mark VOUT's peak in the window against its value at the window's end
+            final = vout[window][-1]
+            peak = int(np.argmax(np.where(window, vout, -np.inf)))
+            axis.plot(time_us[peak] - event, vout[peak], marker="o", markersize=3, color=shade)
+            axis.annotate(f"{100 * (vout[peak] / final - 1):+.1f} %", (time_us[peak] - event, vout[peak]),
+                          textcoords="offset points", xytext=(3, 2), fontsize=6, color=shade)
+        axis.axvline(0, color="gray", linestyle="--", linewidth=0.8)
+        axis.set_title(title)
+        axis.set_xlim(*EVENT_SHOWN_US)
+    for axis in axes[-1, :]:
+        axis.set_xlabel("Time from the event (us)")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("VOUT, VDD (V)")
+    handles, labels = axes[0, 0].get_legend_handles_labels()
+    handles.append(Line2D([], [], color="gray", linestyle=":", linewidth=1))
+    labels.append("VDD")
+    finish(fig, axes, run_text, f"Start-up events, {RANGE_NAMES[STEP_RANGE]}, code {BENCH_CODE}, peak of VOUT marked",
+           path, (handles, labels))
+
+
 PLOTS = (
     ("datasheet_vout_temperature.png", plot_temperature),
     ("datasheet_vout_code.png", plot_code),
@@ -400,6 +446,7 @@ PLOTS = (
     ("datasheet_noise.png", plot_noise),
     ("datasheet_psrr.png", plot_psrr),
     ("datasheet_startup.png", plot_startup),
+    ("datasheet_startup_events.png", plot_startup_events),
     ("datasheet_supply_step.png", plot_supply_step),
     ("datasheet_load_step.png", plot_load_step),
 )

@@ -14,7 +14,7 @@ from keelgap.measure import Curvature  # noqa: E402
 ROOT = Path(__file__).parent.parent
 SCRIPT = ROOT / "scripts" / "plot_datasheet.py"
 PLOTS = ["datasheet_vout_temperature.png", "datasheet_vout_code.png", "datasheet_model.png", "datasheet_noise.png",
-         "datasheet_psrr.png", "datasheet_startup.png", "datasheet_supply_step.png", "datasheet_load_step.png"]
+         "datasheet_psrr.png", "datasheet_startup.png", "datasheet_startup_events.png", "datasheet_supply_step.png", "datasheet_load_step.png"]
 CODE = 15
 TEMPS = np.arange(-40.0, 125.1, 15.0)
 
@@ -82,6 +82,17 @@ def synthetic_run(folder):
         vout = np.minimum(vdd, nominal * np.clip((time - 2e-6) / 8e-6, 0, 1))
         write_rows(spec / "startup" / f"tt_range_{range_high}" / "startup_wave.txt", zip(time, vout, vdd))
 
+    # Write start-up events whose output rises 1 % over its value after each event and decays
+    time = np.linspace(0, 393e-6, 3931)
+    events = (10e-6, 70.05e-6, 120.55e-6, 182e-6, 343e-6)
+    vout = np.full(time.size, 1.2)
+    for at in events:
+        later = time >= at
+        vout[later] += 0.012 * np.exp(-(time[later] - at) / 2e-6)
+    vdd = np.full(time.size, 1.8)
+    en = np.full(time.size, 1.8)
+    write_rows(spec / "startup_events" / "tt_range_1" / "startup_events_wave.txt", zip(time, vout, vdd, en))
+
     # Write a supply step up and back, and load steps drawn and pushed in
     for range_high in (1, 0):
         write_rows(spec / "supply_step" / f"tt_range_{range_high}" / "supply_step_wave.txt",
@@ -124,6 +135,16 @@ def test_missing_supply_step_is_named(tmp_path):
     synthetic_run(tmp_path / "run")
     wave = tmp_path / "run" / "spec" / "supply_step" / "tt_range_1" / "supply_step_wave.txt"
     wave.unlink()
+    done = plot("--folder", str(tmp_path / "run"), "--out", str(tmp_path / "doc"))
+    assert done.returncode != 0
+    assert str(wave) in done.stderr
+    assert not (tmp_path / "doc").exists()
+
+
+def test_short_startup_events_are_named(tmp_path):
+    synthetic_run(tmp_path / "run")
+    wave = tmp_path / "run" / "spec" / "startup_events" / "tt_range_1" / "startup_events_wave.txt"
+    wave.write_text("0.0 0.0 0.0 0.0\n1.0e-6 0.1 0.2 0.2\n")
     done = plot("--folder", str(tmp_path / "run"), "--out", str(tmp_path / "doc"))
     assert done.returncode != 0
     assert str(wave) in done.stderr
