@@ -10,18 +10,26 @@ set gds build/layout/kg_error_amp.gds
 # Both MIM caps cover the devices, so nothing under them uses metal3 or via2.
 set centre 75.0
 
+# The load rows set the height, and the output row and the vdd rail sit on top
+set load_rows 4
+set load_row_pitch 12.0
+set out_rail [expr {53.0 + $load_rows * $load_row_pitch}]
+set vdd_rail [expr {$out_rail + 6.55}]
+set cell_top [expr {$vdd_rail + 0.65}]
+
 # Matching
 # M1 (A) and M2 (B) are each cut into four pieces of ten 5 um fingers, set in
 # four rows of two as the columns ABBA and BAAB, so both share one centroid.
 # Each row ends in a dummy finger on vss, and every piece takes its drain and
 # gate to its own side in the same way, so the two drains and the two gates
 # are wired alike. The load rows alternate M3 and M4 drain by drain (AABB,
-# since each drain serves two fingers), starting with the other device in
-# the next row, between dummies on vdd. The cascodes MC1 (A) and MC2 (B) are
+# since each drain serves two fingers), between dummies on vdd, and the four
+# rows start with M3, M4, M4 and M3. The cascodes MC1 (A) and MC2 (B) are
 # four two-finger units in one row as ABBA, between dummies on vss. M7 and
 # M8 share one row at the same finger, with M8's two fingers at the two ends
-# to keep the centroid of each. M9 and the tail units share one row, the
-# five units together between dummy fingers, with a dummy at each end.
+# to keep the centroid of each. M9, the tail units and M5f share one row,
+# the five units together between dummy fingers, M9 and M5f at the two ends
+# of the row, and a dummy beyond each.
 
 proc um {value} {
     return [format %.3fum $value]
@@ -151,18 +159,19 @@ load kg_error_amp
 # Draw the supply rails
 tap_rail ps 0.5 0.4 149.5 1.2
 rect metal1 0.2 0.2 149.8 1.4
-tap_rail ns 7.55 79.55 142.45 80.15
+tap_rail ns 7.55 $vdd_rail 142.45 [expr {$vdd_rail + 0.6}]
 
-# Place the tail row, M9 and the units as one 15-finger device
+# Place the tail row, M9, the units and M5f as one 16-finger device
 # Finger 0 is M9 with its drain on strip 0 (nbias). Fingers 3 to 12 are the
-# five units with their drains on strips 4 to 12 (tail), and fingers 1, 2, 13
-# and 14 are dummies. Every other strip is a source on vss.
-set tail_fingers 15
+# five units with their drains on strips 4 to 12 (tail), and finger 15 is
+# M5f with its drain on strip 16 (tail), so M9 and M5f sit at the two ends.
+# Fingers 1, 2, 13 and 14 are dummies. Every other strip is a source on vss.
+set tail_fingers 16
 set tail_pitch 2.29
 set tail_bottom 1.8
 set tail_top [expr {$tail_bottom + 10.0}]
 set tail_y [origin $tail_bottom 10 ntop]
-device XM5 sky130_fd_pr__nfet_01v8 {w 10 l 2 nf 15 guard 0 botc 0} $centre $tail_y
+device XM5 sky130_fd_pr__nfet_01v8 [list w 10 l 2 nf $tail_fingers guard 0 botc 0] $centre $tail_y
 set dummy_offset [beside $tail_fingers $tail_pitch 2]
 device DT1 sky130_fd_pr__nfet_01v8 {w 10 l 2 nf 1 guard 0 botc 0} [expr {$centre - $dummy_offset}] $tail_y
 device DT2 sky130_fd_pr__nfet_01v8 {w 10 l 2 nf 1 guard 0 botc 0} [expr {$centre + $dummy_offset}] $tail_y
@@ -174,7 +183,7 @@ foreach x [list [expr {$centre - $dummy_offset}] [expr {$centre + $dummy_offset}
     rect metal1 [expr {$right - 0.115}] 1.4 [expr {$right + 0.115}] $tail_bottom
 }
 set tail_track 2.9
-set tail_drains {4 6 8 10 12}
+set tail_drains {4 6 8 10 12 16}
 for {set index 1} {$index <= $tail_fingers} {incr index} {
     set x [strip $tail_fingers $tail_pitch $index]
     if {$index in $tail_drains} {
@@ -205,6 +214,17 @@ foreach middle {2 14} {
     rect metal1 [expr {$x - $tail_pitch + 0.165}] $gate_low [expr {$x + $tail_pitch - 0.165}] [expr {$tail_top + 0.39}]
     rect metal1 [expr {$x - 0.115}] $tail_top [expr {$x + 0.115}] [expr {$tail_top + 0.39}]
 }
+
+# Join M5f's gate to M9's over the unit gate strap
+set link_low [expr {$tail_top + 1.0}]
+set link_high [expr {$tail_top + 1.3}]
+set m9_gate [expr {[strip $tail_fingers $tail_pitch 0] + 0.3}]
+set m5f_left [expr {[strip $tail_fingers $tail_pitch 15] + 0.165}]
+set m5f_right [expr {[strip $tail_fingers $tail_pitch 16] - 0.165}]
+rect metal1 $m5f_left $gate_low $m5f_right $gate_high
+rect metal1 [expr {$m9_gate - 0.15}] $gate_low [expr {$m9_gate + 0.15}] $link_high
+rect metal1 [expr {$m5f_left + 0.3}] $gate_low [expr {$m5f_left + 0.6}] $link_high
+rect metal1 [expr {$m9_gate - 0.15}] $link_low [expr {$m5f_left + 0.6}] $link_high
 
 # Strap the unit gates and take ntail out at the right edge
 set first [strip $tail_fingers $tail_pitch 3]
@@ -392,26 +412,29 @@ via12 $drain $vcas_y
 rect metal2 [expr {$mr_x - $mr_pitch - 0.2}] [expr {$vcas_y - 0.2}] [expr {$drain + 0.2}] [expr {$vcas_y + 0.2}]
 
 # Draw the n-well for the load and output rows
-rect nwell 6.0 51.0 144.0 80.5
+rect nwell 6.0 51.0 144.0 [expr {$cell_top + 0.3}]
 
-# Place the mirror load, four rows of 30 fingers with dummies 0 and 29
-# Even strips 2 to 28 are drains, A (mirror, M3) and B (kick, M4) in turn.
-# The other strips go down to the row's vdd rail.
-set load_fingers 30
-set load_pitch 4.29
-for {set row 0} {$row < 4} {incr row} {
-    set rail [expr {53.0 + 5.0 * $row}]
+# Place the mirror load, four rows of 24 fingers with dummies 0 and 23
+# Even strips 2 to 22 are drains, A (mirror, M3) and B (kick, M4) in turn.
+# Eleven drains give one device six and the other five in a row, so the rows
+# start with A, B, B and A to keep both centroids at the middle. The other
+# strips go down to the row's vdd rail.
+set load_fingers 24
+set load_pitch 5.29
+set load_width 10
+foreach row {0 1 2 3} start {0 1 1 0} {
+    set rail [expr {53.0 + $load_row_pitch * $row}]
     set bottom [expr {$rail + 0.95}]
-    set top [expr {$bottom + 3.0}]
+    set top [expr {$bottom + $load_width}]
     tap_rail ns 7.55 $rail 142.45 [expr {$rail + 0.6}]
-    device XL[expr {$row + 1}] sky130_fd_pr__pfet_01v8_lvt {w 3 l 4 nf 30 guard 0 botc 0} $centre [origin $bottom 3 ptop]
+    device XL[expr {$row + 1}] sky130_fd_pr__pfet_01v8_lvt [list w $load_width l 5 nf $load_fingers guard 0 botc 0] $centre [origin $bottom $load_width ptop]
     set kick_y [expr {$bottom + 0.8}]
     set mirror_y [expr {$bottom + 2.2}]
     for {set index 0} {$index <= $load_fingers} {incr index} {
         set x [strip $load_fingers $load_pitch $index]
         if {$index % 2 || $index == 0 || $index == $load_fingers} {
             rect metal1 [expr {$x - 0.115}] [expr {$rail + 0.6}] [expr {$x + 0.115}] $bottom
-        } elseif {($index / 2 + $row) % 2} {
+        } elseif {($index / 2 + $start) % 2} {
             via12 $x $mirror_y
         } else {
             via12 $x $kick_y
@@ -422,11 +445,11 @@ for {set row 0} {$row < 4} {incr row} {
 
     # Strap the gates down to the mirror track every fourth finger
     set first [strip $load_fingers $load_pitch 1]
-    set last [strip $load_fingers $load_pitch 29]
+    set last [strip $load_fingers $load_pitch [expr {$load_fingers - 1}]]
     set gate_low [expr {$top + 0.205}]
     set gate_high [expr {$top + 0.605}]
     rect metal1 [expr {$first + 0.165}] $gate_low [expr {$last - 0.165}] $gate_high
-    for {set finger 2} {$finger < 28} {incr finger 4} {
+    for {set finger 2} {$finger < $load_fingers - 1} {incr finger 4} {
         set x [expr {[strip $load_fingers $load_pitch $finger] + $load_pitch / 2.0}]
         rect metal2 [expr {$x - 0.2}] [expr {$mirror_y + 0.4}] [expr {$x + 0.2}] $gate_high
         via12 $x [expr {$top + 0.405}]
@@ -436,7 +459,7 @@ for {set row 0} {$row < 4} {incr row} {
     set outer [strip $load_fingers $load_pitch 0]
     rect metal1 [expr {$outer - 0.115}] $top [expr {$outer + 0.115}] [expr {$top + 0.435}]
     rect metal1 [expr {$outer - 0.115}] $gate_low [expr {$first - 0.165}] [expr {$top + 0.435}]
-    set outer [strip $load_fingers $load_pitch 30]
+    set outer [strip $load_fingers $load_pitch $load_fingers]
     rect metal1 [expr {$outer - 0.115}] $top [expr {$outer + 0.115}] [expr {$top + 0.435}]
     rect metal1 [expr {$last + 0.165}] $gate_low [expr {$outer + 0.115}] [expr {$top + 0.435}]
 }
@@ -446,7 +469,7 @@ for {set row 0} {$row < 4} {incr row} {
 # and the odd strips sources.
 set out_fingers 54
 set out_pitch 2.29
-set rail 73.0
+set rail $out_rail
 set bottom [expr {$rail + 0.95}]
 set top [expr {$bottom + 4.5}]
 tap_rail ns 7.55 $rail 142.45 [expr {$rail + 0.6}]
@@ -554,7 +577,7 @@ rect metal2 [expr {$kick_x - 0.2}] [expr {$kick_low - 0.2}] [expr {$kick_x + 0.2
 to_slot right 3 $kick_x $kick_low 0.4
 
 # Tie CC's bottom plate (c1) to the right c1 line below the cap
-set cc_bottom 13.0
+set cc_bottom [expr {$out_rail - 60.0}]
 set c1_x 99.0
 to_slot right 1 $c1_x 5.7 0.8
 rect metal2 [expr {$c1_x - 0.4}] 5.3 [expr {$c1_x + 0.4}] 6.1
@@ -566,7 +589,7 @@ rect metal3 [expr {$c1_x - 0.5}] 5.2 [expr {$c1_x + 0.5}] [expr {$cc_bottom + 0.
 # brings vdd to the logic.
 foreach side {left right} {
     channel $side 0 0.2 43.6
-    channel $side 0 53.0 80.2
+    channel $side 0 53.0 $cell_top
     channel $side 1 [expr {[dict get $c1_reach $side] - 0.5}] [expr {$c1_track + 0.25}]
     channel $side 1 [expr {$kick_track - 0.25}] $kick_top
     channel $side 2 [expr {[dict get $c2_reach $side] - 0.5}] [expr {$c2_track + 0.25}]
@@ -578,14 +601,15 @@ channel left 6 $tail_low $tail_reach
 channel right 6 2.4 [expr {$mcb_tail_y + 0.25}]
 channel left 3 5.45 [expr {$nbias_y + 0.4}]
 channel right 3 [expr {$kick_low - 0.25}] [expr {$kick_track + 0.25}]
-channel left 7 10.15 80.2
-rect metal1 0.55 79.5 [slot left 0] 80.2
+channel left 7 10.15 $cell_top
+rect metal1 0.55 [expr {$cell_top - 0.7}] [slot left 0] $cell_top
 
 # Place the MIM caps over the devices
 # The generator's check clamps a side to 30 um, which no rule requires, so
 # the cells are made without it. getcell puts the corner of a cap's plate,
 # less its bottom-plate strip, at the box corner. CC is mirrored so that the
-# two bottom-plate strips face each other.
+# two bottom-plate strips face each other, and it sits at the top of the cell
+# so that the vbg stub at the output row lands on its plate.
 set cb [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 73 l 73]
 set cc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 66 l 66]
 box values [um 3.3] [um 1.0] [um 3.3] [um 1.0]
@@ -621,7 +645,7 @@ pin nbias metal1 5 [expr {[slot left 3] - 0.25}] 8.0 [expr {[slot left 3] + 0.25
 pin ntail metal2 6 148.9 [expr {$tail_gate_y - 0.2}] 149.7 [expr {$tail_gate_y + 0.2}]
 pin pflat metal2 7 0.4 [expr {$pflat_y - 0.2}] 1.2 [expr {$pflat_y + 0.2}]
 pin en metal1 8 [expr {[lindex $inverters 0] - 0.145}] [expr {$logic_n + 1.16}] [expr {[lindex $inverters 0] + 0.145}] [expr {$logic_p - 0.205}]
-pin vdd metal1 9 60.0 79.5 90.0 80.2
+pin vdd metal1 9 60.0 [expr {$cell_top - 0.7}] 90.0 $cell_top
 pin vss metal1 10 60.0 0.2 90.0 1.4
 
 # Write the GDS

@@ -9,13 +9,16 @@ T {local enable inverters} -700 -200 0 0 0.2 0.2 {}
 T {balances the inn tap,
 ladder and tree lag
 at code 16} -330 200 0 0 0.2 0.2 {}
-T {LVT load, 56 fingers at L = 4 um,
-keeps the pair out of triode when cold
-and halves the offset of L = 2 um} 80 -285 0 0 0.2 0.2 {}
+T {LVT load, 44 fingers of 10 um at L = 5 um,
+W/L of 88 for a low Vdsat, so M4 keeps its
+gain under kick at fs, 125 C and 1.62 V} 80 -285 0 0 0.2 0.2 {}
 T {pair, 800 um2 each for flicker noise,
 weak inversion} 400 -25 0 0 0.2 0.2 {}
 T {tail, five two-finger units of the flat 5 uA unit, 50 uA,
 10 um fingers keep 90 mV of headroom at ss_hot} 200 100 0 0 0.2 0.2 {}
+T {start unit, one finger from the PTAT
+nbias like M9, so the tail does not
+wait for the flat bias} 730 215 0 0 0.2 0.2 {}
 T {off: kick to vdd} 550 -265 0 0 0.2 0.2 {}
 T {output, 52 fingers of 4.5 um, 120 mV over Vdsat
 at 1.62 V and 125 C at code 31} 905 -320 0 0 0.2 0.2 {}
@@ -73,6 +76,9 @@ N 160 150 220 150 {lab=tail}
 N 220 150 340 150 {lab=tail}
 N 340 150 460 150 {lab=tail}
 N 460 150 580 150 {lab=tail}
+N 580 150 700 150 {lab=tail}
+N 700 150 700 210 {lab=tail}
+N 700 270 700 400 {lab=vss}
 N 100 150 100 210 {lab=tail}
 N 220 150 220 210 {lab=tail}
 N 340 150 340 210 {lab=tail}
@@ -209,9 +215,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 40 -300 0 1 {name=M3
-W=168
-L=4
-nf=56
+W=440
+L=5
+nf=44
 body=vdd
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -221,9 +227,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 280 -300 0 0 {name=M4
-W=168
-L=4
-nf=56
+W=440
+L=5
+nf=44
 body=vdd
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -294,6 +300,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 mult=1}
+C {sky130_fd_pr/nfet3_01v8.sym} 680 240 0 0 {name=M5f
+W=10
+L=2
+nf=1
+body=vss
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 660 240 0 0 {name=l20 sig_type=std_logic lab=nbias}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 760 -300 0 0 {name=M7
 W=234
 L=2
