@@ -12,7 +12,7 @@ set centre 75.0
 
 # The load rows set the height, and the output row and the vdd rail sit on top
 set load_rows 4
-set load_row_pitch 12.0
+set load_row_pitch 14.0
 set out_rail [expr {53.0 + $load_rows * $load_row_pitch}]
 set vdd_rail [expr {$out_rail + 6.55}]
 set cell_top [expr {$vdd_rail + 0.65}]
@@ -414,20 +414,20 @@ rect metal2 [expr {$mr_x - $mr_pitch - 0.2}] [expr {$vcas_y - 0.2}] [expr {$drai
 # Draw the n-well for the load and output rows
 rect nwell 6.0 51.0 144.0 [expr {$cell_top + 0.3}]
 
-# Place the mirror load, four rows of 24 fingers with dummies 0 and 23
-# Even strips 2 to 22 are drains, A (mirror, M3) and B (kick, M4) in turn.
-# Eleven drains give one device six and the other five in a row, so the rows
+# Place the mirror load, four rows of 16 fingers with dummies 0 and 15
+# Even strips 2 to 14 are drains, A (mirror, M3) and B (kick, M4) in turn.
+# Seven drains give one device four and the other three in a row, so the rows
 # start with A, B, B and A to keep both centroids at the middle. The other
 # strips go down to the row's vdd rail.
-set load_fingers 24
-set load_pitch 5.29
-set load_width 10
+set load_fingers 16
+set load_pitch 8.29
+set load_width 12
 foreach row {0 1 2 3} start {0 1 1 0} {
     set rail [expr {53.0 + $load_row_pitch * $row}]
     set bottom [expr {$rail + 0.95}]
     set top [expr {$bottom + $load_width}]
     tap_rail ns 7.55 $rail 142.45 [expr {$rail + 0.6}]
-    device XL[expr {$row + 1}] sky130_fd_pr__pfet_01v8_lvt [list w $load_width l 5 nf $load_fingers guard 0 botc 0] $centre [origin $bottom $load_width ptop]
+    device XL[expr {$row + 1}] sky130_fd_pr__pfet_01v8_lvt [list w $load_width l 8 nf $load_fingers guard 0 botc 0] $centre [origin $bottom $load_width ptop]
     set kick_y [expr {$bottom + 0.8}]
     set mirror_y [expr {$bottom + 2.2}]
     for {set index 0} {$index <= $load_fingers} {incr index} {

@@ -9,9 +9,10 @@ T {local enable inverters} -700 -200 0 0 0.2 0.2 {}
 T {balances the inn tap,
 ladder and tree lag
 at code 16} -330 200 0 0 0.2 0.2 {}
-T {LVT load, 44 fingers of 10 um at L = 5 um,
-W/L of 88 for a low Vdsat, so M4 keeps its
-gain under kick at fs, 125 C and 1.62 V} 80 -285 0 0 0.2 0.2 {}
+T {LVT load, 28 fingers of 12 um at L = 8 um,
+W/L of 42 keeps Vsg near M7's, so M3 and M4
+see alike Vds, and L = 8 um keeps M4's gain
+under kick at fs, 125 C and 1.62 V} 80 -285 0 0 0.2 0.2 {}
 T {pair, 800 um2 each for flicker noise,
 weak inversion} 400 -25 0 0 0.2 0.2 {}
 T {tail, five two-finger units of the flat 5 uA unit, 50 uA,
@@ -215,9 +216,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 40 -300 0 1 {name=M3
-W=440
-L=5
-nf=44
+W=336
+L=8
+nf=28
 body=vdd
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
@@ -227,9 +228,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 280 -300 0 0 {name=M4
-W=440
-L=5
-nf=44
+W=336
+L=8
+nf=28
 body=vdd
 ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
