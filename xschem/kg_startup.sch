@@ -8,16 +8,23 @@ T {Keelgap start-up} -700 -520 0 0 0.6 0.6 {}
 T {en inverter, L=0.5 for low leakage} -480 -335 0 0 0.2 0.2 {}
 T {weak lvt charger,
 0.3 uA standing current} 120 -260 0 0 0.2 0.2 {}
-T {long sense device,
-trips at 0.81 to 0.84 V} -260 150 0 0 0.2 0.2 {}
 T {estimated
 wire load} 175 30 0 0 0.2 0.2 {}
 T {held low when disabled} 250 160 0 0 0.2 0.2 {}
 T {squares up the detector} 450 150 0 0 0.2 0.2 {}
 T {holds the kick gate
 at vss in operation} 610 150 0 0 0.2 0.2 {}
-T {small and long,
-15 pA leakage at 125 C} 810 60 0 0 0.2 0.2 {}
+T {sense device, trips at 0.63 to 0.73 V,
+well short of vbg} -260 150 0 0 0.2 0.2 {}
+T {feeds the diode
+only while kicking} 820 -370 0 0 0.2 0.2 {}
+T {lvt diode of five 4.5 um fingers,
+so that M7 copies the kick 10.4 times
+(19 to 40 uA, 40 % of its own)} 820 -250 0 0 0.2 0.2 {}
+T {ten 48 um res_high_po_0p35 units,
+0.5 MOhm sets 2 to 4 uA of kick} 1130 20 0 0 0.2 0.2 {}
+T {kick switch at the foot,
+small and long for low leakage} 1220 -200 0 0 0.2 0.2 {}
 N -700 -420 900 -420 {lab=vdd}
 N -700 300 900 300 {lab=vss}
 N -500 -420 -500 -290 {lab=vdd}
@@ -62,10 +69,32 @@ N 560 -60 560 20 {lab=detect_n}
 N 560 20 560 100 {lab=detect_n}
 N 600 -30 600 20 {lab=kick_on}
 N 600 20 600 70 {lab=kick_on}
-N 600 20 760 20 {lab=kick_on}
-N 800 50 800 300 {lab=vss}
-N 800 -60 800 -10 {lab=kick}
+N 600 20 720 20 {lab=kick_on}
+N 900 -420 1200 -420 {lab=vdd}
+N 900 300 1200 300 {lab=vss}
+N 800 -420 800 -360 {lab=vdd}
+N 800 -300 800 -280 {lab=ks}
+N 800 -280 800 -260 {lab=ks}
+N 800 -200 800 -180 {lab=kick}
+N 800 -180 800 -60 {lab=kick}
 N 800 -60 900 -60 {lab=kick}
+N 760 -230 740 -230 {lab=kick}
+N 740 -230 740 -180 {lab=kick}
+N 740 -180 800 -180 {lab=kick}
+N 800 -180 960 -180 {lab=kick}
+N 960 -180 960 -150 {lab=kick}
+N 960 -90 960 -70 {}
+N 960 -10 960 10 {}
+N 960 70 960 90 {}
+N 960 150 960 170 {}
+N 1080 -90 1080 -70 {}
+N 1080 -10 1080 10 {}
+N 1080 70 1080 90 {}
+N 1080 150 1080 170 {}
+N 960 230 1080 230 {}
+N 1080 -150 1080 -200 {}
+N 1080 -200 1200 -200 {}
+N 1200 -140 1200 300 {lab=vss}
 C {devices/iopin.sym} -300 120 0 1 {name=p1 lab=vbg}
 C {devices/iopin.sym} 900 -60 0 0 {name=p2 lab=kick}
 C {devices/iopin.sym} -700 -180 0 1 {name=p3 lab=en}
@@ -149,7 +178,7 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} -20 120 0 0 {name=MS
 W=0.42
-L=12
+L=4
 nf=1
 body=vss
 ad="'W*0.29'" as="'W*0.29'"
@@ -224,7 +253,53 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_wire.sym} 720 20 0 0 {name=l8 sig_type=std_logic lab=kick_on}
-C {sky130_fd_pr/nfet3_01v8.sym} 780 20 0 0 {name=MK
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 -120 0 0 {name=RK1 L=48 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 940 -120 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 -40 0 0 {name=RK2 L=48 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 940 -40 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 40 0 0 {name=RK3 L=48 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 940 40 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 120 0 0 {name=RK4 L=48 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 940 120 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 200 0 0 {name=RK5 L=48 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 940 200 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 200 0 0 {name=RK6 L=48 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1060 200 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 120 0 0 {name=RK7 L=48 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1060 120 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 40 0 0 {name=RK8 L=48 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1060 40 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 -40 0 0 {name=RK9 L=48 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1060 -40 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 -120 0 0 {name=RK10 L=48 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1060 -120 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 780 -330 0 0 {name=MKS
+W=4
+L=0.5
+nf=1
+body=vdd
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 760 -330 0 0 {name=l31 sig_type=std_logic lab=detect_n}
+C {devices/lab_wire.sym} 800 -280 0 1 {name=l32 sig_type=std_logic lab=ks}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 780 -230 0 0 {name=MKR
+W=22.5
+L=2
+nf=5
+body=vdd
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/nfet3_01v8.sym} 1180 -170 0 0 {name=MK
 W=0.42
 L=4
 nf=1
@@ -236,3 +311,4 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 mult=1}
+C {devices/lab_pin.sym} 1160 -170 0 0 {name=l33 sig_type=std_logic lab=kick_on}
