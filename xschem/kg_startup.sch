@@ -16,6 +16,9 @@ T {holds the kick gate
 at vss in operation} 610 150 0 0 0.2 0.2 {}
 T {sense device, trips at 0.63 to 0.73 V,
 well short of vbg} -260 150 0 0 0.2 0.2 {}
+T {lvt clamp, keeps kick within a threshold
+of vbg so that M7 never winds up in a dip,
+moving vbg by 8 uV at ff_hot} 470 -410 0 0 0.2 0.2 {}
 T {feeds the diode
 only while kicking} 820 -370 0 0 0.2 0.2 {}
 T {lvt diode of five 4.5 um fingers,
@@ -312,3 +315,18 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1160 -170 0 0 {name=l33 sig_type=std_logic lab=kick_on}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 660 -300 0 0 {name=MKA
+W=2
+L=4
+nf=1
+body=vdd
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 680 -330 0 1 {name=l34 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 680 -270 0 1 {name=l35 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 640 -300 0 0 {name=l36 sig_type=std_logic lab=kick}
