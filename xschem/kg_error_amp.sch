@@ -21,8 +21,6 @@ T {start unit, one finger from the PTAT
 nbias like M9, so the tail does not
 wait for the flat bias} 730 215 0 0 0.2 0.2 {}
 T {off: kick to vdd} 550 -265 0 0 0.2 0.2 {}
-T {start unit, one 10 um finger off nbias
-like M9, 3 uA that needs no flat bias} 740 290 0 0 0.2 0.2 {}
 T {output, 52 fingers of 4.5 um, 120 mV over Vdsat
 at 1.62 V and 125 C at code 31} 905 -320 0 0 0.2 0.2 {}
 T {compensation, 66 um square, into the
@@ -97,9 +95,6 @@ N 180 240 180 330 {lab=ntail}
 N 300 240 300 330 {lab=ntail}
 N 420 240 420 330 {lab=ntail}
 N 540 240 540 330 {lab=ntail}
-N 580 150 720 150 {lab=tail}
-N 720 150 720 210 {lab=tail}
-N 720 270 720 400 {lab=vss}
 N 60 330 180 330 {lab=ntail}
 N 180 330 300 330 {lab=ntail}
 N 300 330 420 330 {lab=ntail}
@@ -440,16 +435,3 @@ mult=1}
 C {devices/lab_pin.sym} -140 -200 0 0 {name=l17 sig_type=std_logic lab=vcas}
 C {devices/lab_wire.sym} -100 -250 0 0 {name=l18 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} -100 -170 0 1 {name=l19 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/nfet3_01v8.sym} 700 240 0 0 {name=M5f
-W=10
-L=2
-nf=1
-body=vss
-ad="'W*0.29'" as="'W*0.29'"
-pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 680 240 0 0 {name=l20 sig_type=std_logic lab=nbias}
