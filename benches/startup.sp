@@ -40,6 +40,11 @@ let d2 = abs(vo[last + 1] - final)
 let entry = t1 + (t2 - t1) * (d1 - band) / (d1 - d2)
 let t_settle = (entry - 10u) * 1e6
 
+* An output already within 0.1 % when the ramp ends takes no time after it
+if t_settle lt 0
+  let t_settle = 0
+end
+
 * A final value more than 5 % off nominal means that the reference never started.
 let range_high = v(range)[samples - 1] gt 0.5 * v(vdd)[samples - 1]
 let nominal = 0.9 + 0.3 * range_high
