@@ -26,6 +26,8 @@ PSRR = {"psrr_1k_db": (45, None), "psrr_10k_db": (45, None), "psrr_100k_db": (30
 RUNS = [
     ("func", [], {"vout_1v2_v": (1.164, 1.236), "vout_0v9_v": (0.873, 0.927), "vout_disabled_v": (None, 0.01)}),
     ("startup", ["range=0,1"], {"t_settle_us": (None, 50)}),
+    ("startup_events", ["range=0,1"], {"overshoot_pct": (None, 5), "en_settle_us": (None, 50),
+                                       "dip_settle_us": (None, 50), "slow_settle_us": (None, 50)}),
     ("stab_amp", ["code=0,16,31"], {"pm_deg": (55, None)}),
     ("stab_buf", ["code=0,16,31", "range=0,1"], {"pm_deg": (55, None)}),
     ("psrr", ["code=0,16,31", "range=0,1"], PSRR),
@@ -34,7 +36,7 @@ RUNS = [
     ("load", ["range=0,1"], {"load_dc_mv": (None, 1), "load_step_mv": (None, 40), "load_settle_us": (None, 2)}),
     ("supply", ["code=31", "range=0,1"], {"idd_ua": (None, 240)}),
 ]
-SKEWED_RUNS = [("psrr", ["code=0,16,31", "range=0,1"], PSRR)]
+SKEWED_RUNS = [("psrr", ["code=0,16,31", "range=0,1"], PSRR), ("stab_amp", ["code=0,16,31"], {"pm_deg": (55, None)})]
 NOISE_MARGIN_UV = 102.0
 
 LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[-+.\w]+)*): (.*)$")
@@ -132,7 +134,7 @@ def main():
     text += [f"- {corner}: {words}" for corner, words in CROSSINGS.items()]
     text += [
         "",
-        "The skewed crossings run the PSRR bench alone. The noise limit is the",
+        "The skewed crossings run the PSRR and core loop benches alone. The noise limit is the",
         f"specification's 120 uV, and the plan's 15 % margin puts the target at {NOISE_MARGIN_UV:g} uV.",
         "Every figure below comes from the last run of this script and is rewritten by it.",
         "",
