@@ -310,8 +310,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 mult=1}
-T {cascode bias, 1 uA
-(a fifth of a unit)} 540 120 0 0 0.2 0.2 {}
+T {1 uA from nbias for the
+PMOS bias pb} 540 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 500 -700 0 0 {name=MPB
 W=4
 L=4
@@ -324,48 +324,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 mult=1}
-T {1:1 bias mirror} 540 -780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 700 -700 0 0 {name=MPC
-W=4
-L=4
-nf=1
-body=vdd
-ad="'W*0.29'" as="'W*0.29'"
-pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/nfet3_01v8.sym} 700 -400 0 0 {name=MCB
-W=4
-L=2
-nf=1
-body=vss
-ad="'W*0.29'" as="'W*0.29'"
-pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-mult=1}
-T {vcas from vss, not from the tail,
-so no input common mode
-reaches c1 through Cc} 740 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 700 -100 0 0 {name=MCK
-W=4
-L=2
-nf=1
-body=vss
-ad="'W*0.29'" as="'W*0.29'"
-pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-mult=1}
-T {W4 diodes keep vcas
-at 1.3 V at ss_cold} 740 -180 0 0 0.2 0.2 {}
+T {pb diode} 540 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 900 -100 0 0 {name=MVD
 W=1
 L=0.5
@@ -393,7 +352,7 @@ spiceprefix=X
 mult=1}
 T {lvt output, W/L=24 so that its Vsg
 leaves the mirror headroom at ff_hot} 1440 -780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1200 -700 0 0 {name=MXU
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1200 -700 0 0 {name=MXH
 W=1
 L=0.5
 nf=1
@@ -402,49 +361,11 @@ ad="'W*0.29'" as="'W*0.29'"
 pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 mult=1}
-T {output device off
-when disabled} 1240 -780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1400 200 0 0 {name=MS1
-W=10
-L=2
-nf=1
-body=vss
-ad="'W*0.29'" as="'W*0.29'"
-pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-mult=1}
-T {sink, three 5 uA nbias units,
-the string adds 12 to 16 uA} 1440 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1600 200 0 0 {name=MS2
-W=10
-L=2
-nf=1
-body=vss
-ad="'W*0.29'" as="'W*0.29'"
-pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/nfet3_01v8.sym} 1800 200 0 0 {name=MS3
-W=10
-L=2
-nf=1
-body=vss
-ad="'W*0.29'" as="'W*0.29'"
-pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-mult=1}
+T {holds x at vdd, so M5 stays off,
+until rdy has risen} 1240 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2000 200 0 0 {name=MOD
 W=1
 L=0.5
@@ -457,12 +378,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 mult=1}
-T {vout to vss when disabled} 2040 120 0 0 0.2 0.2 {}
+T {vout to vss while disabled
+or not ready} 2040 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CC model=cap_mim_m3_1 W=65 L=32 MF=1 spiceprefix=X}
 T {Cc, 4.2 pF from vout into the
 cascode source, bottom plate on vout} 1040 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=CVC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-T {1.3 pF, holds vcas} 940 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=CVC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+T {5 pF, holds vcas to vss,
+because ripple on c1 enters
+x through Cc} 940 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 200 0 0 {name=CV model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 T {2.1 pF, holds vin against
 the pair gate coupling} -360 120 0 0 0.2 0.2 {}
@@ -564,34 +488,16 @@ C {devices/lab_pin.sym} 520 230 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 -700 0 0 {name=l73 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 520 -730 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 -670 0 1 {name=l75 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 680 -700 0 0 {name=l76 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 720 -730 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 -670 0 1 {name=l78 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 680 -400 0 0 {name=l79 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 720 -430 0 1 {name=l80 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 720 -370 0 1 {name=l81 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 680 -100 0 0 {name=l82 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 720 -130 0 1 {name=l83 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 720 -70 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l85 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 920 -130 0 1 {name=l86 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 -700 0 0 {name=l88 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1420 -730 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 -670 0 1 {name=l90 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 1180 -700 0 0 {name=l91 sig_type=std_logic lab=eni}
+C {devices/lab_pin.sym} 1180 -700 0 0 {name=l91 sig_type=std_logic lab=rdy}
 C {devices/lab_pin.sym} 1220 -730 0 1 {name=l92 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 -670 0 1 {name=l93 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l94 sig_type=std_logic lab=nbi}
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l95 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 1420 230 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 200 0 0 {name=l97 sig_type=std_logic lab=nbi}
-C {devices/lab_pin.sym} 1620 170 0 1 {name=l98 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 1620 230 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l100 sig_type=std_logic lab=nbi}
-C {devices/lab_pin.sym} 1820 170 0 1 {name=l101 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 1820 230 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1980 200 0 0 {name=l103 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l103 sig_type=std_logic lab=rdyb}
 C {devices/lab_pin.sym} 2020 170 0 1 {name=l104 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1000 -430 0 1 {name=l106 sig_type=std_logic lab=c1}
@@ -633,3 +539,255 @@ C {devices/lab_pin.sym} -400 -130 0 1 {name=l141 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} -400 -70 0 1 {name=l142 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -130 0 1 {name=l143 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 1100 -70 0 1 {name=l144 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 700 -700 0 0 {name=MCP
+W=2
+L=1
+nf=1
+body=vdd
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 680 -700 0 0 {name=l201 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 720 -730 0 1 {name=l202 sig_type=std_logic lab=vcs}
+C {devices/lab_pin.sym} 720 -670 0 1 {name=l203 sig_type=std_logic lab=vcas}
+T {vcas one lvt diode below vdd, so it
+follows x = vdd - Vsg(M5); at 0.1 uA
+it sits 0.15 to 0.3 V above x, which
+leaves M1 and MC1 100 mV at 1.62 V} 740 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 700 -400 0 0 {name=MCN
+W=0.42
+L=4
+nf=1
+body=vss
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 680 -400 0 0 {name=l204 sig_type=std_logic lab=nbi}
+C {devices/lab_pin.sym} 720 -430 0 1 {name=l205 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 720 -370 0 1 {name=l206 sig_type=std_logic lab=vss}
+T {0.1 uA from nbias, so the diode's
+1/gm and CVC filter vdd ripple
+out of vcas above 30 kHz} 740 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 500 0 0 {name=M6
+W=2
+L=1
+nf=1
+body=vdd
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 980 500 0 0 {name=l207 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1020 470 0 1 {name=l208 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 530 0 1 {name=l209 sig_type=std_logic lab=d6}
+T {M5 current sense,
+a twelfth of M5} 1040 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 800 0 0 {name=MD6
+W=1
+L=1
+nf=1
+body=vss
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l210 sig_type=std_logic lab=d6}
+C {devices/lab_pin.sym} 1020 770 0 1 {name=l211 sig_type=std_logic lab=d6}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 1200 800 0 0 {name=MM7
+W=1
+L=1
+nf=1
+body=vss
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l213 sig_type=std_logic lab=d6}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l214 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l215 sig_type=std_logic lab=vss}
+T {1:1, takes the sensed
+current out of z} 1040 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1200 500 0 0 {name=MPZ
+W=12
+L=4
+nf=1
+body=vdd
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l216 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1220 470 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 530 0 1 {name=l218 sig_type=std_logic lab=z}
+T {three pb units (3 uA) into z, less
+M6's copy of M5; what is left
+drives the sink, so the sink grows
+as the loop turns M5 down} 1240 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1400 800 0 0 {name=MDZ
+W=1
+L=0.5
+nf=1
+body=vss
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1380 800 0 0 {name=l219 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 1420 770 0 1 {name=l220 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 1420 830 0 1 {name=l221 sig_type=std_logic lab=sd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1100 0 0 {name=RD L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 1070 0 1 {name=l222 sig_type=std_logic lab=sd}
+C {devices/lab_pin.sym} 1400 1130 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 1100 0 0 {name=l224 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1100 0 0 {name=CD model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1070 0 1 {name=l225 sig_type=std_logic lab=sd}
+C {devices/lab_pin.sym} 1600 1130 0 1 {name=l226 sig_type=std_logic lab=vss}
+T {RD, 60 kOhm under the z diode, lets the
+sink reach 80 uA from 3 uA; CD (1.3 pF)
+shorts it above 2 MHz, because its
+gain there made the output ring} 1440 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1600 800 0 0 {name=MS
+W=4
+L=0.5
+nf=1
+body=vss
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l227 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 1620 770 0 1 {name=l228 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 1620 830 0 1 {name=l229 sig_type=std_logic lab=vss}
+T {class-AB sink,
+four z diodes wide} 1640 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1800 800 0 0 {name=MZD
+W=1
+L=0.5
+nf=1
+body=vss
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l230 sig_type=std_logic lab=rdyb}
+C {devices/lab_pin.sym} 1820 770 0 1 {name=l231 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 1820 830 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {sink off while disabled
+or not ready} 1840 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2000 500 0 0 {name=MRU
+W=0.42
+L=4
+nf=1
+body=vdd
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1980 500 0 0 {name=l233 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2020 470 0 1 {name=l234 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 530 0 1 {name=l235 sig_type=std_logic lab=rdy}
+C {sky130_fd_pr/nfet3_01v8.sym} 2000 800 0 0 {name=MRD
+W=1
+L=0.5
+nf=1
+body=vss
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1980 800 0 0 {name=l236 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2020 770 0 1 {name=l237 sig_type=std_logic lab=rdy}
+C {devices/lab_pin.sym} 2020 830 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 800 0 0 {name=CRY model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 770 0 1 {name=l239 sig_type=std_logic lab=rdy}
+C {devices/lab_pin.sym} 2200 830 0 1 {name=l240 sig_type=std_logic lab=vss}
+T {soft start: a weak pb copy charges
+CRY (0.45 pF) once the bias is up,
+and MXH lets x go over about 1 us;
+EN low empties CRY} 2040 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2400 500 0 0 {name=MNP
+W=1
+L=0.5
+nf=1
+body=vdd
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2380 500 0 0 {name=l301 sig_type=std_logic lab=rdy}
+C {devices/lab_pin.sym} 2420 470 0 1 {name=l302 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2420 530 0 1 {name=l303 sig_type=std_logic lab=rdyb}
+C {sky130_fd_pr/nfet3_01v8.sym} 2400 800 0 0 {name=MNN
+W=1
+L=0.5
+nf=1
+body=vss
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l304 sig_type=std_logic lab=rdy}
+C {devices/lab_pin.sym} 2420 770 0 1 {name=l305 sig_type=std_logic lab=rdyb}
+C {devices/lab_pin.sym} 2420 830 0 1 {name=l306 sig_type=std_logic lab=vss}
+T {rdyb, active high
+while not ready} 2440 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 700 500 0 0 {name=MCS
+W=1
+L=0.5
+nf=1
+body=vdd
+ad="'W*0.29'" as="'W*0.29'"
+pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 680 500 0 0 {name=l401 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 720 470 0 1 {name=l402 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 530 0 1 {name=l403 sig_type=std_logic lab=vcs}
+T {cuts the vcas diode
+when disabled} 740 420 0 0 0.2 0.2 {}
