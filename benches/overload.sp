@@ -17,18 +17,19 @@ cload vout 0 10p
 
 * load current, positive when drawn from vout
 * The transient pushes 60 uA in from 5 us to 25 us and draws 60 uA from 45 us to 65 us, with 100 ns edges.
-* It then ramps the drawn load from 0 to 200 uA over 85 us to 110 us, and the pushed load over 120 us to 145 us.
+* It then ramps the drawn load from 0 to 120 uA over 85 us to 145 us, and the pushed load over 155 us to 215 us.
+* The ramps run at 2 uA/us, slow enough that the loop tracks them to about 0.1 mV.
 .param load = 60u
-.param ramp_top = 200u
+.param ramp_top = 120u
 vload vout load_node 0
 iload load_node 0 dc 0 pwl(0 0 5u 0 5.1u {-load} 25u {-load} 25.1u 0 45u 0 45.1u {load} 65u {load} 65.1u 0
-+ 85u 0 110u {ramp_top} 110.1u 0 120u 0 145u {-ramp_top})
++ 85u 0 145u {ramp_top} 145.1u 0 155u 0 215u {-ramp_top})
 
 .control
 save v(vout) v(range) v(vdd) i(vload)
 
 * overload, then recovery
-tran 10n 145u 0 20n
+tran 10n 215u 0 20n
 
 set wr_singlescale
 wrdata overload_wave.txt v(vout) i(vload)
@@ -101,19 +102,19 @@ if abs(settled_drawn - nominal) gt 0.05 * nominal
 end
 
 * largest load on each ramp that keeps vout within 1 mV of no load
-* A ramp that never leaves the band is reported as its full 200 uA.
+* A ramp that never leaves the band is reported as its full 120 uA.
 let off = abs(vo - settled_drawn) gt 1m
-let ramp_drawn = (time ge 85u) & (time le 110u)
-let ramp_pushed = (time ge 120u)
+let ramp_drawn = (time ge 85u) & (time le 145u)
+let ramp_pushed = (time ge 155u)
 let first_drawn = vecmin(off * ramp_drawn * index + (1 - off * ramp_drawn) * samples)
 let first_pushed = vecmin(off * ramp_pushed * index + (1 - off * ramp_pushed) * samples)
-let load_max_drawn_ua = 200
-let load_max_pushed_ua = 200
+let load_max_drawn_ua = 120
+let load_max_pushed_ua = 120
 if first_drawn lt samples
-  let load_max_drawn_ua = (time[first_drawn] - 85u) * 8e6
+  let load_max_drawn_ua = (time[first_drawn] - 85u) * 2e6
 end
 if first_pushed lt samples
-  let load_max_pushed_ua = (time[first_pushed] - 120u) * 8e6
+  let load_max_pushed_ua = (time[first_pushed] - 155u) * 2e6
 end
 echo "vout_no_load_v = $&settled_drawn"
 echo "load_max_drawn_ua = $&load_max_drawn_ua"

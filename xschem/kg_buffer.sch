@@ -557,7 +557,7 @@ C {devices/lab_pin.sym} 720 -730 0 1 {name=l202 sig_type=std_logic lab=vcs}
 C {devices/lab_pin.sym} 720 -670 0 1 {name=l203 sig_type=std_logic lab=vcas}
 T {vcas one lvt diode below vdd, so it
 follows x = vdd - Vsg(M5); at 0.1 uA
-it sits 0.15 to 0.3 V above x, which
+it sits about 0.2 V above x, which
 leaves M1 and MC1 100 mV at 1.62 V} 740 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 700 -400 0 0 {name=MCN
 W=0.42
@@ -575,8 +575,8 @@ C {devices/lab_pin.sym} 680 -400 0 0 {name=l204 sig_type=std_logic lab=nbi}
 C {devices/lab_pin.sym} 720 -430 0 1 {name=l205 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l206 sig_type=std_logic lab=vss}
 T {0.1 uA from nbias, so the diode's
-1/gm and CVC filter vdd ripple
-out of vcas above 30 kHz} 740 -480 0 0 0.2 0.2 {}
+1/gm and CVC keep vdd ripple
+off vcas above about 100 kHz} 740 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 500 0 0 {name=M6
 W=2
 L=1
@@ -791,3 +791,14 @@ C {devices/lab_pin.sym} 720 470 0 1 {name=l402 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 530 0 1 {name=l403 sig_type=std_logic lab=vcs}
 T {cuts the vcas diode
 when disabled} 740 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -400 500 0 0 {name=R2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -400 470 0 1 {name=l501 sig_type=std_logic lab=c2}
+C {devices/lab_pin.sym} -400 530 0 1 {name=l502 sig_type=std_logic lab=c2r}
+C {devices/lab_pin.sym} -420 500 0 0 {name=l503 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 500 0 0 {name=CC2 model=cap_mim_m3_1 W=65 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 470 0 1 {name=l504 sig_type=std_logic lab=c2r}
+C {devices/lab_pin.sym} -200 530 0 1 {name=l505 sig_type=std_logic lab=vss}
+T {CC2, a twin of Cc to vss through R2: vdd ripple on vcas
+moves c1 and c2 alike, so the charge that Cc draws from c1
+is also drawn from c2 and the mirror cancels it at x;
+R2 (100 kOhm) takes CC2 out of the loop above 400 kHz} -360 580 0 0 0.2 0.2 {}
