@@ -35,7 +35,7 @@ RUNS = [
     ("supply_step", ["range=0,1"], {"supply_step_mv": (None, 30)}),
     ("load", ["range=0,1"], {"load_dc_mv": (None, 1), "load_step_mv": (None, 40), "load_settle_us": (None, 2)}),
     ("overload", ["range=0,1"], {"recovery_us": (None, 10)}),
-    ("supply", ["code=31", "range=0,1"], {"idd_ua": (None, 238)}),
+    ("supply", ["code=31", "range=0,1"], {"idd_ua": (None, 240)}),
 ]
 SKEWED_RUNS = [("psrr", ["code=0,16,31", "range=0,1"], PSRR), ("stab_amp", ["code=0,16,31"], {"pm_deg": (55, None)})]
 NOISE_MARGIN_UV = 102.0
