@@ -199,3 +199,45 @@ in the README.
    * - The first spread bench over temperature fell back to a transient operating point, and one of its sweeps settled at 1.273 V where the output is 1.2 V.
      - A temperature sweep in ngspice solves its first point from 0 V, so it met the same stall of Newton on the emitters and the switch tree as the trim search, and gmin stepping found a false solution.
      - The spread bench solves each block's curve with the trim search's seeds, and refuses a curve whose 27 C output lies more than 2 % from nominal.
+   * - VOUT reached 1.83 V when EN rose on a live supply at ff_hot, and 1.59 V on the 10 us ramp at ss_cold, while the start-up row passed.
+     - The start-up pulled kick to VSS, so M7 drove vbg far above its value before the amplifier's tail and the flat bias were up, and the buffer's output device sourced into VOUT before its own loop held. The start-up row measured only the settling time.
+     - The tail has a start unit from nbias (M5f), the kick is bounded to about 40 % of M7's current, and the buffer holds x at VDD and VOUT at VSS until its own bias is up. A row of its own, startup_overshoot, holds every start to 5 %.
+   * - An nfet_01v8 of W 0.42 um and L 20 um in the start-up made the operating point fail at ss, -40 C, with both gmin and source stepping.
+     - The long, narrow device sits at the edge of the model's range there.
+     - The start-up's long devices are L 4 um or shorter.
+   * - A chain of weak nfets as the kick's current source varied 15 times between ss_cold and ff_hot (0.2 uA to 3 uA).
+     - Its current followed the threshold of a device in weak inversion.
+     - The kick current runs through ten res_high_po units (about 0.5 MOhm), with its switch MK at the foot of the string, because a switch at the top starved with its source about 1 V up.
+   * - M5f alone did not stop vbg's overshoot.
+     - The amplifier's cascode bias vcas comes from pflat, which waits for kg_bias, and a fast vbg edge coupled through Cc lifted c1 and turned MC1 off.
+     - The kick is bounded, so that vbg settles at 0.69 V to 0.95 V with the kick alone and can never be driven past its value.
+   * - The return from a supply dip drove vbg 4.3 % over at ss_hot and 6.7 % at fs, 1.62 V, 125 C.
+     - M7 wound up into triode while the supply was low, and the loop took time to bring kick back.
+     - MKA, an lvt diode from vbg to kick (W 2 um, L 4 um), clamps kick one threshold below vbg. It is off in operation, moves vbg by 8 uV at ff_hot, and costs about 3 dB of PSRR at code 31 at ss_hot. A regular-Vt clamp engaged about 0.2 V too late, and an lvt one at L 1 um leaked 76 uV into vbg.
+   * - The first class-AB sink rang at 19 MHz after a load step (140 mV peak to peak at ff, 1.98 V, 125 C, passives high) while stab_buf read 75 deg.
+     - The sink path's gain and its pole at z sat inside the inner loop through Cc (VOUT, Cc, c1, x), which the break at fb in stab_buf does not see. A feed-forward capacitor from x to z made it worse, and wider sinks (W 8 um and 12 um) rang again.
+     - CD (1.3 pF) across RD under the z diode shorts RD above about 2 MHz, and the sink stays W 4 um. The load bench's settling time, a transient, is the check that sees this loop.
+   * - A ready detector of the buffer read ready below about 1 V of supply, and M5 drove VOUT to 0.35 V with vtap at 0.02 V.
+     - It was loaded by a regular-Vt PMOS whose threshold is near 1 V at ss_cold.
+     - The ready node is a capacitor (CRY) charged by a copy of the buffer's bias, so it rises only once that bias flows.
+   * - Releasing the buffer's x at once gave 1.43 V at VOUT at ss_cold.
+     - Under indirect compensation Cc's current only turns MC1 off while the output slews, and x rises again only through the slow L 6 um mirror.
+     - x is released over about 1 us, and VOUT is held at VSS until the buffer is ready, because charging c1 from the held x coupled up to 40 mV into VOUT through Cc.
+   * - A vcas that follows VDD dropped psrr_100k to 28.0 dB, the PSRR floor to 5.0 dB and the supply step to 39 mV.
+     - Supply ripple on vcas reached c1 and entered x through Cc.
+     - vcas is filtered (0.1 uA into 5 pF), and CC2, a twin of Cc from c2 through 100 kOhm (R2), cancels at x the ripple current that Cc draws from c1. A bare twin capacitor cost 6 to 8 deg of margin.
+   * - The overload bench's DC sweep to 200 uA did not finish.
+     - Beyond regulation it needed gmin and source stepping at every point.
+     - Slow transient ramps at 2 uA/us take the largest load, within 0.14 mV of held values.
+   * - A 440 um by 5 um amplifier mirror met PSRR at fs, 1.62 V, 125 C, but raised the systematic offset to 0.72 mV hot and the trimmed TC to 24.4 ppm/C at ff_hot (schematic).
+     - With a lower W/L the mirror's Vsg fell below M7's, so M3 and M4 no longer saw the same drain-source voltage.
+     - The mirror keeps W/L 42 and takes its gain from its length: W 336 um, L 8 um.
+   * - A regular-Vt amplifier mirror put the cascodes in triode at fs, 1.62 V, 125 C, and at ss_cold the reference settled in a wrong state drawing 361 uA.
+     - The regular PMOS threshold takes too much of the supply above the mirror node.
+     - The mirror stays lvt.
+   * - The same W/L gave 47.4 dB with 5 um fingers and 48.2 dB with 10 um fingers.
+     - The kit's models are binned by the width of one finger.
+     - Devices are sized with the finger width that is drawn.
+   * - LVS of the redrawn amplifier reported nbias shorted to ntail.
+     - The tail row's device call kept a literal finger count after the row's variable changed, so the strips were misplaced.
+     - The call takes the row's variable.
