@@ -101,7 +101,7 @@ Rows that are not met yet, and parts that are not built yet, are listed in `sign
 |---|---|---|
 | kg_pnp_array | 51.8 um × 32.5 um | Q1's two units at the centre of a 3 × 6 block of units, Q2's sixteen around them, a ring of dummies |
 | kg_core_res | 261.0 um × 119.8 um | the R1 pair interleaved in one row of 5.73 um units with dummies at the ends, R2 beside it, the ladder with its segment in one block, the divider in one row |
-| kg_error_amp | 149.6 um × 80.3 um | the input pair as a common-centroid quad with dummies, the mirror interdigitated, the cascodes as ABBA between dummies, the five tail units together between dummies, the output device and its replica in one row, both MIM capacitors over the devices |
+| kg_error_amp | 149.6 um × 116.3 um | the input pair as a common-centroid quad with dummies, the mirror load in four rows of alternating fingers (M3, M4, M4, M3) with end dummies, the cascodes as ABBA between dummies, the five flat tail units, the start unit M5f and the nbias diode in one row between dummies, the output device and its replica in one row, both MIM capacitors over the devices |
 
 The sizes are the drawn GDS files' extents, whose areas signoff reports in `signoff run signoff/keelgap_core.toml` at commit 6df1242 (1680.8, 31256 and 12013 um²). Each cell is drawn by one Magic Tcl script in `layout/`, and `make layout` writes the GDS files into `build/layout`. The plots in `doc/layout_*.png` are written by `make layout-plots`.
 
