@@ -5,10 +5,12 @@ import sys
 from pathlib import Path
 
 from keelgap.measure import integrated_noise_vrms, psrr_db, psrr_floor, step_edges
-from keelgap.wrdata import read_ac, read_spectrum, read_table
+from keelgap.wrdata import InputFileError, read_ac, read_spectrum, read_table
 
 NOISE_FILE = "noise_spectrum.txt"
 PSRR_FILE = "psrr_ac.txt"
+PSRR_POINT_FILE = "psrr_op.txt"
+REGULATION_FRACTION = 0.05
 SUPPLY_STEP_FILE = "supply_step_wave.txt"
 LOAD_FILE = "load_wave.txt"
 NOISE_BAND_HZ = (10.0, 100e3)
@@ -38,7 +40,28 @@ def noise(folder):
     print(f"vn_uvrms = {vrms * 1e6:.4f}")
 
 
+def regulates(path):
+    """Whether the operating point's output lies within 5 % of the value expected at its code."""
+    table = read_table(path, 3, increasing=False)
+    if table.shape[0] != 1:
+        raise InputFileError(path, f"holds {table.shape[0]} operating points, expected one")
+    vout, expected = table[0, 1], table[0, 2]
+    if expected <= 0:
+        raise InputFileError(path, f"gives an expected output of {expected:g} V")
+    return abs(vout - expected) <= REGULATION_FRACTION * expected, vout, expected
+
+
 def psrr(folder):
+    # An output that does not follow the reference rejects nothing on its behalf,
+    # so a latched or dead core is given 0 dB rather than the response of its wrong state.
+    ok, vout, expected = regulates(folder / PSRR_POINT_FILE)
+    if not ok:
+        print(f"the output does not regulate: {vout:.4f} V at the operating point against {expected:.4f} V, "
+              "so no rejection is claimed")
+        for name in PSRR_AT_HZ:
+            print(f"psrr_{name}_db = 0.0000")
+        print("psrr_floor_db = 0.0000")
+        return
     freqs, response = read_ac(folder / PSRR_FILE)
     for name, at_hz in PSRR_AT_HZ.items():
         print(f"psrr_{name}_db = {psrr_db(freqs, response, at_hz):.4f}")

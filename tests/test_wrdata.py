@@ -86,7 +86,13 @@ def figure(text, name):
 def rc_folder(tmp_path):
     (tmp_path / post.NOISE_FILE).write_text((CASES / "rc_noise_spectrum.txt").read_text())
     (tmp_path / post.PSRR_FILE).write_text((CASES / "rc_psrr_ac.txt").read_text())
+    write_point(tmp_path, 1.2, 1.2)
     return tmp_path
+
+
+def write_point(folder, vout, expected):
+    # wrdata of two scalars with one scale column, as the PSRR deck writes its operating point
+    (folder / post.PSRR_POINT_FILE).write_text(f" {vout:.8e}  {vout:.8e}  {expected:.8e} \n")
 
 
 def test_post_noise_of_the_rc_network(rc_folder):
@@ -109,6 +115,41 @@ def test_post_psrr_of_the_rc_network(rc_folder):
     # The RC network rejects more at every higher frequency, so its floor is at 1 kHz
     assert figure(done.stdout, "psrr_floor_db") == pytest.approx(rc_psrr_db(1e3), abs=1e-3)
     assert figure(done.stdout, "psrr_floor_hz") == pytest.approx(1e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("vout", [0.0866, 1.1339, 1.2661, 1.79])
+def test_post_psrr_claims_nothing_for_an_output_that_does_not_regulate(rc_folder, vout):
+    print(f"checking an operating point at {vout} V against 1.2 V")
+    write_point(rc_folder, vout, 1.2)
+    done = run_post("psrr", rc_folder)
+    assert done.returncode == 0, done.stderr
+    assert "does not regulate" in done.stdout
+    for name in ("psrr_1k_db", "psrr_10k_db", "psrr_100k_db", "psrr_floor_db"):
+        assert figure(done.stdout, name) == 0
+
+
+def test_post_psrr_measures_an_output_just_inside_regulation(rc_folder):
+    # 4.9 % under the value expected at a code, either side of nominal
+    for expected in (1.2 * (1 - 0.0021 * 16), 1.2 * (1 + 0.0021 * 15)):
+        write_point(rc_folder, expected * 0.951, expected)
+        done = run_post("psrr", rc_folder)
+        assert done.returncode == 0, done.stderr
+        assert figure(done.stdout, "psrr_1k_db") == pytest.approx(rc_psrr_db(1e3), abs=1e-3)
+
+
+@pytest.mark.parametrize("text", ["", "1.2 1.2\n", "1.2 1.2 1.2\n1.2 1.2 1.2\n", "1.2 garbled 1.2\n", "1.2 1.2 0\n"])
+def test_post_psrr_refuses_a_bad_operating_point(rc_folder, text):
+    (rc_folder / post.PSRR_POINT_FILE).write_text(text)
+    done = run_post("psrr", rc_folder)
+    assert done.returncode != 0
+    assert post.PSRR_POINT_FILE in done.stderr
+
+
+def test_post_psrr_refuses_a_missing_operating_point(rc_folder):
+    (rc_folder / post.PSRR_POINT_FILE).unlink()
+    done = run_post("psrr", rc_folder)
+    assert done.returncode != 0
+    assert post.PSRR_POINT_FILE in done.stderr
 
 
 def write_wave(path, time, vout, stimulus):
@@ -177,15 +218,21 @@ POST_FILES = {"noise": post.NOISE_FILE, "psrr": post.PSRR_FILE, "supply_step": p
 
 @pytest.mark.parametrize("name", list(POST_FILES))
 def test_post_fails_on_a_missing_file(name, tmp_path):
+    # Give the PSRR step a regulating operating point, so that its sweep is what is missing
+    if name == "psrr":
+        write_point(tmp_path, 1.2, 1.2)
     done = run_post(name, tmp_path)
     assert done.returncode != 0
     assert "no such file" in done.stderr
+    assert POST_FILES[name] in done.stderr
     assert " = " not in done.stdout
 
 
 @pytest.mark.parametrize("name", list(POST_FILES))
 def test_post_fails_on_a_garbled_file(name, tmp_path):
     target = POST_FILES[name]
+    if name == "psrr":
+        write_point(tmp_path, 1.2, 1.2)
     (tmp_path / target).write_text((CASES / "garbled_token.txt").read_text())
     done = run_post(name, tmp_path)
     assert done.returncode != 0
