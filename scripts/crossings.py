@@ -41,13 +41,42 @@ SKEWED_RUNS = [("psrr", ["code=0,16,31", "range=0,1"], PSRR), ("stab_amp", ["cod
 NOISE_MARGIN_UV = 102.0
 
 LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[-+.\w]+)*): (.*)$")
-FIGURE = re.compile(r"(\w+)=([-+.0-9eE]+)")
+FIGURE_LINE = re.compile(r"^(\w+) = ([-+.0-9eE]+)\s*$", re.M)
 
 
-def run(bench, corner, sweep, jobs):
+def run_figures(folder):
+    # signoff prints only the first figures of a run on its line, so read them all from the run's own logs
+    figures = {}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if path.exists():
+            figures.update(dict(FIGURE_LINE.findall(path.read_text(errors="replace"))))
+    return figures
+
+
+def reused(bench, corner):
+    """The settings and figures of an earlier run's folders, or None where it left none."""
+    runs = Path(f"build/crossings/{bench}_{corner}") / "spec" / bench
+    folders = sorted(path for path in runs.glob(f"{corner}*") if (path / "run.log").exists()) if runs.is_dir() else []
+    if not folders:
+        return None
+    results = []
+    for folder in folders:
+        words = folder.name[len(corner):].strip("_").split("_")
+        where = " ".join(f"{key}={value.removesuffix('.0')}" for key, value in zip(words[::2], words[1::2]))
+        results.append((where, run_figures(folder)))
+    return results
+
+
+def run(bench, corner, sweep, jobs, reuse=False):
     # Give each run its own folder, so that runs side by side do not share one
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(jobs),
-               "--out", f"build/crossings/{bench}_{corner}"]
+    out = Path(f"build/crossings/{bench}_{corner}")
+    if reuse:
+        results = reused(bench, corner)
+        if results:
+            print(f"reusing {bench} at {corner}", flush=True)
+            return results, None
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(jobs), "--out", str(out)]
     for values in sweep:
         command += ["--at", values]
     print(f"running {bench} at {corner} {' '.join(sweep)}", flush=True)
@@ -57,8 +86,10 @@ def run(bench, corner, sweep, jobs):
         match = LINE.match(line)
         if not match or match.group(1) != bench or match.group(2) != corner:
             continue
-        where = match.group(3).strip().replace(".0 ", " ").removesuffix(".0")
-        results.append((where, dict(FIGURE.findall(match.group(4)))))
+        setting = match.group(3).strip()
+        folder = out / "spec" / bench / "_".join([corner, *setting.replace("=", "_").split()])
+        where = setting.replace(".0 ", " ").removesuffix(".0")
+        results.append((where, run_figures(folder)))
     if done.returncode != 0 or not results:
         tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
         return None, " / ".join(tail) or f"exit {done.returncode}"
@@ -91,13 +122,15 @@ def main():
     parser.add_argument("--out", default="doc/crossings.rst")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="cores for each run")
     parser.add_argument("-p", "--parallel", type=int, default=1, help="runs side by side")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the figures of the run folders left in build/crossings, and run only the missing ones")
     args = parser.parse_args()
 
     # Start every run, then read them back in order
     plan = [(corner, bench, sweep, figures) for corner in CROSSINGS
             for bench, sweep, figures in (SKEWED_RUNS if corner in SKEWED else RUNS)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.parallel) as pool:
-        done = [pool.submit(run, bench, corner, sweep, args.jobs) for corner, bench, sweep, _ in plan]
+        done = [pool.submit(run, bench, corner, sweep, args.jobs, args.reuse) for corner, bench, sweep, _ in plan]
     rows, misses, failures = [], [], []
     for (corner, bench, sweep, figures), future in zip(plan, done):
         results, error = future.result()
