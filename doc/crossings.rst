@@ -17,7 +17,7 @@ their schematics. The crossings are:
 - fs_hot_low: fs, 1.62 V, 125 C, passives low
 - sf_hot_low: sf, 1.62 V, 125 C, passives low
 
-The skewed crossings run the PSRR bench alone. The noise limit is the
+The skewed crossings run the PSRR and core loop benches alone. The noise limit is the
 specification's 120 uV, and the plan's 15 % margin puts the target at 102 uV.
 Every figure below comes from the last run of this script and is rewritten by it.
 
@@ -33,602 +33,722 @@ Every figure below comes from the last run of this script and is rewritten by it
    * - ss_cold
      - func
      - vout_1v2_v
-     - 1.196
+     - 1.197
      - 1.164 to 1.236
      - met
    * - ss_cold
      - func
      - vout_0v9_v
-     - 0.8972
+     - 0.8974
      - 0.873 to 0.927
      - met
    * - ss_cold
      - func
      - vout_disabled_v
-     - 5.968e-06
+     - 1.072e-05
      - at most 0.01
      - met
    * - ss_cold
      - startup range=0
      - t_settle_us
-     - 2.075
+     - 10.1
      - at most 50
      - met
    * - ss_cold
      - startup range=1
      - t_settle_us
-     - 2.069
+     - 10.03
+     - at most 50
+     - met
+   * - ss_cold
+     - startup_events range=0
+     - overshoot_pct
+     - 1.455
+     - at most 5
+     - met
+   * - ss_cold
+     - startup_events range=0
+     - en_settle_us
+     - 17.02
+     - at most 50
+     - met
+   * - ss_cold
+     - startup_events range=0
+     - dip_settle_us
+     - 2.429
+     - at most 50
+     - met
+   * - ss_cold
+     - startup_events range=0
+     - slow_settle_us
+     - 0
+     - at most 50
+     - met
+   * - ss_cold
+     - startup_events range=1
+     - overshoot_pct
+     - 1.939
+     - at most 5
+     - met
+   * - ss_cold
+     - startup_events range=1
+     - en_settle_us
+     - 16.91
+     - at most 50
+     - met
+   * - ss_cold
+     - startup_events range=1
+     - dip_settle_us
+     - 2.45
+     - at most 50
+     - met
+   * - ss_cold
+     - startup_events range=1
+     - slow_settle_us
+     - 0
      - at most 50
      - met
    * - ss_cold
      - stab_amp code=0
      - pm_deg
-     - 100.9
+     - 95.75
      - at least 55
      - met
    * - ss_cold
      - stab_amp code=16
      - pm_deg
-     - 101.4
+     - 96.3
      - at least 55
      - met
    * - ss_cold
      - stab_amp code=31
      - pm_deg
-     - 102.6
+     - 97.74
      - at least 55
      - met
    * - ss_cold
      - stab_buf code=0 range=0
      - pm_deg
-     - 71.7
+     - 73.12
      - at least 55
      - met
    * - ss_cold
      - stab_buf code=0 range=1
      - pm_deg
-     - 69.11
+     - 70.2
      - at least 55
      - met
    * - ss_cold
      - stab_buf code=16 range=0
      - pm_deg
-     - 70.89
+     - 72.36
      - at least 55
      - met
    * - ss_cold
      - stab_buf code=16 range=1
      - pm_deg
-     - 68.23
+     - 69.45
      - at least 55
      - met
    * - ss_cold
      - stab_buf code=31 range=0
      - pm_deg
-     - 70.02
+     - 71.51
      - at least 55
      - met
    * - ss_cold
      - stab_buf code=31 range=1
      - pm_deg
-     - 67.32
+     - 68.62
      - at least 55
      - met
    * - ss_cold
      - psrr code=0 range=0
      - psrr_1k_db
-     - 70.52
+     - 86.55
      - at least 45
      - met
    * - ss_cold
      - psrr code=0 range=0
      - psrr_10k_db
-     - 66.02
+     - 69.6
      - at least 45
      - met
    * - ss_cold
      - psrr code=0 range=0
      - psrr_100k_db
-     - 47.55
+     - 44.46
      - at least 30
      - met
    * - ss_cold
      - psrr code=0 range=0
      - psrr_floor_db
-     - 18.91
+     - 25.24
      - at least 10
      - met
    * - ss_cold
      - psrr code=0 range=1
      - psrr_1k_db
-     - 66.03
+     - 83.04
      - at least 45
      - met
    * - ss_cold
      - psrr code=0 range=1
      - psrr_10k_db
-     - 62.45
+     - 68.31
      - at least 45
      - met
    * - ss_cold
      - psrr code=0 range=1
      - psrr_100k_db
-     - 44.58
+     - 42.28
      - at least 30
      - met
    * - ss_cold
      - psrr code=0 range=1
      - psrr_floor_db
-     - 18.11
+     - 23.12
      - at least 10
      - met
    * - ss_cold
      - psrr code=16 range=0
      - psrr_1k_db
-     - 69.31
+     - 85.82
      - at least 45
      - met
    * - ss_cold
      - psrr code=16 range=0
      - psrr_10k_db
-     - 65.15
+     - 68.34
      - at least 45
      - met
    * - ss_cold
      - psrr code=16 range=0
      - psrr_100k_db
-     - 46.83
+     - 43.91
      - at least 30
      - met
    * - ss_cold
      - psrr code=16 range=0
      - psrr_floor_db
-     - 18.72
+     - 24.39
      - at least 10
      - met
    * - ss_cold
      - psrr code=16 range=1
      - psrr_1k_db
-     - 64.71
+     - 82.25
      - at least 45
      - met
    * - ss_cold
      - psrr code=16 range=1
      - psrr_10k_db
-     - 61.42
+     - 67
      - at least 45
      - met
    * - ss_cold
      - psrr code=16 range=1
      - psrr_100k_db
-     - 43.75
+     - 41.71
      - at least 30
      - met
    * - ss_cold
      - psrr code=16 range=1
      - psrr_floor_db
-     - 17.73
+     - 22.22
      - at least 10
      - met
    * - ss_cold
      - psrr code=31 range=0
      - psrr_1k_db
-     - 67.96
+     - 84.64
      - at least 45
      - met
    * - ss_cold
      - psrr code=31 range=0
      - psrr_10k_db
-     - 64.27
+     - 67.08
      - at least 45
      - met
    * - ss_cold
      - psrr code=31 range=0
      - psrr_100k_db
-     - 46.22
+     - 43.36
      - at least 30
      - met
    * - ss_cold
      - psrr code=31 range=0
      - psrr_floor_db
-     - 18.62
+     - 23.59
      - at least 10
      - met
    * - ss_cold
      - psrr code=31 range=1
      - psrr_1k_db
-     - 63.27
+     - 80.92
      - at least 45
      - met
    * - ss_cold
      - psrr code=31 range=1
      - psrr_10k_db
-     - 60.37
+     - 65.71
      - at least 45
      - met
    * - ss_cold
      - psrr code=31 range=1
      - psrr_100k_db
-     - 43.02
+     - 41.15
      - at least 30
      - met
    * - ss_cold
      - psrr code=31 range=1
      - psrr_floor_db
-     - 17.41
+     - 21.38
      - at least 10
      - met
    * - ss_cold
      - noise code=0
      - vn_uvrms
-     - 69.74
+     - 69.32
      - at most 120
      - met
    * - ss_cold
      - noise code=16
      - vn_uvrms
-     - 74.75
+     - 74.32
      - at most 120
      - met
    * - ss_cold
      - noise code=31
      - vn_uvrms
-     - 76.8
+     - 76.31
      - at most 120
      - met
    * - ss_cold
      - supply_step range=0
      - supply_step_mv
-     - 4.077
+     - 4.736
      - at most 30
      - met
    * - ss_cold
      - supply_step range=1
      - supply_step_mv
-     - 5.237
+     - 5.926
      - at most 30
      - met
    * - ss_cold
      - load range=0
      - load_dc_mv
-     - 0.1641
+     - 0.08536
      - at most 1
      - met
    * - ss_cold
      - load range=0
      - load_step_mv
-     - 5.264
+     - 2.537
      - at most 40
      - met
    * - ss_cold
      - load range=0
      - load_settle_us
-     - 0.1818
+     - 0.1118
      - at most 2
      - met
    * - ss_cold
      - load range=1
      - load_dc_mv
-     - 0.1791
+     - 0.1243
      - at most 1
      - met
    * - ss_cold
      - load range=1
      - load_step_mv
-     - 8.039
+     - 3.592
      - at most 40
      - met
    * - ss_cold
      - load range=1
      - load_settle_us
-     - 0.1868
+     - 0.1494
      - at most 2
+     - met
+   * - ss_cold
+     - overload range=0
+     - recovery_us
+     - 0.4675
+     - at most 10
+     - met
+   * - ss_cold
+     - overload range=1
+     - recovery_us
+     - 0.5169
+     - at most 10
      - met
    * - ss_cold
      - supply code=31 range=0
      - idd_ua
-     - 145.2
+     - 139.8
      - at most 240
      - met
    * - ss_cold
      - supply code=31 range=1
      - idd_ua
-     - 149.2
+     - 141.1
      - at most 240
      - met
    * - ff_hot_low
      - func
      - vout_1v2_v
-     - 1.193
+     - 1.196
      - 1.164 to 1.236
      - met
    * - ff_hot_low
      - func
      - vout_0v9_v
-     - 0.8948
+     - 0.8967
      - 0.873 to 0.927
      - met
    * - ff_hot_low
      - func
      - vout_disabled_v
-     - 0.0004212
+     - 0.0004123
      - at most 0.01
      - met
    * - ff_hot_low
      - startup range=0
      - t_settle_us
-     - 0.03312
+     - 1.998
      - at most 50
      - met
    * - ff_hot_low
      - startup range=1
      - t_settle_us
-     - 0.03747
+     - 1.981
+     - at most 50
+     - met
+   * - ff_hot_low
+     - startup_events range=0
+     - overshoot_pct
+     - 1.882
+     - at most 5
+     - met
+   * - ff_hot_low
+     - startup_events range=0
+     - en_settle_us
+     - 7.122
+     - at most 50
+     - met
+   * - ff_hot_low
+     - startup_events range=0
+     - dip_settle_us
+     - 2.862
+     - at most 50
+     - met
+   * - ff_hot_low
+     - startup_events range=0
+     - slow_settle_us
+     - 0
+     - at most 50
+     - met
+   * - ff_hot_low
+     - startup_events range=1
+     - overshoot_pct
+     - 2.774
+     - at most 5
+     - met
+   * - ff_hot_low
+     - startup_events range=1
+     - en_settle_us
+     - 6.966
+     - at most 50
+     - met
+   * - ff_hot_low
+     - startup_events range=1
+     - dip_settle_us
+     - 2.867
+     - at most 50
+     - met
+   * - ff_hot_low
+     - startup_events range=1
+     - slow_settle_us
+     - 0
      - at most 50
      - met
    * - ff_hot_low
      - stab_amp code=0
      - pm_deg
-     - 88.78
+     - 75.91
      - at least 55
      - met
    * - ff_hot_low
      - stab_amp code=16
      - pm_deg
-     - 89.04
+     - 76.18
      - at least 55
      - met
    * - ff_hot_low
      - stab_amp code=31
      - pm_deg
-     - 90.25
+     - 77.55
      - at least 55
      - met
    * - ff_hot_low
      - stab_buf code=0 range=0
      - pm_deg
-     - 64.64
+     - 65.86
      - at least 55
      - met
    * - ff_hot_low
      - stab_buf code=0 range=1
      - pm_deg
-     - 64.31
+     - 64.7
      - at least 55
      - met
    * - ff_hot_low
      - stab_buf code=16 range=0
      - pm_deg
-     - 63.93
+     - 65.35
      - at least 55
      - met
    * - ff_hot_low
      - stab_buf code=16 range=1
      - pm_deg
-     - 63.45
+     - 64.08
      - at least 55
      - met
    * - ff_hot_low
      - stab_buf code=31 range=0
      - pm_deg
-     - 63.22
+     - 64.9
      - at least 55
      - met
    * - ff_hot_low
      - stab_buf code=31 range=1
      - pm_deg
-     - 62.54
+     - 63.5
      - at least 55
      - met
    * - ff_hot_low
      - psrr code=0 range=0
      - psrr_1k_db
-     - 56.38
+     - 63.52
      - at least 45
      - met
    * - ff_hot_low
      - psrr code=0 range=0
      - psrr_10k_db
-     - 56.26
+     - 64.12
      - at least 45
      - met
    * - ff_hot_low
      - psrr code=0 range=0
      - psrr_100k_db
-     - 50.02
+     - 49.6
      - at least 30
      - met
    * - ff_hot_low
      - psrr code=0 range=0
      - psrr_floor_db
-     - 20.2
+     - 23.42
      - at least 10
      - met
    * - ff_hot_low
      - psrr code=0 range=1
      - psrr_1k_db
-     - 53.71
+     - 60.65
      - at least 45
      - met
    * - ff_hot_low
      - psrr code=0 range=1
      - psrr_10k_db
-     - 53.61
+     - 61.13
      - at least 45
      - met
    * - ff_hot_low
      - psrr code=0 range=1
      - psrr_100k_db
-     - 47.94
+     - 47.2
      - at least 30
      - met
    * - ff_hot_low
      - psrr code=0 range=1
      - psrr_floor_db
-     - 20.88
+     - 21.11
      - at least 10
      - met
    * - ff_hot_low
      - psrr code=16 range=0
      - psrr_1k_db
-     - 53.5
+     - 59.17
      - at least 45
      - met
    * - ff_hot_low
      - psrr code=16 range=0
      - psrr_10k_db
-     - 53.42
+     - 59.7
      - at least 45
      - met
    * - ff_hot_low
      - psrr code=16 range=0
      - psrr_100k_db
-     - 48.34
+     - 49.97
      - at least 30
      - met
    * - ff_hot_low
      - psrr code=16 range=0
      - psrr_floor_db
-     - 20.6
+     - 23.09
      - at least 10
      - met
    * - ff_hot_low
      - psrr code=16 range=1
      - psrr_1k_db
-     - 50.77
+     - 56.35
      - at least 45
      - met
    * - ff_hot_low
      - psrr code=16 range=1
      - psrr_10k_db
-     - 50.7
+     - 56.84
      - at least 45
      - met
    * - ff_hot_low
      - psrr code=16 range=1
      - psrr_100k_db
-     - 46.09
+     - 47.76
      - at least 30
      - met
    * - ff_hot_low
      - psrr code=16 range=1
      - psrr_floor_db
-     - 20.96
+     - 20.76
      - at least 10
      - met
    * - ff_hot_low
      - psrr code=31 range=0
      - psrr_1k_db
-     - 49.55
+     - 52.92
      - at least 45
      - met
    * - ff_hot_low
      - psrr code=31 range=0
      - psrr_10k_db
-     - 49.5
+     - 53.18
      - at least 45
      - met
    * - ff_hot_low
      - psrr code=31 range=0
      - psrr_100k_db
-     - 45.66
+     - 50.12
      - at least 30
      - met
    * - ff_hot_low
      - psrr code=31 range=0
      - psrr_floor_db
-     - 20.96
+     - 22.87
      - at least 10
      - met
    * - ff_hot_low
      - psrr code=31 range=1
      - psrr_1k_db
-     - 46.77
+     - 50.17
      - at least 45
      - met
    * - ff_hot_low
      - psrr code=31 range=1
      - psrr_10k_db
-     - 46.72
+     - 50.43
      - at least 45
      - met
    * - ff_hot_low
      - psrr code=31 range=1
      - psrr_100k_db
-     - 43.19
+     - 48.18
      - at least 30
      - met
    * - ff_hot_low
      - psrr code=31 range=1
      - psrr_floor_db
-     - 20.79
+     - 20.52
      - at least 10
      - met
    * - ff_hot_low
      - noise code=0
      - vn_uvrms
-     - 89.6
+     - 89.35
      - at most 120
      - met
    * - ff_hot_low
      - noise code=16
      - vn_uvrms
-     - 95.63
+     - 95.35
      - at most 120
      - met
    * - ff_hot_low
      - noise code=31
      - vn_uvrms
-     - 98.21
+     - 97.82
      - at most 120
      - met
    * - ff_hot_low
      - supply_step range=0
      - supply_step_mv
-     - 3.769
+     - 3.98
      - at most 30
      - met
    * - ff_hot_low
      - supply_step range=1
      - supply_step_mv
-     - 4.513
+     - 5.069
      - at most 30
      - met
    * - ff_hot_low
      - load range=0
      - load_dc_mv
-     - 0.7373
+     - 0.2812
      - at most 1
      - met
    * - ff_hot_low
      - load range=0
      - load_step_mv
-     - 7.393
+     - 4.585
      - at most 40
      - met
    * - ff_hot_low
      - load range=0
      - load_settle_us
-     - 0.2048
+     - 0.2103
      - at most 2
      - met
    * - ff_hot_low
      - load range=1
      - load_dc_mv
-     - 0.5835
+     - 0.391
      - at most 1
      - met
    * - ff_hot_low
      - load range=1
      - load_step_mv
-     - 6.558
+     - 5.672
      - at most 40
      - met
    * - ff_hot_low
      - load range=1
      - load_settle_us
-     - 0.1406
+     - 0.1381
      - at most 2
+     - met
+   * - ff_hot_low
+     - overload range=0
+     - recovery_us
+     - 0.2947
+     - at most 10
+     - met
+   * - ff_hot_low
+     - overload range=1
+     - recovery_us
+     - 0.3892
+     - at most 10
      - met
    * - ff_hot_low
      - supply code=31 range=0
@@ -639,1159 +759,1387 @@ Every figure below comes from the last run of this script and is rewritten by it
    * - ff_hot_low
      - supply code=31 range=1
      - idd_ua
-     - 227.2
+     - 223.8
      - at most 240
      - met
    * - ss_reslow_cold
      - func
      - vout_1v2_v
-     - 1.197
+     - 1.198
      - 1.164 to 1.236
      - met
    * - ss_reslow_cold
      - func
      - vout_0v9_v
-     - 0.8981
+     - 0.8983
      - 0.873 to 0.927
      - met
    * - ss_reslow_cold
      - func
      - vout_disabled_v
-     - 5.779e-06
+     - 7.928e-06
      - at most 0.01
      - met
    * - ss_reslow_cold
      - startup range=0
      - t_settle_us
-     - 0.3785
+     - 5.41
      - at most 50
      - met
    * - ss_reslow_cold
      - startup range=1
      - t_settle_us
-     - 0.3732
+     - 5.384
+     - at most 50
+     - met
+   * - ss_reslow_cold
+     - startup_events range=0
+     - overshoot_pct
+     - 4.405
+     - at most 5
+     - met
+   * - ss_reslow_cold
+     - startup_events range=0
+     - en_settle_us
+     - 10.18
+     - at most 50
+     - met
+   * - ss_reslow_cold
+     - startup_events range=0
+     - dip_settle_us
+     - 2.133
+     - at most 50
+     - met
+   * - ss_reslow_cold
+     - startup_events range=0
+     - slow_settle_us
+     - 0
+     - at most 50
+     - met
+   * - ss_reslow_cold
+     - startup_events range=1
+     - overshoot_pct
+     - 4.379
+     - at most 5
+     - met
+   * - ss_reslow_cold
+     - startup_events range=1
+     - en_settle_us
+     - 10.16
+     - at most 50
+     - met
+   * - ss_reslow_cold
+     - startup_events range=1
+     - dip_settle_us
+     - 2.141
+     - at most 50
+     - met
+   * - ss_reslow_cold
+     - startup_events range=1
+     - slow_settle_us
+     - 0
      - at most 50
      - met
    * - ss_reslow_cold
      - stab_amp code=0
      - pm_deg
-     - 97.44
+     - 90.62
      - at least 55
      - met
    * - ss_reslow_cold
      - stab_amp code=16
      - pm_deg
-     - 98.16
+     - 91.59
      - at least 55
      - met
    * - ss_reslow_cold
      - stab_amp code=31
      - pm_deg
-     - 99.72
+     - 93.82
      - at least 55
      - met
    * - ss_reslow_cold
      - stab_buf code=0 range=0
      - pm_deg
-     - 57.19
+     - 64.73
      - at least 55
      - met
    * - ss_reslow_cold
      - stab_buf code=0 range=1
      - pm_deg
-     - 53.45
+     - 62.42
      - at least 55
-     - missed
+     - met
    * - ss_reslow_cold
      - stab_buf code=16 range=0
      - pm_deg
-     - 55.39
+     - 63.79
      - at least 55
      - met
    * - ss_reslow_cold
      - stab_buf code=16 range=1
      - pm_deg
-     - 51.14
+     - 61.42
      - at least 55
-     - missed
+     - met
    * - ss_reslow_cold
      - stab_buf code=31 range=0
      - pm_deg
-     - 53.47
+     - 62.67
      - at least 55
-     - missed
+     - met
    * - ss_reslow_cold
      - stab_buf code=31 range=1
      - pm_deg
-     - 48.71
+     - 60.28
      - at least 55
-     - missed
+     - met
    * - ss_reslow_cold
      - psrr code=0 range=0
      - psrr_1k_db
-     - 67.5
+     - 83.49
      - at least 45
      - met
    * - ss_reslow_cold
      - psrr code=0 range=0
      - psrr_10k_db
-     - 64.72
+     - 71.06
      - at least 45
      - met
    * - ss_reslow_cold
      - psrr code=0 range=0
      - psrr_100k_db
-     - 47.62
+     - 47.86
      - at least 30
      - met
    * - ss_reslow_cold
      - psrr code=0 range=0
      - psrr_floor_db
-     - 12.51
+     - 21.12
      - at least 10
      - met
    * - ss_reslow_cold
      - psrr code=0 range=1
      - psrr_1k_db
-     - 58.54
+     - 82.7
      - at least 45
      - met
    * - ss_reslow_cold
      - psrr code=0 range=1
      - psrr_10k_db
-     - 57.12
+     - 69.78
      - at least 45
      - met
    * - ss_reslow_cold
      - psrr code=0 range=1
      - psrr_100k_db
-     - 42.33
+     - 45.74
      - at least 30
      - met
    * - ss_reslow_cold
      - psrr code=0 range=1
      - psrr_floor_db
-     - 8.804
+     - 18.76
      - at least 10
-     - missed
+     - met
    * - ss_reslow_cold
      - psrr code=16 range=0
      - psrr_1k_db
-     - 65.85
+     - 80.65
      - at least 45
      - met
    * - ss_reslow_cold
      - psrr code=16 range=0
      - psrr_10k_db
-     - 63.35
+     - 69.31
      - at least 45
      - met
    * - ss_reslow_cold
      - psrr code=16 range=0
      - psrr_100k_db
-     - 46.54
+     - 46.9
      - at least 30
      - met
    * - ss_reslow_cold
      - psrr code=16 range=0
      - psrr_floor_db
-     - 11.85
+     - 19.83
      - at least 10
      - met
    * - ss_reslow_cold
      - psrr code=16 range=1
      - psrr_1k_db
-     - 56.72
+     - 79.75
      - at least 45
      - met
    * - ss_reslow_cold
      - psrr code=16 range=1
      - psrr_10k_db
-     - 55.46
+     - 67.97
      - at least 45
      - met
    * - ss_reslow_cold
      - psrr code=16 range=1
      - psrr_100k_db
-     - 41.05
+     - 44.76
      - at least 30
      - met
    * - ss_reslow_cold
      - psrr code=16 range=1
      - psrr_floor_db
-     - 7.488
+     - 17.44
      - at least 10
-     - missed
+     - met
    * - ss_reslow_cold
      - psrr code=31 range=0
      - psrr_1k_db
-     - 64.08
+     - 78.46
      - at least 45
      - met
    * - ss_reslow_cold
      - psrr code=31 range=0
      - psrr_10k_db
-     - 61.91
+     - 67.54
      - at least 45
      - met
    * - ss_reslow_cold
      - psrr code=31 range=0
      - psrr_100k_db
-     - 45.5
+     - 45.83
      - at least 30
      - met
    * - ss_reslow_cold
      - psrr code=31 range=0
      - psrr_floor_db
-     - 11.25
+     - 18.59
      - at least 10
      - met
    * - ss_reslow_cold
      - psrr code=31 range=1
      - psrr_1k_db
-     - 54.95
+     - 77.7
      - at least 45
      - met
    * - ss_reslow_cold
      - psrr code=31 range=1
      - psrr_10k_db
-     - 53.84
+     - 66.18
      - at least 45
      - met
    * - ss_reslow_cold
      - psrr code=31 range=1
      - psrr_100k_db
-     - 39.85
+     - 43.67
      - at least 30
      - met
    * - ss_reslow_cold
      - psrr code=31 range=1
      - psrr_floor_db
-     - 6.289
+     - 16.16
      - at least 10
-     - missed
+     - met
    * - ss_reslow_cold
      - noise code=0
      - vn_uvrms
-     - 63.3
+     - 62.87
      - at most 120
      - met
    * - ss_reslow_cold
      - noise code=16
      - vn_uvrms
-     - 67.88
+     - 67.43
      - at most 120
      - met
    * - ss_reslow_cold
      - noise code=31
      - vn_uvrms
-     - 69.91
+     - 69.42
      - at most 120
      - met
    * - ss_reslow_cold
      - supply_step range=0
      - supply_step_mv
-     - 5.77
+     - 5.836
      - at most 30
      - met
    * - ss_reslow_cold
      - supply_step range=1
      - supply_step_mv
-     - 8.733
+     - 7.447
      - at most 30
      - met
    * - ss_reslow_cold
      - load range=0
      - load_dc_mv
-     - 0.1372
+     - 0.06101
      - at most 1
      - met
    * - ss_reslow_cold
      - load range=0
      - load_step_mv
-     - 9.614
+     - 1.814
      - at most 40
      - met
    * - ss_reslow_cold
      - load range=0
      - load_settle_us
-     - 0.3427
+     - 0.1088
      - at most 2
      - met
    * - ss_reslow_cold
      - load range=1
      - load_dc_mv
-     - 0.2313
+     - 0.1939
      - at most 1
      - met
    * - ss_reslow_cold
      - load range=1
      - load_step_mv
-     - 15.66
+     - 2.56
      - at most 40
      - met
    * - ss_reslow_cold
      - load range=1
      - load_settle_us
-     - 0.436
+     - 0.1115
      - at most 2
+     - met
+   * - ss_reslow_cold
+     - overload range=0
+     - recovery_us
+     - 0.2041
+     - at most 10
+     - met
+   * - ss_reslow_cold
+     - overload range=1
+     - recovery_us
+     - 0.1961
+     - at most 10
      - met
    * - ss_reslow_cold
      - supply code=31 range=0
      - idd_ua
-     - 193.7
+     - 187.4
      - at most 240
      - met
    * - ss_reslow_cold
      - supply code=31 range=1
      - idd_ua
-     - 199.1
+     - 189.1
      - at most 240
      - met
    * - ss_reslow_hot
      - func
      - vout_1v2_v
-     - 1.197
+     - 1.199
      - 1.164 to 1.236
      - met
    * - ss_reslow_hot
      - func
      - vout_0v9_v
-     - 0.898
+     - 0.899
      - 0.873 to 0.927
      - met
    * - ss_reslow_hot
      - func
      - vout_disabled_v
-     - 3.579e-05
+     - 3.419e-05
      - at most 0.01
      - met
    * - ss_reslow_hot
      - startup range=0
      - t_settle_us
-     - 0.03785
+     - 4.813
      - at most 50
      - met
    * - ss_reslow_hot
      - startup range=1
      - t_settle_us
-     - 0.04494
+     - 4.802
+     - at most 50
+     - met
+   * - ss_reslow_hot
+     - startup_events range=0
+     - overshoot_pct
+     - 3.295
+     - at most 5
+     - met
+   * - ss_reslow_hot
+     - startup_events range=0
+     - en_settle_us
+     - 9.341
+     - at most 50
+     - met
+   * - ss_reslow_hot
+     - startup_events range=0
+     - dip_settle_us
+     - 2.604
+     - at most 50
+     - met
+   * - ss_reslow_hot
+     - startup_events range=0
+     - slow_settle_us
+     - 0
+     - at most 50
+     - met
+   * - ss_reslow_hot
+     - startup_events range=1
+     - overshoot_pct
+     - 3.289
+     - at most 5
+     - met
+   * - ss_reslow_hot
+     - startup_events range=1
+     - en_settle_us
+     - 9.321
+     - at most 50
+     - met
+   * - ss_reslow_hot
+     - startup_events range=1
+     - dip_settle_us
+     - 2.612
+     - at most 50
+     - met
+   * - ss_reslow_hot
+     - startup_events range=1
+     - slow_settle_us
+     - 0
      - at most 50
      - met
    * - ss_reslow_hot
      - stab_amp code=0
      - pm_deg
-     - 88.48
+     - 76.77
      - at least 55
      - met
    * - ss_reslow_hot
      - stab_amp code=16
      - pm_deg
-     - 88.97
+     - 77.37
      - at least 55
      - met
    * - ss_reslow_hot
      - stab_amp code=31
      - pm_deg
-     - 90.05
+     - 78.66
      - at least 55
      - met
    * - ss_reslow_hot
      - stab_buf code=0 range=0
      - pm_deg
-     - 65.56
+     - 66.89
      - at least 55
      - met
    * - ss_reslow_hot
      - stab_buf code=0 range=1
      - pm_deg
-     - 65.22
+     - 65.71
      - at least 55
      - met
    * - ss_reslow_hot
      - stab_buf code=16 range=0
      - pm_deg
-     - 64.81
+     - 66.28
      - at least 55
      - met
    * - ss_reslow_hot
      - stab_buf code=16 range=1
      - pm_deg
-     - 64.35
+     - 64.98
      - at least 55
      - met
    * - ss_reslow_hot
      - stab_buf code=31 range=0
      - pm_deg
-     - 64.07
+     - 65.71
      - at least 55
      - met
    * - ss_reslow_hot
      - stab_buf code=31 range=1
      - pm_deg
-     - 63.5
+     - 64.32
      - at least 55
      - met
    * - ss_reslow_hot
      - psrr code=0 range=0
      - psrr_1k_db
-     - 64.29
+     - 71.08
      - at least 45
      - met
    * - ss_reslow_hot
      - psrr code=0 range=0
      - psrr_10k_db
-     - 63.36
+     - 70.08
      - at least 45
      - met
    * - ss_reslow_hot
      - psrr code=0 range=0
      - psrr_100k_db
-     - 49.65
+     - 46.01
      - at least 30
      - met
    * - ss_reslow_hot
      - psrr code=0 range=0
      - psrr_floor_db
-     - 19.91
+     - 21.47
      - at least 10
      - met
    * - ss_reslow_hot
      - psrr code=0 range=1
      - psrr_1k_db
-     - 61.52
+     - 68.29
      - at least 45
      - met
    * - ss_reslow_hot
      - psrr code=0 range=1
      - psrr_10k_db
-     - 60.72
+     - 67.93
      - at least 45
      - met
    * - ss_reslow_hot
      - psrr code=0 range=1
      - psrr_100k_db
-     - 47.56
+     - 43.77
      - at least 30
      - met
    * - ss_reslow_hot
      - psrr code=0 range=1
      - psrr_floor_db
-     - 20.58
+     - 19.11
      - at least 10
      - met
    * - ss_reslow_hot
      - psrr code=16 range=0
      - psrr_1k_db
-     - 61.32
+     - 65.84
      - at least 45
      - met
    * - ss_reslow_hot
      - psrr code=16 range=0
      - psrr_10k_db
-     - 60.65
+     - 65.46
      - at least 45
      - met
    * - ss_reslow_hot
      - psrr code=16 range=0
      - psrr_100k_db
-     - 48.34
+     - 45.36
      - at least 30
      - met
    * - ss_reslow_hot
      - psrr code=16 range=0
      - psrr_floor_db
-     - 20.33
+     - 21.29
      - at least 10
      - met
    * - ss_reslow_hot
      - psrr code=16 range=1
      - psrr_1k_db
-     - 58.47
+     - 63.1
      - at least 45
      - met
    * - ss_reslow_hot
      - psrr code=16 range=1
      - psrr_10k_db
-     - 57.9
+     - 63
      - at least 45
      - met
    * - ss_reslow_hot
      - psrr code=16 range=1
+     - psrr_100k_db
+     - 43.11
+     - at least 30
+     - met
+   * - ss_reslow_hot
+     - psrr code=16 range=1
+     - psrr_floor_db
+     - 18.91
+     - at least 10
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=0
+     - psrr_1k_db
+     - 58.14
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=0
+     - psrr_10k_db
+     - 58.12
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=0
+     - psrr_100k_db
+     - 44.39
+     - at least 30
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=0
+     - psrr_floor_db
+     - 21.18
+     - at least 10
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=1
+     - psrr_1k_db
+     - 55.49
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=1
+     - psrr_10k_db
+     - 55.53
+     - at least 45
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=1
+     - psrr_100k_db
+     - 42.12
+     - at least 30
+     - met
+   * - ss_reslow_hot
+     - psrr code=31 range=1
+     - psrr_floor_db
+     - 18.8
+     - at least 10
+     - met
+   * - ss_reslow_hot
+     - noise code=0
+     - vn_uvrms
+     - 88.41
+     - at most 120
+     - met
+   * - ss_reslow_hot
+     - noise code=16
+     - vn_uvrms
+     - 94.43
+     - at most 120
+     - met
+   * - ss_reslow_hot
+     - noise code=31
+     - vn_uvrms
+     - 96.95
+     - at most 120
+     - met
+   * - ss_reslow_hot
+     - supply_step range=0
+     - supply_step_mv
+     - 5.894
+     - at most 30
+     - met
+   * - ss_reslow_hot
+     - supply_step range=1
+     - supply_step_mv
+     - 7.432
+     - at most 30
+     - met
+   * - ss_reslow_hot
+     - load range=0
+     - load_dc_mv
+     - 0.09746
+     - at most 1
+     - met
+   * - ss_reslow_hot
+     - load range=0
+     - load_step_mv
+     - 4.116
+     - at most 40
+     - met
+   * - ss_reslow_hot
+     - load range=0
+     - load_settle_us
+     - 0.1894
+     - at most 2
+     - met
+   * - ss_reslow_hot
+     - load range=1
+     - load_dc_mv
+     - 0.1515
+     - at most 1
+     - met
+   * - ss_reslow_hot
+     - load range=1
+     - load_step_mv
+     - 4.785
+     - at most 40
+     - met
+   * - ss_reslow_hot
+     - load range=1
+     - load_settle_us
+     - 0.1288
+     - at most 2
+     - met
+   * - ss_reslow_hot
+     - overload range=0
+     - recovery_us
+     - 0.2827
+     - at most 10
+     - met
+   * - ss_reslow_hot
+     - overload range=1
+     - recovery_us
+     - 0.3296
+     - at most 10
+     - met
+   * - ss_reslow_hot
+     - supply code=31 range=0
+     - idd_ua
+     - 226
+     - at most 240
+     - met
+   * - ss_reslow_hot
+     - supply code=31 range=1
+     - idd_ua
+     - 227.5
+     - at most 240
+     - met
+   * - ff_reshigh_cold
+     - func
+     - vout_1v2_v
+     - 1.196
+     - 1.164 to 1.236
+     - met
+   * - ff_reshigh_cold
+     - func
+     - vout_0v9_v
+     - 0.8967
+     - 0.873 to 0.927
+     - met
+   * - ff_reshigh_cold
+     - func
+     - vout_disabled_v
+     - -4.577e-08
+     - at most 0.01
+     - met
+   * - ff_reshigh_cold
+     - startup range=0
+     - t_settle_us
+     - 6.525
+     - at most 50
+     - met
+   * - ff_reshigh_cold
+     - startup range=1
+     - t_settle_us
+     - 6.782
+     - at most 50
+     - met
+   * - ff_reshigh_cold
+     - startup_events range=0
+     - overshoot_pct
+     - 2.935
+     - at most 5
+     - met
+   * - ff_reshigh_cold
+     - startup_events range=0
+     - en_settle_us
+     - 12.08
+     - at most 50
+     - met
+   * - ff_reshigh_cold
+     - startup_events range=0
+     - dip_settle_us
+     - 3.343
+     - at most 50
+     - met
+   * - ff_reshigh_cold
+     - startup_events range=0
+     - slow_settle_us
+     - 0
+     - at most 50
+     - met
+   * - ff_reshigh_cold
+     - startup_events range=1
+     - overshoot_pct
+     - 3.492
+     - at most 5
+     - met
+   * - ff_reshigh_cold
+     - startup_events range=1
+     - en_settle_us
+     - 12.26
+     - at most 50
+     - met
+   * - ff_reshigh_cold
+     - startup_events range=1
+     - dip_settle_us
+     - 3.319
+     - at most 50
+     - met
+   * - ff_reshigh_cold
+     - startup_events range=1
+     - slow_settle_us
+     - 0
+     - at most 50
+     - met
+   * - ff_reshigh_cold
+     - stab_amp code=0
+     - pm_deg
+     - 91.93
+     - at least 55
+     - met
+   * - ff_reshigh_cold
+     - stab_amp code=16
+     - pm_deg
+     - 91.89
+     - at least 55
+     - met
+   * - ff_reshigh_cold
+     - stab_amp code=31
+     - pm_deg
+     - 93.17
+     - at least 55
+     - met
+   * - ff_reshigh_cold
+     - stab_buf code=0 range=0
+     - pm_deg
+     - 72.35
+     - at least 55
+     - met
+   * - ff_reshigh_cold
+     - stab_buf code=0 range=1
+     - pm_deg
+     - 69.61
+     - at least 55
+     - met
+   * - ff_reshigh_cold
+     - stab_buf code=16 range=0
+     - pm_deg
+     - 72
+     - at least 55
+     - met
+   * - ff_reshigh_cold
+     - stab_buf code=16 range=1
+     - pm_deg
+     - 69.17
+     - at least 55
+     - met
+   * - ff_reshigh_cold
+     - stab_buf code=31 range=0
+     - pm_deg
+     - 71.67
+     - at least 55
+     - met
+   * - ff_reshigh_cold
+     - stab_buf code=31 range=1
+     - pm_deg
+     - 68.78
+     - at least 55
+     - met
+   * - ff_reshigh_cold
+     - psrr code=0 range=0
+     - psrr_1k_db
+     - 79.86
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=0 range=0
+     - psrr_10k_db
+     - 74.46
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=0 range=0
+     - psrr_100k_db
+     - 42.99
+     - at least 30
+     - met
+   * - ff_reshigh_cold
+     - psrr code=0 range=0
+     - psrr_floor_db
+     - 25.65
+     - at least 10
+     - met
+   * - ff_reshigh_cold
+     - psrr code=0 range=1
+     - psrr_1k_db
+     - 77.02
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=0 range=1
+     - psrr_10k_db
+     - 73.65
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=0 range=1
+     - psrr_100k_db
+     - 40.77
+     - at least 30
+     - met
+   * - ff_reshigh_cold
+     - psrr code=0 range=1
+     - psrr_floor_db
+     - 23.53
+     - at least 10
+     - met
+   * - ff_reshigh_cold
+     - psrr code=16 range=0
+     - psrr_1k_db
+     - 79.25
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=16 range=0
+     - psrr_10k_db
+     - 74.03
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=16 range=0
+     - psrr_100k_db
+     - 42.95
+     - at least 30
+     - met
+   * - ff_reshigh_cold
+     - psrr code=16 range=0
+     - psrr_floor_db
+     - 25.54
+     - at least 10
+     - met
+   * - ff_reshigh_cold
+     - psrr code=16 range=1
+     - psrr_1k_db
+     - 76.43
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=16 range=1
+     - psrr_10k_db
+     - 73.13
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=16 range=1
+     - psrr_100k_db
+     - 40.73
+     - at least 30
+     - met
+   * - ff_reshigh_cold
+     - psrr code=16 range=1
+     - psrr_floor_db
+     - 23.4
+     - at least 10
+     - met
+   * - ff_reshigh_cold
+     - psrr code=31 range=0
+     - psrr_1k_db
+     - 78.69
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=31 range=0
+     - psrr_10k_db
+     - 73.9
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=31 range=0
+     - psrr_100k_db
+     - 43.01
+     - at least 30
+     - met
+   * - ff_reshigh_cold
+     - psrr code=31 range=0
+     - psrr_floor_db
+     - 25.7
+     - at least 10
+     - met
+   * - ff_reshigh_cold
+     - psrr code=31 range=1
+     - psrr_1k_db
+     - 75.89
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=31 range=1
+     - psrr_10k_db
+     - 72.97
+     - at least 45
+     - met
+   * - ff_reshigh_cold
+     - psrr code=31 range=1
+     - psrr_100k_db
+     - 40.8
+     - at least 30
+     - met
+   * - ff_reshigh_cold
+     - psrr code=31 range=1
+     - psrr_floor_db
+     - 23.56
+     - at least 10
+     - met
+   * - ff_reshigh_cold
+     - noise code=0
+     - vn_uvrms
+     - 74.31
+     - at most 120
+     - met
+   * - ff_reshigh_cold
+     - noise code=16
+     - vn_uvrms
+     - 79.39
+     - at most 120
+     - met
+   * - ff_reshigh_cold
+     - noise code=31
+     - vn_uvrms
+     - 81.61
+     - at most 120
+     - met
+   * - ff_reshigh_cold
+     - supply_step range=0
+     - supply_step_mv
+     - 4.949
+     - at most 30
+     - met
+   * - ff_reshigh_cold
+     - supply_step range=1
+     - supply_step_mv
+     - 6.15
+     - at most 30
+     - met
+   * - ff_reshigh_cold
+     - load range=0
+     - load_dc_mv
+     - 0.08002
+     - at most 1
+     - met
+   * - ff_reshigh_cold
+     - load range=0
+     - load_step_mv
+     - 2.511
+     - at most 40
+     - met
+   * - ff_reshigh_cold
+     - load range=0
+     - load_settle_us
+     - 0.1273
+     - at most 2
+     - met
+   * - ff_reshigh_cold
+     - load range=1
+     - load_dc_mv
+     - 0.1173
+     - at most 1
+     - met
+   * - ff_reshigh_cold
+     - load range=1
+     - load_step_mv
+     - 3.481
+     - at most 40
+     - met
+   * - ff_reshigh_cold
+     - load range=1
+     - load_settle_us
+     - 0.1181
+     - at most 2
+     - met
+   * - ff_reshigh_cold
+     - overload range=0
+     - recovery_us
+     - 0.4156
+     - at most 10
+     - met
+   * - ff_reshigh_cold
+     - overload range=1
+     - recovery_us
+     - 0.4458
+     - at most 10
+     - met
+   * - ff_reshigh_cold
+     - supply code=31 range=0
+     - idd_ua
+     - 140.4
+     - at most 240
+     - met
+   * - ff_reshigh_cold
+     - supply code=31 range=1
+     - idd_ua
+     - 141.5
+     - at most 240
+     - met
+   * - ff_reshigh_hot
+     - func
+     - vout_1v2_v
+     - 1.191
+     - 1.164 to 1.236
+     - met
+   * - ff_reshigh_hot
+     - func
+     - vout_0v9_v
+     - 0.8934
+     - 0.873 to 0.927
+     - met
+   * - ff_reshigh_hot
+     - func
+     - vout_disabled_v
+     - 0.0003695
+     - at most 0.01
+     - met
+   * - ff_reshigh_hot
+     - startup range=0
+     - t_settle_us
+     - 5.457
+     - at most 50
+     - met
+   * - ff_reshigh_hot
+     - startup range=1
+     - t_settle_us
+     - 5.154
+     - at most 50
+     - met
+   * - ff_reshigh_hot
+     - startup_events range=0
+     - overshoot_pct
+     - 0.7622
+     - at most 5
+     - met
+   * - ff_reshigh_hot
+     - startup_events range=0
+     - en_settle_us
+     - 10.97
+     - at most 50
+     - met
+   * - ff_reshigh_hot
+     - startup_events range=0
+     - dip_settle_us
+     - 5.131
+     - at most 50
+     - met
+   * - ff_reshigh_hot
+     - startup_events range=0
+     - slow_settle_us
+     - 0
+     - at most 50
+     - met
+   * - ff_reshigh_hot
+     - startup_events range=1
+     - overshoot_pct
+     - 1.215
+     - at most 5
+     - met
+   * - ff_reshigh_hot
+     - startup_events range=1
+     - en_settle_us
+     - 10.34
+     - at most 50
+     - met
+   * - ff_reshigh_hot
+     - startup_events range=1
+     - dip_settle_us
+     - 5.098
+     - at most 50
+     - met
+   * - ff_reshigh_hot
+     - startup_events range=1
+     - slow_settle_us
+     - 0
+     - at most 50
+     - met
+   * - ff_reshigh_hot
+     - stab_amp code=0
+     - pm_deg
+     - 83.29
+     - at least 55
+     - met
+   * - ff_reshigh_hot
+     - stab_amp code=16
+     - pm_deg
+     - 83.62
+     - at least 55
+     - met
+   * - ff_reshigh_hot
+     - stab_amp code=31
+     - pm_deg
+     - 84.85
+     - at least 55
+     - met
+   * - ff_reshigh_hot
+     - stab_buf code=0 range=0
+     - pm_deg
+     - 73.79
+     - at least 55
+     - met
+   * - ff_reshigh_hot
+     - stab_buf code=0 range=1
+     - pm_deg
+     - 72.19
+     - at least 55
+     - met
+   * - ff_reshigh_hot
+     - stab_buf code=16 range=0
+     - pm_deg
+     - 73.34
+     - at least 55
+     - met
+   * - ff_reshigh_hot
+     - stab_buf code=16 range=1
+     - pm_deg
+     - 71.64
+     - at least 55
+     - met
+   * - ff_reshigh_hot
+     - stab_buf code=31 range=0
+     - pm_deg
+     - 72.92
+     - at least 55
+     - met
+   * - ff_reshigh_hot
+     - stab_buf code=31 range=1
+     - pm_deg
+     - 71.16
+     - at least 55
+     - met
+   * - ff_reshigh_hot
+     - psrr code=0 range=0
+     - psrr_1k_db
+     - 67.22
+     - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=0 range=0
+     - psrr_10k_db
+     - 64.81
+     - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=0 range=0
+     - psrr_100k_db
+     - 46.22
+     - at least 30
+     - met
+   * - ff_reshigh_hot
+     - psrr code=0 range=0
+     - psrr_floor_db
+     - 22.15
+     - at least 10
+     - met
+   * - ff_reshigh_hot
+     - psrr code=0 range=1
+     - psrr_1k_db
+     - 64.43
+     - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=0 range=1
+     - psrr_10k_db
+     - 61.63
+     - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=0 range=1
+     - psrr_100k_db
+     - 43.82
+     - at least 30
+     - met
+   * - ff_reshigh_hot
+     - psrr code=0 range=1
+     - psrr_floor_db
+     - 22.52
+     - at least 10
+     - met
+   * - ff_reshigh_hot
+     - psrr code=16 range=0
+     - psrr_1k_db
+     - 67.04
+     - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=16 range=0
+     - psrr_10k_db
+     - 65.4
+     - at least 45
+     - met
+   * - ff_reshigh_hot
+     - psrr code=16 range=0
      - psrr_100k_db
      - 46.13
      - at least 30
      - met
-   * - ss_reslow_hot
-     - psrr code=16 range=1
-     - psrr_floor_db
-     - 20.72
-     - at least 10
-     - met
-   * - ss_reslow_hot
-     - psrr code=31 range=0
-     - psrr_1k_db
-     - 57.31
-     - at least 45
-     - met
-   * - ss_reslow_hot
-     - psrr code=31 range=0
-     - psrr_10k_db
-     - 56.88
-     - at least 45
-     - met
-   * - ss_reslow_hot
-     - psrr code=31 range=0
-     - psrr_100k_db
-     - 46.38
-     - at least 30
-     - met
-   * - ss_reslow_hot
-     - psrr code=31 range=0
-     - psrr_floor_db
-     - 20.7
-     - at least 10
-     - met
-   * - ss_reslow_hot
-     - psrr code=31 range=1
-     - psrr_1k_db
-     - 54.41
-     - at least 45
-     - met
-   * - ss_reslow_hot
-     - psrr code=31 range=1
-     - psrr_10k_db
-     - 54.02
-     - at least 45
-     - met
-   * - ss_reslow_hot
-     - psrr code=31 range=1
-     - psrr_100k_db
-     - 44.02
-     - at least 30
-     - met
-   * - ss_reslow_hot
-     - psrr code=31 range=1
-     - psrr_floor_db
-     - 20.63
-     - at least 10
-     - met
-   * - ss_reslow_hot
-     - noise code=0
-     - vn_uvrms
-     - 89.04
-     - at most 120
-     - met
-   * - ss_reslow_hot
-     - noise code=16
-     - vn_uvrms
-     - 95.1
-     - at most 120
-     - met
-   * - ss_reslow_hot
-     - noise code=31
-     - vn_uvrms
-     - 97.75
-     - at most 120
-     - met
-   * - ss_reslow_hot
-     - supply_step range=0
-     - supply_step_mv
-     - 3.974
-     - at most 30
-     - met
-   * - ss_reslow_hot
-     - supply_step range=1
-     - supply_step_mv
-     - 4.777
-     - at most 30
-     - met
-   * - ss_reslow_hot
-     - load range=0
-     - load_dc_mv
-     - 0.2172
-     - at most 1
-     - met
-   * - ss_reslow_hot
-     - load range=0
-     - load_step_mv
-     - 6.154
-     - at most 40
-     - met
-   * - ss_reslow_hot
-     - load range=0
-     - load_settle_us
-     - 0.1931
-     - at most 2
-     - met
-   * - ss_reslow_hot
-     - load range=1
-     - load_dc_mv
-     - 0.2314
-     - at most 1
-     - met
-   * - ss_reslow_hot
-     - load range=1
-     - load_step_mv
-     - 5.766
-     - at most 40
-     - met
-   * - ss_reslow_hot
-     - load range=1
-     - load_settle_us
-     - 0.1358
-     - at most 2
-     - met
-   * - ss_reslow_hot
-     - supply code=31 range=0
-     - idd_ua
-     - 227.4
-     - at most 240
-     - met
-   * - ss_reslow_hot
-     - supply code=31 range=1
-     - idd_ua
-     - 232.3
-     - at most 240
-     - met
-   * - ff_reshigh_cold
-     - func
-     - vout_1v2_v
-     - 1.195
-     - 1.164 to 1.236
-     - met
-   * - ff_reshigh_cold
-     - func
-     - vout_0v9_v
-     - 0.8965
-     - 0.873 to 0.927
-     - met
-   * - ff_reshigh_cold
-     - func
-     - vout_disabled_v
-     - 7.018e-06
-     - at most 0.01
-     - met
-   * - ff_reshigh_cold
-     - startup range=0
-     - t_settle_us
-     - -0.1306
-     - at most 50
-     - met
-   * - ff_reshigh_cold
-     - startup range=1
-     - t_settle_us
-     - -0.1812
-     - at most 50
-     - met
-   * - ff_reshigh_cold
-     - stab_amp code=0
-     - pm_deg
-     - 98.64
-     - at least 55
-     - met
-   * - ff_reshigh_cold
-     - stab_amp code=16
-     - pm_deg
-     - 98.58
-     - at least 55
-     - met
-   * - ff_reshigh_cold
-     - stab_amp code=31
-     - pm_deg
-     - 99.82
-     - at least 55
-     - met
-   * - ff_reshigh_cold
-     - stab_buf code=0 range=0
-     - pm_deg
-     - 71.99
-     - at least 55
-     - met
-   * - ff_reshigh_cold
-     - stab_buf code=0 range=1
-     - pm_deg
-     - 69.67
-     - at least 55
-     - met
-   * - ff_reshigh_cold
-     - stab_buf code=16 range=0
-     - pm_deg
-     - 71.58
-     - at least 55
-     - met
-   * - ff_reshigh_cold
-     - stab_buf code=16 range=1
-     - pm_deg
-     - 69.22
-     - at least 55
-     - met
-   * - ff_reshigh_cold
-     - stab_buf code=31 range=0
-     - pm_deg
-     - 71.21
-     - at least 55
-     - met
-   * - ff_reshigh_cold
-     - stab_buf code=31 range=1
-     - pm_deg
-     - 68.81
-     - at least 55
-     - met
-   * - ff_reshigh_cold
-     - psrr code=0 range=0
-     - psrr_1k_db
-     - 72.22
-     - at least 45
-     - met
-   * - ff_reshigh_cold
-     - psrr code=0 range=0
-     - psrr_10k_db
-     - 69.81
-     - at least 45
-     - met
-   * - ff_reshigh_cold
-     - psrr code=0 range=0
-     - psrr_100k_db
-     - 52.96
-     - at least 30
-     - met
-   * - ff_reshigh_cold
-     - psrr code=0 range=0
-     - psrr_floor_db
-     - 24.29
-     - at least 10
-     - met
-   * - ff_reshigh_cold
-     - psrr code=0 range=1
-     - psrr_1k_db
-     - 69.64
-     - at least 45
-     - met
-   * - ff_reshigh_cold
-     - psrr code=0 range=1
-     - psrr_10k_db
-     - 67.65
-     - at least 45
-     - met
-   * - ff_reshigh_cold
-     - psrr code=0 range=1
-     - psrr_100k_db
-     - 51.35
-     - at least 30
-     - met
-   * - ff_reshigh_cold
-     - psrr code=0 range=1
-     - psrr_floor_db
-     - 24.79
-     - at least 10
-     - met
-   * - ff_reshigh_cold
-     - psrr code=16 range=0
-     - psrr_1k_db
-     - 71.69
-     - at least 45
-     - met
-   * - ff_reshigh_cold
-     - psrr code=16 range=0
-     - psrr_10k_db
-     - 69.36
-     - at least 45
-     - met
-   * - ff_reshigh_cold
-     - psrr code=16 range=0
-     - psrr_100k_db
-     - 52.62
-     - at least 30
-     - met
-   * - ff_reshigh_cold
-     - psrr code=16 range=0
-     - psrr_floor_db
-     - 24.42
-     - at least 10
-     - met
-   * - ff_reshigh_cold
-     - psrr code=16 range=1
-     - psrr_1k_db
-     - 69.12
-     - at least 45
-     - met
-   * - ff_reshigh_cold
-     - psrr code=16 range=1
-     - psrr_10k_db
-     - 67.18
-     - at least 45
-     - met
-   * - ff_reshigh_cold
-     - psrr code=16 range=1
-     - psrr_100k_db
-     - 50.98
-     - at least 30
-     - met
-   * - ff_reshigh_cold
-     - psrr code=16 range=1
-     - psrr_floor_db
-     - 24.89
-     - at least 10
-     - met
-   * - ff_reshigh_cold
-     - psrr code=31 range=0
-     - psrr_1k_db
-     - 71.21
-     - at least 45
-     - met
-   * - ff_reshigh_cold
-     - psrr code=31 range=0
-     - psrr_10k_db
-     - 69.05
-     - at least 45
-     - met
-   * - ff_reshigh_cold
-     - psrr code=31 range=0
-     - psrr_100k_db
-     - 52.61
-     - at least 30
-     - met
-   * - ff_reshigh_cold
-     - psrr code=31 range=0
-     - psrr_floor_db
-     - 24.55
-     - at least 10
-     - met
-   * - ff_reshigh_cold
-     - psrr code=31 range=1
-     - psrr_1k_db
-     - 68.63
-     - at least 45
-     - met
-   * - ff_reshigh_cold
-     - psrr code=31 range=1
-     - psrr_10k_db
-     - 66.85
-     - at least 45
-     - met
-   * - ff_reshigh_cold
-     - psrr code=31 range=1
-     - psrr_100k_db
-     - 50.98
-     - at least 30
-     - met
-   * - ff_reshigh_cold
-     - psrr code=31 range=1
-     - psrr_floor_db
-     - 25
-     - at least 10
-     - met
-   * - ff_reshigh_cold
-     - noise code=0
-     - vn_uvrms
-     - 74.52
-     - at most 120
-     - met
-   * - ff_reshigh_cold
-     - noise code=16
-     - vn_uvrms
-     - 79.6
-     - at most 120
-     - met
-   * - ff_reshigh_cold
-     - noise code=31
-     - vn_uvrms
-     - 81.86
-     - at most 120
-     - met
-   * - ff_reshigh_cold
-     - supply_step range=0
-     - supply_step_mv
-     - 2.951
-     - at most 30
-     - met
-   * - ff_reshigh_cold
-     - supply_step range=1
-     - supply_step_mv
-     - 3.379
-     - at most 30
-     - met
-   * - ff_reshigh_cold
-     - load range=0
-     - load_dc_mv
-     - 0.1709
-     - at most 1
-     - met
-   * - ff_reshigh_cold
-     - load range=0
-     - load_step_mv
-     - 4.727
-     - at most 40
-     - met
-   * - ff_reshigh_cold
-     - load range=0
-     - load_settle_us
-     - 0.1844
-     - at most 2
-     - met
-   * - ff_reshigh_cold
-     - load range=1
-     - load_dc_mv
-     - 0.1769
-     - at most 1
-     - met
-   * - ff_reshigh_cold
-     - load range=1
-     - load_step_mv
-     - 4.534
-     - at most 40
-     - met
-   * - ff_reshigh_cold
-     - load range=1
-     - load_settle_us
-     - 0.1346
-     - at most 2
-     - met
-   * - ff_reshigh_cold
-     - supply code=31 range=0
-     - idd_ua
-     - 143.9
-     - at most 240
-     - met
-   * - ff_reshigh_cold
-     - supply code=31 range=1
-     - idd_ua
-     - 147.9
-     - at most 240
-     - met
-   * - ff_reshigh_hot
-     - func
-     - vout_1v2_v
-     - 1.189
-     - 1.164 to 1.236
-     - met
-   * - ff_reshigh_hot
-     - func
-     - vout_0v9_v
-     - 0.8919
-     - 0.873 to 0.927
-     - met
-   * - ff_reshigh_hot
-     - func
-     - vout_disabled_v
-     - 0.0003929
-     - at most 0.01
-     - met
-   * - ff_reshigh_hot
-     - startup range=0
-     - t_settle_us
-     - -0.2746
-     - at most 50
-     - met
-   * - ff_reshigh_hot
-     - startup range=1
-     - t_settle_us
-     - -0.2846
-     - at most 50
-     - met
-   * - ff_reshigh_hot
-     - stab_amp code=0
-     - pm_deg
-     - 93.02
-     - at least 55
-     - met
-   * - ff_reshigh_hot
-     - stab_amp code=16
-     - pm_deg
-     - 93.28
-     - at least 55
-     - met
-   * - ff_reshigh_hot
-     - stab_amp code=31
-     - pm_deg
-     - 94.35
-     - at least 55
-     - met
-   * - ff_reshigh_hot
-     - stab_buf code=0 range=0
-     - pm_deg
-     - 73.31
-     - at least 55
-     - met
-   * - ff_reshigh_hot
-     - stab_buf code=0 range=1
-     - pm_deg
-     - 72.16
-     - at least 55
-     - met
-   * - ff_reshigh_hot
-     - stab_buf code=16 range=0
-     - pm_deg
-     - 72.61
-     - at least 55
-     - met
-   * - ff_reshigh_hot
-     - stab_buf code=16 range=1
-     - pm_deg
-     - 71.4
-     - at least 55
-     - met
-   * - ff_reshigh_hot
-     - stab_buf code=31 range=0
-     - pm_deg
-     - 71.9
-     - at least 55
-     - met
-   * - ff_reshigh_hot
-     - stab_buf code=31 range=1
-     - pm_deg
-     - 70.6
-     - at least 55
-     - met
-   * - ff_reshigh_hot
-     - psrr code=0 range=0
-     - psrr_1k_db
-     - 59.74
-     - at least 45
-     - met
-   * - ff_reshigh_hot
-     - psrr code=0 range=0
-     - psrr_10k_db
-     - 59.47
-     - at least 45
-     - met
-   * - ff_reshigh_hot
-     - psrr code=0 range=0
-     - psrr_100k_db
-     - 49.8
-     - at least 30
-     - met
-   * - ff_reshigh_hot
-     - psrr code=0 range=0
-     - psrr_floor_db
-     - 18.47
-     - at least 10
-     - met
-   * - ff_reshigh_hot
-     - psrr code=0 range=1
-     - psrr_1k_db
-     - 57.26
-     - at least 45
-     - met
-   * - ff_reshigh_hot
-     - psrr code=0 range=1
-     - psrr_10k_db
-     - 57.05
-     - at least 45
-     - met
-   * - ff_reshigh_hot
-     - psrr code=0 range=1
-     - psrr_100k_db
-     - 48.04
-     - at least 30
-     - met
-   * - ff_reshigh_hot
-     - psrr code=0 range=1
-     - psrr_floor_db
-     - 19.98
-     - at least 10
-     - met
-   * - ff_reshigh_hot
-     - psrr code=16 range=0
-     - psrr_1k_db
-     - 59.45
-     - at least 45
-     - met
-   * - ff_reshigh_hot
-     - psrr code=16 range=0
-     - psrr_10k_db
-     - 59.18
-     - at least 45
-     - met
-   * - ff_reshigh_hot
-     - psrr code=16 range=0
-     - psrr_100k_db
-     - 49.61
-     - at least 30
-     - met
    * - ff_reshigh_hot
      - psrr code=16 range=0
      - psrr_floor_db
-     - 19.14
+     - 22.79
      - at least 10
      - met
    * - ff_reshigh_hot
      - psrr code=16 range=1
      - psrr_1k_db
-     - 56.96
+     - 64.25
      - at least 45
      - met
    * - ff_reshigh_hot
      - psrr code=16 range=1
      - psrr_10k_db
-     - 56.75
+     - 62.2
      - at least 45
      - met
    * - ff_reshigh_hot
      - psrr code=16 range=1
      - psrr_100k_db
-     - 47.84
+     - 43.77
      - at least 30
      - met
    * - ff_reshigh_hot
      - psrr code=16 range=1
      - psrr_floor_db
-     - 20.51
+     - 23.08
      - at least 10
      - met
    * - ff_reshigh_hot
      - psrr code=31 range=0
      - psrr_1k_db
-     - 59.08
+     - 66.74
      - at least 45
      - met
    * - ff_reshigh_hot
      - psrr code=31 range=0
      - psrr_10k_db
-     - 58.83
+     - 65.76
      - at least 45
      - met
    * - ff_reshigh_hot
      - psrr code=31 range=0
      - psrr_100k_db
-     - 49.61
+     - 46.14
      - at least 30
      - met
    * - ff_reshigh_hot
      - psrr code=31 range=0
      - psrr_floor_db
-     - 19.68
+     - 23.32
      - at least 10
      - met
    * - ff_reshigh_hot
      - psrr code=31 range=1
      - psrr_1k_db
-     - 56.57
+     - 63.96
      - at least 45
      - met
    * - ff_reshigh_hot
      - psrr code=31 range=1
      - psrr_10k_db
-     - 56.37
+     - 62.55
      - at least 45
      - met
    * - ff_reshigh_hot
      - psrr code=31 range=1
      - psrr_100k_db
-     - 47.84
+     - 43.81
      - at least 30
      - met
    * - ff_reshigh_hot
      - psrr code=31 range=1
      - psrr_floor_db
-     - 20.94
+     - 23.54
      - at least 10
      - met
    * - ff_reshigh_hot
      - noise code=0
      - vn_uvrms
-     - 97.79
+     - 97.81
      - at most 120
      - met
    * - ff_reshigh_hot
@@ -1803,375 +2151,407 @@ Every figure below comes from the last run of this script and is rewritten by it
    * - ff_reshigh_hot
      - noise code=31
      - vn_uvrms
-     - 107.1
+     - 107
      - at most 120
      - met, under 15 % margin
    * - ff_reshigh_hot
      - supply_step range=0
      - supply_step_mv
-     - 2.882
+     - 2.572
      - at most 30
      - met
    * - ff_reshigh_hot
      - supply_step range=1
      - supply_step_mv
-     - 3.327
+     - 3.055
      - at most 30
      - met
    * - ff_reshigh_hot
      - load range=0
      - load_dc_mv
-     - 3.163
+     - 0.369
      - at most 1
-     - missed
+     - met
    * - ff_reshigh_hot
      - load range=0
      - load_step_mv
-     - 14.84
+     - 5.769
      - at most 40
      - met
    * - ff_reshigh_hot
      - load range=0
      - load_settle_us
-     - 0.222
+     - 0.2791
      - at most 2
      - met
    * - ff_reshigh_hot
      - load range=1
      - load_dc_mv
-     - 1.387
+     - 0.5015
      - at most 1
-     - missed
+     - met
    * - ff_reshigh_hot
      - load range=1
      - load_step_mv
-     - 9.933
+     - 6.274
      - at most 40
      - met
    * - ff_reshigh_hot
      - load range=1
      - load_settle_us
-     - 0.1847
+     - 0.215
      - at most 2
+     - met
+   * - ff_reshigh_hot
+     - overload range=0
+     - recovery_us
+     - 0.4798
+     - at most 10
+     - met
+   * - ff_reshigh_hot
+     - overload range=1
+     - recovery_us
+     - 0.4142
+     - at most 10
      - met
    * - ff_reshigh_hot
      - supply code=31 range=0
      - idd_ua
-     - 168.4
+     - 168.7
      - at most 240
      - met
    * - ff_reshigh_hot
      - supply code=31 range=1
      - idd_ua
-     - 172
+     - 169.8
      - at most 240
      - met
    * - fs_hot_low
      - psrr code=0 range=0
      - psrr_1k_db
-     - 50.6
+     - 57.42
      - at least 45
      - met
    * - fs_hot_low
      - psrr code=0 range=0
      - psrr_10k_db
-     - 50.57
+     - 56.98
      - at least 45
      - met
    * - fs_hot_low
      - psrr code=0 range=0
      - psrr_100k_db
-     - 47.8
+     - 46.89
      - at least 30
      - met
    * - fs_hot_low
      - psrr code=0 range=0
      - psrr_floor_db
-     - 19.36
+     - 22.62
      - at least 10
      - met
    * - fs_hot_low
      - psrr code=0 range=1
      - psrr_1k_db
-     - 47.97
+     - 54.57
      - at least 45
      - met
    * - fs_hot_low
      - psrr code=0 range=1
      - psrr_10k_db
-     - 47.95
+     - 54.09
      - at least 45
      - met
    * - fs_hot_low
      - psrr code=0 range=1
      - psrr_100k_db
-     - 45.52
+     - 43.97
      - at least 30
      - met
    * - fs_hot_low
      - psrr code=0 range=1
      - psrr_floor_db
-     - 20.09
+     - 22.77
      - at least 10
      - met
    * - fs_hot_low
      - psrr code=16 range=0
      - psrr_1k_db
-     - 47.67
+     - 53.64
      - at least 45
      - met
    * - fs_hot_low
      - psrr code=16 range=0
      - psrr_10k_db
-     - 47.64
+     - 53.69
      - at least 45
      - met
    * - fs_hot_low
      - psrr code=16 range=0
      - psrr_100k_db
-     - 45.55
+     - 50.43
      - at least 30
      - met
    * - fs_hot_low
      - psrr code=16 range=0
      - psrr_floor_db
-     - 19.81
+     - 23.11
      - at least 10
      - met
    * - fs_hot_low
      - psrr code=16 range=1
      - psrr_1k_db
-     - 44.98
+     - 50.8
      - at least 45
-     - missed
+     - met
    * - fs_hot_low
      - psrr code=16 range=1
      - psrr_10k_db
-     - 44.96
+     - 50.83
      - at least 45
-     - missed
+     - met
    * - fs_hot_low
      - psrr code=16 range=1
      - psrr_100k_db
-     - 43.1
+     - 47.38
      - at least 30
      - met
    * - fs_hot_low
      - psrr code=16 range=1
      - psrr_floor_db
-     - 20.19
+     - 22.26
      - at least 10
      - met
    * - fs_hot_low
      - psrr code=31 range=0
      - psrr_1k_db
-     - 43.69
+     - 47.84
      - at least 45
-     - missed
+     - met
    * - fs_hot_low
      - psrr code=31 range=0
      - psrr_10k_db
-     - 43.67
+     - 47.96
      - at least 45
-     - missed
+     - met
    * - fs_hot_low
      - psrr code=31 range=0
      - psrr_100k_db
-     - 42.16
+     - 65.36
      - at least 30
      - met
    * - fs_hot_low
      - psrr code=31 range=0
      - psrr_floor_db
-     - 20.23
+     - 23.51
      - at least 10
      - met
    * - fs_hot_low
      - psrr code=31 range=1
      - psrr_1k_db
-     - 40.95
+     - 45.06
      - at least 45
-     - missed
+     - met
    * - fs_hot_low
      - psrr code=31 range=1
      - psrr_10k_db
-     - 40.94
+     - 45.17
      - at least 45
-     - missed
+     - met
    * - fs_hot_low
      - psrr code=31 range=1
      - psrr_100k_db
-     - 39.54
+     - 59.73
      - at least 30
      - met
    * - fs_hot_low
      - psrr code=31 range=1
      - psrr_floor_db
-     - 20.01
+     - 21.84
      - at least 10
+     - met
+   * - fs_hot_low
+     - stab_amp code=0
+     - pm_deg
+     - 74.35
+     - at least 55
+     - met
+   * - fs_hot_low
+     - stab_amp code=16
+     - pm_deg
+     - 74.44
+     - at least 55
+     - met
+   * - fs_hot_low
+     - stab_amp code=31
+     - pm_deg
+     - 76
+     - at least 55
      - met
    * - sf_hot_low
      - psrr code=0 range=0
      - psrr_1k_db
-     - 65.66
+     - 72.32
      - at least 45
      - met
    * - sf_hot_low
      - psrr code=0 range=0
      - psrr_10k_db
-     - 64.52
+     - 70.93
      - at least 45
      - met
    * - sf_hot_low
      - psrr code=0 range=0
      - psrr_100k_db
-     - 50.11
+     - 44.87
      - at least 30
      - met
    * - sf_hot_low
      - psrr code=0 range=0
      - psrr_floor_db
-     - 20.82
+     - 21.51
      - at least 10
      - met
    * - sf_hot_low
      - psrr code=0 range=1
      - psrr_1k_db
-     - 62.85
+     - 69.49
      - at least 45
      - met
    * - sf_hot_low
      - psrr code=0 range=1
      - psrr_10k_db
-     - 61.9
+     - 68.91
      - at least 45
      - met
    * - sf_hot_low
      - psrr code=0 range=1
      - psrr_100k_db
-     - 48.06
+     - 42.58
      - at least 30
      - met
    * - sf_hot_low
      - psrr code=0 range=1
      - psrr_floor_db
-     - 21.39
+     - 19.19
      - at least 10
      - met
    * - sf_hot_low
      - psrr code=16 range=0
      - psrr_1k_db
-     - 62.92
+     - 67.36
      - at least 45
      - met
    * - sf_hot_low
      - psrr code=16 range=0
      - psrr_10k_db
-     - 62.1
+     - 66.91
      - at least 45
      - met
    * - sf_hot_low
      - psrr code=16 range=0
      - psrr_100k_db
-     - 49
+     - 44.55
      - at least 30
      - met
    * - sf_hot_low
      - psrr code=16 range=0
-     - psrr_floor_db
-     - 21.14
-     - at least 10
-     - met
-   * - sf_hot_low
-     - psrr code=16 range=1
-     - psrr_1k_db
-     - 60.04
-     - at least 45
-     - met
-   * - sf_hot_low
-     - psrr code=16 range=1
-     - psrr_10k_db
-     - 59.34
-     - at least 45
-     - met
-   * - sf_hot_low
-     - psrr code=16 range=1
-     - psrr_100k_db
-     - 46.85
-     - at least 30
-     - met
-   * - sf_hot_low
-     - psrr code=16 range=1
-     - psrr_floor_db
-     - 21.48
-     - at least 10
-     - met
-   * - sf_hot_low
-     - psrr code=31 range=0
-     - psrr_1k_db
-     - 59.24
-     - at least 45
-     - met
-   * - sf_hot_low
-     - psrr code=31 range=0
-     - psrr_10k_db
-     - 58.71
-     - at least 45
-     - met
-   * - sf_hot_low
-     - psrr code=31 range=0
-     - psrr_100k_db
-     - 47.4
-     - at least 30
-     - met
-   * - sf_hot_low
-     - psrr code=31 range=0
-     - psrr_floor_db
-     - 21.41
-     - at least 10
-     - met
-   * - sf_hot_low
-     - psrr code=31 range=1
-     - psrr_1k_db
-     - 56.28
-     - at least 45
-     - met
-   * - sf_hot_low
-     - psrr code=31 range=1
-     - psrr_10k_db
-     - 55.82
-     - at least 45
-     - met
-   * - sf_hot_low
-     - psrr code=31 range=1
-     - psrr_100k_db
-     - 45.11
-     - at least 30
-     - met
-   * - sf_hot_low
-     - psrr code=31 range=1
      - psrr_floor_db
      - 21.37
      - at least 10
+     - met
+   * - sf_hot_low
+     - psrr code=16 range=1
+     - psrr_1k_db
+     - 64.6
+     - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=16 range=1
+     - psrr_10k_db
+     - 64.51
+     - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=16 range=1
+     - psrr_100k_db
+     - 42.27
+     - at least 30
+     - met
+   * - sf_hot_low
+     - psrr code=16 range=1
+     - psrr_floor_db
+     - 19.03
+     - at least 10
+     - met
+   * - sf_hot_low
+     - psrr code=31 range=0
+     - psrr_1k_db
+     - 59.89
+     - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=31 range=0
+     - psrr_10k_db
+     - 59.93
+     - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=31 range=0
+     - psrr_100k_db
+     - 44.17
+     - at least 30
+     - met
+   * - sf_hot_low
+     - psrr code=31 range=0
+     - psrr_floor_db
+     - 21.26
+     - at least 10
+     - met
+   * - sf_hot_low
+     - psrr code=31 range=1
+     - psrr_1k_db
+     - 57.22
+     - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=31 range=1
+     - psrr_10k_db
+     - 57.35
+     - at least 45
+     - met
+   * - sf_hot_low
+     - psrr code=31 range=1
+     - psrr_100k_db
+     - 41.9
+     - at least 30
+     - met
+   * - sf_hot_low
+     - psrr code=31 range=1
+     - psrr_floor_db
+     - 18.9
+     - at least 10
+     - met
+   * - sf_hot_low
+     - stab_amp code=0
+     - pm_deg
+     - 78.95
+     - at least 55
+     - met
+   * - sf_hot_low
+     - stab_amp code=16
+     - pm_deg
+     - 79.87
+     - at least 55
+     - met
+   * - sf_hot_low
+     - stab_amp code=31
+     - pm_deg
+     - 81.08
+     - at least 55
      - met
 
 Summary
 -------
 
-15 figures missed their limit and 0 runs failed.
-
-- stab_buf at ss_reslow_cold code=0 range=1: pm_deg = 53.453
-- stab_buf at ss_reslow_cold code=16 range=1: pm_deg = 51.137
-- stab_buf at ss_reslow_cold code=31 range=0: pm_deg = 53.465
-- stab_buf at ss_reslow_cold code=31 range=1: pm_deg = 48.714
-- psrr at ss_reslow_cold code=0 range=1: psrr_floor_db = 8.8039
-- psrr at ss_reslow_cold code=16 range=1: psrr_floor_db = 7.4881
-- psrr at ss_reslow_cold code=31 range=1: psrr_floor_db = 6.289
-- load at ff_reshigh_hot range=0: load_dc_mv = 3.1634
-- load at ff_reshigh_hot range=1: load_dc_mv = 1.3867
-- psrr at fs_hot_low code=16 range=1: psrr_1k_db = 44.977
-- psrr at fs_hot_low code=16 range=1: psrr_10k_db = 44.957
-- psrr at fs_hot_low code=31 range=0: psrr_1k_db = 43.69
-- psrr at fs_hot_low code=31 range=0: psrr_10k_db = 43.673
-- psrr at fs_hot_low code=31 range=1: psrr_1k_db = 40.951
-- psrr at fs_hot_low code=31 range=1: psrr_10k_db = 40.936
+0 figures missed their limit and 0 runs failed.

@@ -104,7 +104,7 @@ Electrical characteristics
 --------------------------
 
 The figures below come from ``signoff run signoff/keelgap.toml -j 8`` at
-commit a5e671d. Each is the worst over the four corners, and over 30
+commit 0d6b565. Each is the worst over the four corners, and over 30
 fixed-seed mismatch samples at every corner where the row has samples. TC and
 accuracy are after trim by the search's rule (see Trimming). The box TC is
 read from a sweep at 15 C steps from -40 C to 125 C. Source "transistors"
@@ -123,200 +123,269 @@ of error and noise described below.
    * - Output at code 16, 27 C
      - tt, 1.2 V range
      - 1.188 V to 1.212 V
-     - 1.1983 V
+     - 1.1988 V
      - transistors, tt
    * - Output at code 16
      - 1.2 V range
      - 1.164 V to 1.236 V
-     - 1.1936 V to 1.1983 V
+     - 1.1958 V to 1.1988 V
      - transistors, every corner
    * - Output at code 16
      - 0.9 V range
      - 0.873 V to 0.927 V
-     - 0.8952 V worst
+     - 0.8969 V worst
      - transistors, ff_hot
    * - TC after trim
      - 1.2 V range
      - at most 50 ppm/C
-     - 20.5 ppm/C
+     - 19.3 ppm/C
      - transistors, ff_hot
    * - TC after trim
      - 0.9 V range
      - at most 50 ppm/C
-     - 20.5 ppm/C
+     - 19.4 ppm/C
      - transistors, ff_hot
    * - TC after trim, over mismatch
      - 1.2 V range, 30 samples at every corner
      - at most 50 ppm/C
-     - 40.8 ppm/C
-     - transistors, ss_cold, sample 26
+     - 32.3 ppm/C
+     - transistors, ss_cold, sample 15
    * - Output error at 27 C after trim
      - 1.2 V range, 30 samples at every corner
      - within ±0.5 %
-     - -0.385 %
-     - transistors, ss_hot, sample 9
+     - -0.381 %
+     - transistors, ff_hot, sample 18
    * - Output error at 27 C after trim
      - 0.9 V range, 30 samples at every corner
      - within ±0.5 %
-     - +0.400 %
-     - transistors, ss_cold, sample 17
+     - +0.395 %
+     - transistors, ss_cold, sample 2
    * - Output noise, 10 Hz to 100 kHz
      - 1.2 V range, code 16
      - at most 120 uVrms
-     - 95.5 uVrms
+     - 95.2 uVrms
      - transistors, ff_hot
    * - PSRR at 1 kHz
      - code 16, both ranges
      - at least 45 dB
-     - 57.8 dB
-     - transistors, ff_hot, 1.2 V range
+     - 63.1 dB
+     - transistors, ss_hot, 1.2 V range
    * - PSRR at 1 kHz
      - codes 0 and 31, both ranges
      - at least 45 dB
-     - 54.4 dB
+     - 55.5 dB
      - transistors, ss_hot, code 31, 1.2 V range
    * - PSRR at 1 kHz
      - ff_hot at 1.62 V, codes 0, 16 and 31
      - at least 45 dB
-     - 46.8 dB
+     - 50.2 dB
      - transistors, ff_hot, code 31, 1.2 V range
    * - PSRR at 10 kHz
      - code 16, both ranges
      - at least 45 dB
-     - 57.7 dB
-     - transistors, ff_hot, 1.2 V range
+     - 63.0 dB
+     - transistors, ss_hot, 1.2 V range
    * - PSRR at 100 kHz
      - code 16, both ranges
      - at least 30 dB
-     - 43.7 dB
+     - 41.7 dB
      - transistors, ss_cold, 1.2 V range
    * - Least PSRR, 1 kHz to 10 MHz
      - code 16, both ranges
      - at least 10 dB
-     - 17.7 dB
-     - transistors, ss_cold, 1.2 V range
+     - 18.9 dB
+     - transistors, ss_hot, 1.2 V range
    * - Supply step, 100 mV, 100 ns edges
      - up and down, both ranges
      - at most 30 mV
-     - 5.24 mV
-     - transistors, ss_cold, 1.2 V range
+     - 7.43 mV
+     - transistors, ss_hot, 1.2 V range
    * - Load regulation
      - ±20 uA DC, both ranges
      - at most 1 mV
-     - 0.76 mV
-     - transistors, ff_hot, 0.9 V range
+     - 0.36 mV
+     - transistors, ff_hot, 1.2 V range
    * - Load step, 0 to 20 uA, 100 ns edges
      - sourced and sunk, both ranges
      - at most 40 mV
-     - 8.04 mV
-     - transistors, ss_cold, 1.2 V range
+     - 4.78 mV
+     - transistors, ss_hot, 1.2 V range
    * - Load step settling to 0.1 %
      - sourced and sunk, both ranges
      - at most 2 us
-     - 0.20 us
+     - 0.21 us
      - transistors, ff_hot, 0.9 V range
+   * - Recovery from overload to 0.1 %
+     - 60 uA pushed in or drawn for 20 us, both ranges
+     - at most 10 us
+     - 0.52 us
+     - transistors, ss_cold, 1.2 V range
    * - Start-up to 0.1 % of final
      - after a 10 us supply ramp, both ranges
      - at most 50 us
-     - 2.07 us
+     - 10.1 us
      - transistors, ss_cold, 0.9 V range
+   * - Start-up overshoot of VOUT
+     - 10 us and 100 us ramps, EN rising, 0.5 us EN glitch, return from a
+       dip to 0.9 V, both ranges
+     - at most 5 %
+     - 3.29 %
+     - transistors, ss_hot, 0.9 V range
+   * - Start-up to 0.1 % of final
+     - after EN rises on a live supply, both ranges
+     - at most 50 us
+     - 17.0 us
+     - transistors, ss_cold, 0.9 V range
+   * - Start-up to 0.1 % of final
+     - after a 10 us dip to 0.9 V, from the supply's return, both ranges
+     - at most 50 us
+     - 3.45 us
+     - transistors, ff_hot, 1.2 V range
+   * - Start-up to 0.1 % of final
+     - after a 100 us supply ramp, both ranges
+     - at most 50 us
+     - 0 us (settled when the ramp ends)
+     - transistors, every corner
    * - Phase margin, core loop
      - 10 pF on vout, codes 0, 16 and 31
      - at least 55 deg
-     - 88.5 deg
-     - transistors, ss_hot, code 0
+     - 76.2 deg
+     - transistors, ff_hot, code 0
    * - Phase margin, buffer
      - 10 pF on vout, codes 0, 16 and 31, both ranges
      - at least 55 deg
-     - 63.1 deg
+     - 64.0 deg
      - transistors, ff_hot, code 31, 1.2 V range
    * - Supply current
      - tt, code 16
      - at most 200 uA
-     - 173.9 uA
+     - 167.8 uA
      - transistors, tt, 1.2 V range
    * - Supply current
      - every corner, code 31, both ranges
      - at most 240 uA
-     - 232.3 uA
+     - 227.5 uA
      - transistors, ss_hot, code 31, 1.2 V range
    * - Output with EN low
      - 
      - at most 10 mV
-     - 0.39 mV
+     - 0.37 mV
      - transistors, ff_hot
    * - Trim step at 27 C
      - 1.2 V range, neighbouring codes
      - 1.5 mV to 3.0 mV
-     - 2.52 mV to 2.61 mV
+     - 2.53 mV to 2.62 mV
      - transistors, every corner
    * - Trim step at 27 C, over mismatch
      - 30 samples at every corner
      - 1.5 mV to 3.0 mV
-     - 2.40 mV to 2.76 mV
+     - 2.42 mV to 2.78 mV
      - transistors
    * - Trim span at 27 C
      - codes 0 and 31 against code 16
      - at least -3 % and +3 %
-     - -3.40 % and +3.18 %
+     - -3.40 % and +3.19 %
      - transistors, every corner
    * - Trim span at 27 C, over mismatch
      - 30 samples at every corner
      - at least -3 % and +3 %
-     - -3.35 % and +3.13 %
+     - -3.36 % and +3.14 %
      - transistors
    * - Model against transistors
      - -40 C to 125 C at the search's code, 1.2 V range
      - at most 1.5 mV
-     - 0.23 mV
+     - 0.28 mV
      - model, ss_cold
    * - TC after trim, stretch
      - tt
      - at most 25 ppm/C
-     - 18.0 ppm/C
+     - 16.3 ppm/C
      - transistors, tt
    * - Output noise, stretch
      - tt
      - at most 60 uVrms
-     - 83.0 uVrms (missed)
+     - 82.6 uVrms (missed)
      - transistors, tt
 
 Supply rejection and load
 -------------------------
 
 The figures of this section come from ``signoff run signoff/keelgap.toml
--j 8`` at commit a5e671d, at the four corners. VOUT rejects supply ripple by
-at least 57.8 dB at 1 kHz, 57.7 dB at 10 kHz and 43.7 dB at 100 kHz, and by
-at least 17.7 dB at every frequency from 1 kHz to 10 MHz, so ripple is never
-amplified (code 16, both ranges, every corner). A 100 mV supply step with 100 ns edges, up or down, moves VOUT by at
-most 5.24 mV (ss_cold, 1.2 V range). The PSRR plot below gives the 1.2 V range
-at the four corners from 10 Hz to 10 MHz.
+-j 8`` at commit 0d6b565, at the four corners. VOUT rejects supply ripple by
+at least 63.1 dB at 1 kHz, 63.0 dB at 10 kHz and 41.7 dB at 100 kHz, and by
+at least 18.9 dB at every frequency from 1 kHz to 10 MHz, so ripple is never
+amplified (code 16, both ranges, every corner). A 100 mV supply step with
+100 ns edges, up or down, moves VOUT by at most 7.43 mV (ss_hot, 1.2 V
+range). The PSRR plot below gives the 1.2 V range at the four corners from
+10 Hz to 10 MHz.
 
-The output drives 10 pF and a DC load of up to 20 uA in either direction.
-20 uA drawn from VOUT or pushed into it moves it by at most 0.76 mV (ff_hot,
-0.9 V range). A 0 to 20 uA step with 100 ns edges, drawn or pushed in, moves
-VOUT by at most 8.04 mV (ss_cold, 1.2 V range), and it is back within 0.1 % of
-its settled value 0.20 us after the edge at worst. The output stage is a
-PMOS source with a class-A sink, three bias units of about 5.6 uA each, and
-the feedback string's 12 uA to 16 uA also carries current to VSS. A current
-pushed into VOUT can be taken only by these, so do not push in more than
-20 uA. No load beyond 20 uA either way has been simulated.
+The output stage is a PMOS source with a class-AB sink: a copy of the output
+device's current is taken from a small bias, and the rest drives the sink, so
+the sink grows as the loop turns the source down. The sink idles at 2 uA to
+9 uA, and the feedback string carries 12 uA to 16 uA to VSS. 20 uA drawn from
+VOUT or pushed into it moves it by at most 0.36 mV (ff_hot, 1.2 V range). A
+0 to 20 uA step with 100 ns edges, drawn or pushed in, moves VOUT by at most
+4.78 mV (ss_hot, 1.2 V range), and it is back within 0.1 % of its settled
+value 0.21 us after the edge at worst. After 60 uA pushed in or drawn for
+20 us, VOUT is back within 0.1 % 0.52 us after the release at worst.
 
-The reference draws at most 173.9 uA at tt and at most 232.3 uA at any corner
+The largest load with which VOUT stays within 1 mV of its unloaded value, from
+slow load ramps in the overload bench of the same run, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drawn, 1.2 V range
+     - Drawn, 0.9 V range
+     - Pushed in, 1.2 V range
+     - Pushed in, 0.9 V range
+   * - tt
+     - at least 120 uA
+     - at least 120 uA
+     - 95.4 uA
+     - 91.1 uA
+   * - ss_cold
+     - at least 120 uA
+     - at least 120 uA
+     - 85.7 uA
+     - 81.0 uA
+   * - ff_hot
+     - 63.7 uA
+     - 85.7 uA
+     - 46.1 uA
+     - 49.8 uA
+   * - ss_hot
+     - 82.2 uA
+     - 114.7 uA
+     - 80.5 uA
+     - 78.5 uA
+
+"At least 120 uA" means that the ramp, which stops at 120 uA, never moved VOUT
+by 1 mV.
+
+These are the absolute maximum loads. Beyond them the output leaves
+regulation but comes back when the load is released. Pushed in, the current
+beyond what the sink takes lifts VOUT. 100 uA pushed in gave +31 mV to +80 mV
+at ff_hot and +0.39 V to +1.06 V at the slow corners, and 120 uA drove VOUT
+to 1.90 V (ff_hot) and 2.23 V (ss_cold), above the supply (design runs of the
+overload bench at commit 5d29c3d, not kept). Drawn beyond the limit, VOUT
+falls as the output device runs out of headroom. Keep the load within the
+rows' 20 uA in operation.
+
+The reference draws at most 167.8 uA at tt and at most 227.5 uA at any corner
 (ss_hot, code 31, 1.2 V range), each from a transient after start-up.
 
 Untrimmed spread
 ----------------
 
 Before trim, the 1.2 V output at code 16 and 27 C spreads with a model sigma
-of 6.38 mV to 6.70 mV (0.53 % to 0.56 %) at the four corners. The error
-amplifier's offset gives 5.45 mV to 5.85 mV of it, the core resistors and the
-pnp array together 3.09 mV to 3.16 mV, and the buffer 0.99 mV to 1.04 mV
-(model bench, signoff run at commit a5e671d). Over the 30 samples at tt of that
-run, the untrimmed output lies between -1.01 % and +1.14 % of nominal. The
-narrowest span of the trim over mismatch, at every corner, is +3.13 %, which
-covers about 5.6 sigma. The spread bench (``make review-spread``) has not been
-run on the second cut of the output path.
+of 5.24 mV to 5.34 mV (0.44 % to 0.45 %) at the four corners. The error amplifier's offset gives 4.04 mV to 4.18 mV of
+it, the core resistors and the pnp array together 3.10 mV to 3.17 mV, and the buffer
+1.08 mV to 1.14 mV (model bench, signoff run at commit 0d6b565). Over the 120 samples of
+that run, the untrimmed output lies between -0.71 % and +1.18 % of nominal.
+The narrowest span of the trim over mismatch, at every corner, is +3.14 %,
+which covers about 7.1 sigma. @SPREADDS@
 
 Trimming
 --------
@@ -324,8 +393,8 @@ Trimming
 The trim code is a plain binary number on trim4 to trim0. Each code moves the
 1.2 V output at 27 C by about 2.56 mV (0.21 %), and a higher code gives a
 higher output. Codes 0 and 31 reach about -3.4 % and +3.2 % of the output at
-code 16 (steps of 2.52 mV to 2.61 mV and spans of -3.40 % and +3.18 % at the
-four corners, in the signoff run at commit a5e671d). The step grows with temperature, because each code adds a part of
+code 16 (steps of 2.53 mV to 2.62 mV and spans of -3.40 % and +3.19 % at the
+four corners, in the signoff run at commit 0d6b565). The step grows with temperature, because each code adds a part of
 ΔVbe, which is proportional to absolute temperature.
 
 To trim a part at 27 C alone:
@@ -340,11 +409,10 @@ The 1.2 V output at 27 C then lies within ±0.11 % of nominal over the
 model's draws.
 Because the amplifier's offset shifts vbg by a constant and the trim answers
 it with a change of slope, a trim at 27 C alone leaves some TC. Over 1000
-draws of offsets a corner, the model gave a box TC of at most 54.6 ppm/C
-after this trim, over the 50 ppm/C limit in 3 of the 4000 draws, and
-at most 41.7 ppm/C for 99 % of them (``make model-records``, from the models
-of the CI run of commit db336b2, on the first cut of the output path, and not
-rerun since; the table is in Model records).
+draws of offsets a corner, the model gave a box TC of at most 47.5 ppm/C
+after this trim, with no draw over a limit, and at most 41.9 ppm/C for 99 %
+of them (``make model-records``, from the models of the signoff run at
+commit 0d6b565; the table is in Model records).
 
 The TC and accuracy rows of this datasheet use the trim search's rule, which
 needs the output over temperature. Among the codes that put the 27 C output
@@ -354,27 +422,41 @@ sweeps temperature at code 16. It predicts every other code's curve as that
 sweep plus the code's 27 C difference scaled with absolute temperature, and
 then confirms the predicted code and its neighbours with sweeps of their own,
 so a part needs temperature sweeps at up to four codes. Over the same 1000
-draws this rule gives at most 47.5 ppm/C, and no draw over a limit.
+draws this rule gives at most 41.1 ppm/C, and no draw over a limit.
 
 Ranges
 ------
 
 RANGE selects the buffer's feedback tap. One trim code serves both ranges,
-because the ranges differ only in the buffer's gain, 1.4998 and 1.1249 in the
-model's buffer runs of the signoff run at commit a5e671d (a ratio of 0.7500). The search's rule checks both ranges
+because the ranges differ only in the buffer's gain, 1.4999 and 1.1250 in the
+model's buffer runs of the signoff run at commit 0d6b565 (a ratio of 0.7500). The search's rule checks both ranges
 at 27 C, and the 0.9 V output after trim lies within the same ±0.4 % window.
 The time to settle after a change of RANGE has not been simulated.
 
 Enable and start-up
 -------------------
 
-With EN high the reference starts on its own after the supply rises. After a
-10 us supply ramp, VOUT is within 0.1 % of its final value 2.07 us
-after the ramp ends at worst (ss_cold, 0.9 V range, in the signoff run at
-commit a5e671d). At tt and ff_hot it has settled before the ramp ends. With EN low every current is off and
-VOUT is pulled to vss. The start-up after EN rises on a supply that is already
-up has not been simulated, since the start-up bench ties EN to the supply
-through 1 kOhm.
+With EN high the reference starts on its own after the supply rises. The
+start is ordered so that nothing drives vbg or VOUT ahead of the loops that
+hold them. The start-up cell pulls the error amplifier's output node to a
+diode of the output device's fingers, so that the core gets about 40 % of its
+current and vbg can never be driven past its value, and lets go once vbg
+passes 0.63 V to 0.73 V. The amplifier's tail has a start unit that does not
+wait for the flat bias. The buffer holds its output device off and VOUT at
+vss until its own bias is up, and then releases the output over about 1 us.
+
+The figures below come from the signoff run at commit 0d6b565, at the four
+corners and both ranges. After a 10 us supply ramp, VOUT is within 0.1 % of
+its final value 10.1 us after the ramp ends at worst (ss_cold, 0.9 V range).
+After EN rises on a supply that is up, it settles within 17.0 us (ss_cold),
+and after a 10 us dip of the supply to 0.9 V within 3.45 us of the supply's
+return (ff_hot). After a 100 us ramp it has settled when the ramp ends. On
+none of these starts, nor after EN is low for 0.5 us, does VOUT rise more
+than 3.29 % above its final value (ss_hot, 0.9 V range). The start-up events
+plot below shows each start with the peak of VOUT marked.
+
+With EN low every current is off and VOUT is pulled to vss, to at most
+0.37 mV (ff_hot).
 
 Model of error and noise
 ------------------------
@@ -395,7 +477,7 @@ mismatch in each block alone, and the noise from .noise runs of the core and
 of the buffer. The model picks its own code with the search's rule, and is
 compared with the transistors at the code that the transistor search chose.
 
-.. list-table:: Model at the search's code (signoff run at commit a5e671d)
+.. list-table:: Model at the search's code (signoff run at commit 0d6b565)
    :header-rows: 1
 
    * - Corner
@@ -408,55 +490,56 @@ compared with the transistors at the code that the transistor search chose.
      - Untrimmed sigma (mV)
      - Noise (uVrms)
    * - tt
-     - 18, 18
-     - 1.1240
-     - 335.2
-     - 324.2
-     - 37.4
-     - 0.13
-     - 6.53
-     - 83.0
+     - 17, 17
+     - 1.1358
+     - 288.5
+     - 278.7
+     - 37.7
+     - 0.24
+     - 5.28
+     - 82.6
    * - ss_cold
      - 18, 18
-     - 1.1298
-     - 314.8
-     - 309.1
-     - 32.6
-     - 0.23
-     - 6.70
-     - 74.8
+     - 1.1356
+     - 296.7
+     - 286.1
+     - 38.3
+     - 0.28
+     - 5.33
+     - 74.4
    * - ff_hot
-     - 18, 18
-     - 1.1071
-     - 394.8
-     - 377.9
-     - 40.7
-     - 0.14
-     - 6.38
-     - 95.5
-   * - ss_hot
-     - 16, 16
-     - 1.1355
-     - 286.3
-     - 278.0
-     - 36.1
+     - 17, 17
+     - 1.1358
+     - 291.8
+     - 270.3
+     - 51.8
      - 0.19
-     - 6.63
-     - 95.1
+     - 5.24
+     - 95.0
+   * - ss_hot
+     - 15, 16
+     - 1.1415
+     - 258.8
+     - 254.1
+     - 32.5
+     - 0.22
+     - 5.34
+     - 94.4
 
 The model's noise is the core's noise at vtap through the buffer's gain plus
-the buffer's own, and it lies within 0.06 uV of the transistors' noise bench
-at every corner in the same run. ``make review-model``, which compares the
-model with the transistors at codes 0, 8, 16, 24 and 31, has not been run on
-the second cut of the output path.
+the buffer's own, and it lies within 0.16 uV of the transistors' noise bench
+at every corner in the same run. ``make review-model`` at commit 0d6b565,
+which compares the model with the transistors at codes 0, 8, 16, 24 and 31,
+finds them within 0.34 mV of each other at every code and corner.
 
 Main curves
 -----------
 
 Each plot is written by ``make datasheet-plots`` (``scripts/plot_datasheet.py``)
-from the run folders of the signoff run at commit a5e671d, and its footer names
+from the run folders of the signoff run at commit 0d6b565, and its footer names
 that run. The PSRR plot runs from 10 Hz to 10 MHz at the four corners, and the
-step plots give the 1.2 V range at code 16 at the four corners.
+step and start-up event plots give the 1.2 V range at code 16 at the four
+corners, each start with VOUT's peak marked against its final value.
 
 .. image:: datasheet_vout_temperature.png
 
@@ -470,6 +553,8 @@ step plots give the 1.2 V range at code 16 at the four corners.
 
 .. image:: datasheet_startup.png
 
+.. image:: datasheet_startup_events.png
+
 .. image:: datasheet_supply_step.png
 
 .. image:: datasheet_load_step.png
@@ -479,11 +564,10 @@ Layout
 
 The three cells of the core are drawn by one Magic Tcl script each
 (``layout/``), DRC-clean and LVS-matched in the drawn core's own
-configuration (``signoff run signoff/keelgap_core.toml`` at commit 6df1242,
-whose layouts are those of commit a5e671d). The sizes are the extents of the
-GDS files that ``make layout`` draws, whose areas (1680.8, 31256 and
-12013 um²) signoff reports in that run. The start-up, the bias and the buffer
-are not drawn yet.
+configuration (``signoff run signoff/keelgap_core.toml`` at commit 3411402).
+The sizes are the extents of the GDS files that ``make layout`` draws, whose
+areas (1680.8, 31256 and 17398 um²) signoff reports in that run. The start-up,
+the bias and the buffer are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -500,10 +584,11 @@ are not drawn yet.
      - the R1 pair interleaved in one row with end dummies, R2 between
        dummies, the ladder with its segment in one block
    * - kg_error_amp
-     - 149.6 um × 80.3 um
-     - the input pair as a common-centroid quad with dummies, the mirror
-       interdigitated, the cascodes as ABBA between dummies, the five tail
-       units together
+     - 149.6 um × 116.3 um
+     - the input pair as a common-centroid quad with dummies, the mirror load
+       in four rows of alternating fingers (M3, M4, M4, M3) with end dummies,
+       the cascodes as ABBA between dummies, the five flat tail units, the
+       start unit and the nbias diode in one row between dummies
 
 .. image:: layout_kg_pnp_array.png
 
@@ -518,19 +603,13 @@ The sign-off lists these in ``signoff/pending``:
 
 - The start-up, the bias and the buffer have no layout, so the drawn core's
   configuration cannot judge its row function_1v2 on a whole drawn reference,
-  although it is met with the core extracted (1.1936 V to 1.1983 V).
-- The stretch row for noise is missed: 83.0 uVrms at tt against 60 uVrms
-  (signoff run at commit a5e671d).
+  although it is met with the core extracted (1.1958 V to 1.1988 V).
+- The stretch row for noise is missed: 82.6 uVrms at tt against 60 uVrms
+  (signoff run at commit 0d6b565).
   The filtered tap of the next cut is its planned fix.
 - The feedback string's Kelvin sense at the VOUT pin and the strings' return
-  to the core's VSS point belong to the macro's layout, which is not drawn.
-- The trim search's CPU aim of 40 s a search is missed at ss_cold: up to
-  47.6 s, 30.8 s at the median (signoff run at commit a5e671d).
+  to the core's VSS point belong to the macro's layout, which is not drawn,
+  and the whole reference is not drawn as one macro yet.
 - One point of the trim search's 0.9 V curve, -40 C at tt on the first
   circuit, moved by 0.29 uV against the earlier search, past the 0.1 uV aim
   (see the Design review, G8).
-- Three crossings of the ranges outside the four sign-off corners miss
-  limits (``make crossings`` at commit b921b65, listed in Crossings): the buffer's phase margin
-  (48.7 deg) and the least PSRR (6.3 dB) at ss, 1.62 V, -40 C with passives
-  low; load regulation (3.16 mV for 20 uA pushed in) at ff, 1.98 V, 125 C with
-  passives high; and PSRR at 1 kHz (40.9 dB at code 31) at fs, 1.62 V, 125 C.

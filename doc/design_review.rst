@@ -367,17 +367,134 @@ names another run.
        macro's layout.
      - signoff/pending (macro_kelvin_sense)
 
+Sixth review
+------------
+
+The second cut was reviewed at the edges of its ranges: the crossings that the
+project's own crossing runs had found missing, EN toggles and glitches on a
+live supply, supply dips, and loads beyond the output's limit. The failing
+cases are that review's figures, from the schematic of every cell. The figures
+of the fixes are from ``signoff run signoff/keelgap.toml -j 8`` at commit
+0d6b565, with the core extracted and the start-up, the bias and the buffer from
+their schematics, and from the crossing runs that Crossings lists (``make crossings`` started
+at commit b3da81c, whose circuits and benches are those of 0d6b565, with the
+PSRR runs at ss_cold and the function run at ff_reshigh_cold made again at
+commit 3411402), unless an entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At ss, 1.62 V, -40 C with passives low, code 31, 1.2 V range, the
+       buffer's phase margin was 48.7 deg and its least PSRR from 1 kHz to
+       10 MHz 6.3 dB. Its cascode MC1 had 40 mV of drain-source voltage
+       against a Vdsat of 39 mV, because vcas was built up from VSS
+       (1.32 V) while x sat at VDD - Vsg(M5), 0.74 V.
+     - serious
+     - vcas is one lvt diode (MCP, W 2 um, L 1 um, 0.1 uA) below VDD, so
+       it follows VDD - Vsg(M5) and sits about 0.2 V above x. It is filtered
+       by 5 pF, and a twin of Cc from c2 through 100 kOhm (CC2, R2) cancels
+       at x the ripple current that Cc draws from c1. MC1 has 333 mV over
+       Vdsat at that crossing (5 mV before), and the least margin of M1 over
+       the corners and crossings is 139 mV (operating points of the
+       buffer's design runs at commit 5d29c3d, not kept). At the crossing
+       the buffer's margin is 60.3 deg and its least PSRR 16.2 dB (code 31, 1.2 V range).
+     - make crossings at ss_reslow_cold; rows pm_buffer_codes
+       (64.0 deg at worst) and psrr_floor (18.9 dB at worst)
+   * - H2
+     - At ff, 1.98 V, 125 C with passives high, 0.9 V range, 20 uA pushed
+       into VOUT moved it by 3.16 mV, because the class-A sink followed the
+       resistor corner. 60 uA pushed in drove VOUT to 2.23 V, above the
+       supply.
+     - serious
+     - The sink is class AB. M6, a twelfth of M5, copies its current, and
+       the copy is taken from a 3 uA bias at node z, whose diode drives the
+       sink MS (W 4 um, L 0.5 um) through 60 kOhm bypassed by 1.3 pF. When
+       the load pushes current in, the loop turns M5 down and MS up, so the
+       sink follows the load. It stands at 2 uA to 9 uA, and the buffer
+       draws 35.1 uA at tt against 43.9 uA before. load_dc at the crossing
+       is 0.50 mV. 60 uA pushed in or drawn for 20 us is back within 0.1 %
+       within 0.52 us of release at worst. VOUT stays within 1 mV of its
+       unloaded value up to 63.7 uA drawn and 46.1 uA pushed in at the four
+       corners.
+     - make crossings at ff_reshigh_hot; rows load_dc (0.36 mV at worst),
+       load_step, load_step_settle and overload_recovery at every corner and
+       both ranges; the datasheet's absolute maximum load
+   * - H3
+     - At fs, 1.62 V, 125 C with passives low, code 31, 1.2 V range, PSRR at
+       1 kHz was 40.9 dB. The lvt mirror's drain sat 0.375 V below VDD, M4's
+       gds rose to 4.73 uS and the first stage's gain fell to about 100.
+     - serious
+     - The mirror is W 336 um, L 8 um (28 fingers of 12 um), which keeps
+       its W/L of 42, so that M3 and M4 see the same drain-source voltage,
+       and takes its gain from the length. M4's gds at that crossing falls
+       to 2.23 uS. The least PSRR at 1 kHz and 10 kHz at fs_hot_low is
+       45.06 dB at 1 kHz and 45.17 dB at 10 kHz (code 31, 1.2 V range). That is only 0.06 dB over the limit, because the start-up's clamp MKA of H4 costs about 2.7 dB there. The new mirror alone gave 47.8 dB (design runs at commit ce7303c, not kept). The core loop's margin is at least 76.2 deg at the four
+       corners and 74.4 deg (fs_hot_low, code 0) at the crossings. The drawn amplifier is redrawn to
+       match (149.6 um by 116.3 um).
+     - make crossings at fs_hot_low; rows psrr_codes (55.5 dB at worst),
+       psrr_low_supply (50.2 dB), pm_amplifier_codes
+   * - H4
+     - VOUT reached 1.83 V when EN rose on a live supply at ff_hot, 1.71 V
+       after a 0.5 us EN glitch, and 1.59 V on the 10 us ramp at ss_cold,
+       while the start-up row measured only settling. The kick had driven
+       vbg far above its value before the amplifier's tail and the flat bias
+       were up, and the buffer sourced into VOUT before its loop held.
+     - serious
+     - The amplifier's tail has a start unit from nbias (M5f, 3 uA to 4 uA),
+       which does not wait for kg_bias. The start-up no longer pulls kick to
+       VSS. It holds kick on a diode of five of M7's fingers fed from 0.5 MOhm
+       of poly, so M7 carries about 40 % of its own current and vbg can
+       never be driven past its value, and it lets go at 0.63 V to 0.73 V of
+       vbg. An lvt diode from vbg to kick (MKA) keeps M7 from winding up
+       through a supply dip. The buffer holds x at VDD and VOUT at VSS until
+       a capacitor charged by its own bias shows that the bias is up, and then
+       releases x over about 1 us. VOUT rises at most 3.29 % (ss_hot, 4.41 % at the crossings) above its final
+       value after the 10 us ramp, EN rising on a live supply, a 0.5 us EN
+       glitch, the return from a dip to 0.9 V and a 100 us ramp, and settles
+       within 17.0 us after EN and 3.45 us (5.13 us at the crossings) after the dip.
+     - rows startup_overshoot, startup_en, startup_dip and startup_slow at
+       every corner and both ranges; the startup row; the datasheet's
+       start-up events plot
+   * - H5
+     - The trimmed box TC over 30 samples rose from 34.9 ppm/C on the drawn
+       core to 40.8 ppm/C (ss_cold) on the second cut.
+     - moderate
+     - The spread bench now gives each block's share of the TC after an
+       ideal trim at 27 C along the PTAT shape of a code step. On the second
+       cut before the repairs (30 samples at ss_cold, commit f8dfde2), the
+       error amplifier's mismatch alone left a trimmed TC with a sigma of
+       8.99 ppm/C of the 9.64 ppm/C with every block, while its untrimmed TC
+       moved with a sigma of only 0.80 ppm/C. Its offset is therefore
+       nearly constant in temperature, and the trim, which answers it with
+       a change of the PTAT weight, turns it into slope, as the review
+       estimated. The pnp array moved the TC by a sigma of 4.9 ppm/C before
+       and after trim, and the core resistors' error was trimmed out (4.82
+       to 1.24 ppm/C). The mirror's share of the amplifier's offset was the
+       larger one, 0.300 mV of 0.405 mV referred to the input at tt (from
+       the kit's threshold mismatch and the operating point), and the longer
+       mirror of H3 cuts it to 0.154 mV of 0.313 mV. Nothing was changed for
+       H5 itself. With the repairs the TC over mismatch is at most 32.3 ppm/C (ss_cold),
+       and the spread run on the repaired circuit is in Review runs (T6).
+     - row tc_1v2_mismatch (stretch); make review-spread
+
 Review runs
 -----------
 
 The review runs are make targets, longer than CI allows, with their logs in
 ``build/review``. They simulate the pnp array, the core resistors and the
-error amplifier from their extracted layouts, and the start-up and buffer from
-their schematics, except where a run says otherwise. Every figure below is from
-the last run of the command named above its table. Except for the crossings,
-these runs were last made on the first cut of the output path and have not
-been run on the second cut (the cascoded amplifier, the flat bias and the new
-buffer), so their figures describe the first cut.
+error amplifier from their extracted layouts, and the start-up, the bias and
+the buffer from their schematics, except where a run says otherwise. Every
+figure below is from the last run of the command named above its table. The
+noise, stability, enable, spread and model runs, and the model records, were
+made on the repaired second cut at commit 0d6b565. The core sweep (R1) has not
+been run since the first cut, so its table describes the first cut.
 
 R1, core sweep (``make review-core``, the core_sweep bench at each corner).
 Code 16 gives the least box TC of vbg at tt among codes 0, 16 and 31, and the
@@ -426,81 +543,200 @@ together, and the buffer line is the whole buffer.
      - Trim ladder and tree (uV)
      - Buffer (uV)
    * - tt, 0
-     - 74.8
-     - 44.5
-     - 37.6
-     - 31.3
-     - 43.4
-     - 13.8
-     - 17.6
-   * - tt, 16
-     - 79.9
-     - 46.6
-     - 39.3
-     - 32.6
-     - 48.6
-     - 22.1
-     - 17.4
-   * - tt, 31
-     - 81.7
-     - 48.5
-     - 40.8
-     - 33.8
-     - 48.6
-     - 16.7
-     - 17.3
-   * - ff_hot, 0
-     - 82.5
-     - 52.4
+     - 77.2
+     - 47.4
      - 37.5
-     - 31.6
-     - 47.7
-     - 14.1
-     - 19.4
+     - 31.2
+     - 45.4
+     - 19.3
+     - 14.9
+   * - tt, 16
+     - 82.6
+     - 50.0
+     - 39.2
+     - 32.5
+     - 50.5
+     - 26.1
+     - 14.8
+   * - tt, 31
+     - 84.9
+     - 52.5
+     - 40.7
+     - 33.7
+     - 50.6
+     - 22.1
+     - 14.7
+   * - ff_hot, 0
+     - 89.2
+     - 59.6
+     - 37.5
+     - 31.5
+     - 51.4
+     - 23.3
+     - 17.9
    * - ff_hot, 16
-     - 88.3
-     - 55.0
+     - 95.3
+     - 62.8
      - 39.3
-     - 33.0
-     - 53.5
-     - 23.5
-     - 19.2
+     - 32.9
+     - 57.0
+     - 30.3
+     - 17.6
    * - ff_hot, 31
-     - 90.5
-     - 57.4
+     - 97.9
+     - 65.7
      - 40.9
-     - 34.3
-     - 53.4
-     - 17.1
-     - 19.0
+     - 34.2
+     - 57.1
+     - 25.6
+     - 17.5
 
-The worst case of the crossings for noise is 107.1 uV, at ff with resistors
-high, 125 C, 1.98 V, code 31 (``make crossings`` at commit b921b65, extracted
-core), under the 120 uV limit but over the 102 uV of the plan's margin. The
-first cut gave 98.5 uV there.
+The same run splits each block and each family of like-named devices by kind
+(white or flicker) and by band, which sets the budget of the filtered tap.
+At tt, code 16, in uV:
 
-The crossings (``make crossings`` at commit b921b65, extracted core, with the
-second cut of the output path) are listed in Crossings, each with its limit.
-Of 354 figures, 15 miss their limit, and signoff/pending lists them:
+.. list-table::
+   :header-rows: 1
 
-- ss, 1.62 V, -40 C, passives low: the buffer's phase margin falls to 48.7
-  to 53.5 deg on four of six settings, and the least PSRR from 1 kHz to
-  10 MHz to 6.3 to 8.8 dB on the 1.2 V range.
-- ff, 1.98 V, 125 C, passives high: 20 uA pushed into VOUT moves it by
-  3.16 mV on the 0.9 V range and 1.39 mV on the 1.2 V range, against 1 mV.
-- fs, 1.62 V, 125 C, passives low: PSRR at 1 kHz and 10 kHz falls to 40.9 dB
-  at code 31 on the 1.2 V range, 43.7 dB at code 31 on the 0.9 V range and
-  44.98 dB at code 16 on the 1.2 V range, against 45 dB. The first cut's
-  review run gave 45.4 dB there.
+   * - Block or family
+     - White
+     - Flicker
+     - 10 Hz to 1 kHz
+     - 1 kHz to 10 kHz
+     - 10 kHz to 100 kHz
+   * - xres
+     - 50.55
+     - 0.00
+     - 5.04
+     - 15.19
+     - 47.94
+   * - xamp
+     - 46.35
+     - 18.85
+     - 16.04
+     - 16.04
+     - 44.60
+   * - xpnp
+     - 11.62
+     - 37.43
+     - 26.51
+     - 19.05
+     - 21.70
+   * - xbuf
+     - 14.13
+     - 4.25
+     - 3.69
+     - 4.63
+     - 13.52
+   * - xbias
+     - 2.84
+     - 2.73
+     - 0.27
+     - 0.35
+     - 3.91
+   * - xamp.xm*
+     - 46.30
+     - 18.55
+     - 16.03
+     - 16.03
+     - 44.43
+   * - xpnp.xqa*
+     - 8.88
+     - 31.28
+     - 22.14
+     - 15.87
+     - 17.74
+   * - xpnp.xqb*
+     - 7.50
+     - 20.57
+     - 14.57
+     - 10.53
+     - 12.49
+   * - xres.xrab*
+     - 21.79
+     - 0.00
+     - 2.17
+     - 6.55
+     - 20.66
+   * - xres.xmp*
+     - 20.32
+     - 0.00
+     - 2.03
+     - 6.11
+     - 19.28
+   * - xres.xrbb*
+     - 19.62
+     - 0.00
+     - 1.96
+     - 5.90
+     - 18.61
+   * - xres.xrb*
+     - 18.67
+     - 0.00
+     - 1.86
+     - 5.62
+     - 17.71
+   * - xres.xrl*
+     - 16.40
+     - 0.00
+     - 1.64
+     - 4.93
+     - 15.56
+   * - xres.xr*
+     - 15.24
+     - 0.00
+     - 1.52
+     - 4.58
+     - 14.46
+   * - xres.xrd*
+     - 14.38
+     - 0.00
+     - 1.43
+     - 4.30
+     - 13.64
+   * - xres.xra*
+     - 14.35
+     - 0.00
+     - 1.43
+     - 4.32
+     - 13.61
+   * - xbuf.xm*
+     - 11.54
+     - 4.24
+     - 3.60
+     - 3.93
+     - 11.07
+   * - xbuf.xrf*
+     - 8.00
+     - 0.00
+     - 0.80
+     - 2.40
+     - 7.59
 
-Their causes have not been analysed yet.
+Of the 82.6 uV at tt, 70.5 uV lies between 10 kHz and 100 kHz, almost all of
+it white noise of the core resistors with the switch tree (47.9 uV) and the
+amplifier's input pair and mirror (44.4 uV). Below 10 kHz the flicker of the
+pnp array (Q1 31.3 uV, Q2 20.6 uV over the whole band) and of the amplifier
+(18.6 uV) leads. A filter whose corner lies near 10 kHz leaves the flicker
+terms, about 42 uV, against the 38 uV line of the plan's noise budget.
+
+The worst case of the crossings for noise is 107.0 uV, at ff with resistors
+high, 125 C, 1.98 V, code 31, under the 120 uV limit but over the 102 uV of
+the plan's margin, as before the repairs (107.1 uV).
+
+The crossings are listed in Crossings, each with its limit, from the crossing
+runs named in the Sixth review. All 420 figures meet their limits, the
+start-up events and the overload bench among them. The three crossings that
+missed before give the buffer's margin 60.3 deg and its least PSRR 16.2 dB at
+ss, 1.62 V, -40 C with passives low, 0.50 mV of load regulation at ff, 1.98 V,
+125 C with passives high, and 45.06 dB of PSRR at 1 kHz at fs, 1.62 V, 125 C.
 
 R2, the model at five codes (``make review-model``, the model bench at each
 corner with the whole reference swept at codes 0, 8, 16, 24 and 31). Each
 figure is the largest difference in mV between the model and the transistors
-from -40 C to 125 C on the 1.2 V range. The limit is 1.5 mV. The run was made
-before the trim search moved to the KLU solver, which moves none of its
-figures at tt.
+from -40 C to 125 C on the 1.2 V range. The limit is 1.5 mV. The sweeps of
+the whole reference now start from the trim search's seeds, because from 0 V
+they fell back to a transient operating point on the second cut.
 
 .. list-table::
    :header-rows: 1
@@ -513,33 +749,35 @@ figures at tt.
      - Code 31
      - Search's code, model's code
    * - tt
-     - 0.20
-     - 0.29
-     - 0.25
-     - 0.36
+     - 0.18
+     - 0.24
+     - 0.22
      - 0.31
-     - 16, 16
-   * - ss_cold
-     - 0.20
-     - 0.29
-     - 0.26
-     - 0.37
-     - 0.31
+     - 0.23
      - 17, 17
+   * - ss_cold
+     - 0.22
+     - 0.26
+     - 0.26
+     - 0.33
+     - 0.25
+     - 18, 18
    * - ff_hot
+     - 0.12
+     - 0.21
+     - 0.17
+     - 0.26
+     - 0.21
+     - 17, 17
+   * - ss_hot
+     - 0.20
+     - 0.25
      - 0.24
      - 0.32
-     - 0.29
-     - 0.41
-     - 0.36
-     - 14, 14
-   * - ss_hot
-     - 0.19
-     - 0.27
-     - 0.22
-     - 0.33
-     - 0.28
-     - 15, 15
+     - 0.24
+     - 15, 16
+
+At ss_hot the model chooses one code above the search (16 against 15).
 
 R6, core loop phase margin (``make review-stab``, stab_amp at codes 0, 16 and
 31 at each corner). The limit is 55 degrees.
@@ -553,35 +791,36 @@ R6, core loop phase margin (``make review-stab``, stab_amp at codes 0, 16 and
      - Code 31 (deg)
      - Crossover at code 16
    * - tt
-     - 89.9
-     - 84.3
-     - 89.2
-     - 836 kHz
+     - 85.7
+     - 85.8
+     - 87.0
+     - 578 kHz
    * - ss_cold
-     - 93.9
-     - 89.2
-     - 93.5
-     - 705 kHz
+     - 95.8
+     - 96.3
+     - 97.7
+     - 627 kHz
    * - ff_hot
-     - 84.2
-     - 77.9
-     - 83.6
-     - 1.01 MHz
+     - 76.2
+     - 76.4
+     - 77.7
+     - 536 kHz
    * - ss_hot
-     - 82.6
-     - 75.2
-     - 80.2
-     - 1.05 MHz
-
-Code 16 has the least margin because the balance capacitor at the
-non-inverting gate is sized for it and gives phase lead at the other codes.
+     - 76.8
+     - 77.4
+     - 78.7
+     - 547 kHz
+The least margin is at code 0 at every corner, by at most 1.6 deg, and it is
+at least 76.2 deg (ff_hot), against 75.2 deg on the first cut (ss_hot, code
+16).
 
 R7, enable level (``make review-enable``, func at ff_hot with EN at 0.8·VDD
-and at VDD). The 1.2 V range output reads 1.2021 V in both runs, so the shift
-is under 0.1 mV, the resolution that the bench prints.
+and at VDD). The 1.2 V range output reads 1.1958 V in both runs, so the shift
+is under 0.1 mV, the resolution that the bench prints, and VOUT with EN low is
+0.37 mV in both.
 
-T5, untrimmed spread by block (``make review-spread``, the spread bench over
-60 fixed-seed samples at each corner). The bench takes the 1.2 V output at code
+T5, untrimmed spread by block on the first cut of the output path (``make
+review-spread`` with 60 fixed-seed samples at each corner, before the second cut). The bench takes the 1.2 V output at code
 16 and 27 C with mismatch in every block, and then with mismatch in one block
 alone. The first circuit's row is the same bench run once on the first
 circuit's schematic at tt, with the bench copied into a checkout of that
@@ -639,3 +878,5 @@ one group of the amplifier's devices at a time (30 samples at tt, a plain
 ngspice deck that is not kept) gave 3.8 mV for the input pair and 3.6 mV for
 the mirror load. The sigma of 5.75 mV (0.48 %) puts the narrowest
 span over mismatch in the CI run, +3.145 % at ss_cold (sample 3), at 6.5 sigma, against the 4 sigma asked for.
+
+@T6@

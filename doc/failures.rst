@@ -241,3 +241,15 @@ in the README.
    * - LVS of the redrawn amplifier reported nbias shorted to ntail.
      - The tail row's device call kept a literal finger count after the row's variable changed, so the strips were misplaced.
      - The call takes the row's variable.
+   * - The locked start-up row gave -0.84 us at ff_hot with the core extracted, and 0.011 us on the schematic, which signoff refuses as a figure met only by being negative or as one that lacks its unit's prefix.
+     - With the repaired start, the output settles before the 10 us ramp ends at some corners, and the deck timed the settling from the ramp's end.
+     - The deck gives 0 us to an output already within 0.1 % when the ramp ends, and the bench lists its figure as printed.
+   * - The swapped-input fault was no longer caught (signoff run at commit 34dac8d).
+     - With the bounded kick the faulty core sits dead, with VOUT at 0.09 V at ss_cold, where the PSRR deck refused the run, and a run that gives no value does not count as a row that fails. The deck also measured the rejection of any output above 0.3 V, however far from its value.
+     - The PSRR deck writes its operating point, and the post step claims no rejection (0 dB) for an output more than 5 % from the value expected at its code. The fault fails the psrr row at every corner (signoff run at commit 0d6b565).
+   * - The first crossing run of the start-up events reported their main figures as not printed.
+     - signoff prints only the first figures of a run on its line, and the crossing script read that line.
+     - The script reads every figure from each run's own logs.
+   * - The function bench failed at ff, 1.98 V, -40 C with passives high with "a measure failed".
+     - With EN low the output read -46 nV, and the deck took any negative measure for the start value of a failed one.
+     - The deck treats only values below -0.5 V, near its start value of -1, as failed measures.

@@ -1,7 +1,7 @@
 Model records
 =============
 
-Written by ``make model-records`` (``scripts/model_records.py``) from the model bench's parameters in the CI run of commit db336b2 on a clean clone, with 1000 draws of offsets a corner from seed 1. Each draw takes the amplifier's and the buffer's offset and the core's own mismatch, as a fraction of a code, from normal distributions with the sigmas that the model bench measured, and is then trimmed.
+Written by ``make model-records`` (``scripts/model_records.py``) from the model bench's parameters in signoff run at commit 0d6b565, with 1000 draws of offsets a corner from seed 1. Each draw takes the amplifier's and the buffer's offset and the core's own mismatch, as a fraction of a code, from normal distributions with the sigmas that the model bench measured, and is then trimmed.
 
 Trimmed by the model with the search's rule
 -------------------------------------------
@@ -9,10 +9,10 @@ Trimmed by the model with the search's rule
 =======  =====  ========  ==============  ===============  ==================  ===================  ==============  ============
 Corner   Draws  Codes     TC max (ppm/C)  TC 99 % (ppm/C)  27 C error max (%)  Untrimmed sigma (%)  Outside window  Over a limit
 =======  =====  ========  ==============  ===============  ==================  ===================  ==============  ============
-tt       1000   11 to 23  39.2            29.8             0.400               0.459                0               0           
-ss_cold  1000   11 to 23  46.2            35.8             0.396               0.467                0               0           
-ff_hot   1000   10 to 22  47.5            28.1             0.400               0.453                0               0           
-ss_hot   1000   10 to 22  41.4            28.9             0.399               0.465                0               0           
+tt       1000   12 to 23  37.2            31.9             0.397               0.434                0               0           
+ss_cold  1000   12 to 23  41.1            34.4             0.398               0.438                0               0           
+ff_hot   1000   12 to 23  35.9            31.1             0.399               0.431                0               0           
+ss_hot   1000   11 to 22  36.0            27.3             0.399               0.439                0               0           
 =======  =====  ========  ==============  ===============  ==================  ===================  ==============  ============
 
 Trimmed by the model to the nominal output at 27 C alone
@@ -21,10 +21,10 @@ Trimmed by the model to the nominal output at 27 C alone
 =======  =====  ========  ==============  ===============  ==================  ===================  ==============  ============
 Corner   Draws  Codes     TC max (ppm/C)  TC 99 % (ppm/C)  27 C error max (%)  Untrimmed sigma (%)  Outside window  Over a limit
 =======  =====  ========  ==============  ===============  ==================  ===================  ==============  ============
-tt       1000   10 to 24  45.5            36.2             0.107               0.459                0               0           
-ss_cold  1000   10 to 24  52.7            41.7             0.106               0.467                0               1           
-ff_hot   1000   9 to 23   54.6            37.6             0.108               0.453                0               2           
-ss_hot   1000   9 to 23   48.1            36.5             0.108               0.465                0               0           
+tt       1000   11 to 25  43.5            38.3             0.107               0.434                0               0           
+ss_cold  1000   11 to 25  47.5            41.9             0.106               0.438                0               0           
+ff_hot   1000   10 to 24  45.7            38.9             0.108               0.431                0               0           
+ss_hot   1000   10 to 24  44.8            34.3             0.108               0.439                0               0           
 =======  =====  ========  ==============  ===============  ==================  ===================  ==============  ============
 
 Trimmed on the transistors by the search (mismatch samples of the same run)
@@ -33,9 +33,10 @@ Trimmed on the transistors by the search (mismatch samples of the same run)
 =======  =======  ========  ==============  ==================  ===================  ============
 Corner   Samples  Codes     TC max (ppm/C)  27 C error max (%)  Untrimmed sigma (%)  Over a limit
 =======  =======  ========  ==============  ==================  ===================  ============
-tt       30       11 to 18  28.5            0.393               0.453                0           
-ss_cold  30       11 to 19  34.9            0.392               0.460                0           
-ff_hot   30       11 to 17  22.4            0.400               0.447                0           
+tt       30       13 to 20  28.5            0.373               0.453                0           
+ss_cold  30       13 to 20  32.3            0.357               0.459                0           
+ff_hot   30       12 to 19  27.0            0.381               0.449                0           
+ss_hot   30       12 to 19  23.8            0.381               0.459                0           
 =======  =======  ========  ==============  ==================  ===================  ============
 
 Inflection after the search's trim (C)
@@ -44,8 +45,8 @@ Inflection after the search's trim (C)
 =======  ====  =====  ======  =======
 Corner   Mean  Sigma  Lowest  Highest
 =======  ====  =====  ======  =======
-tt       32.0  9.5    -13.6   92.0   
-ss_cold  29.2  10.8   -18.6   76.0   
-ff_hot   35.8  12.8   -4.1    114.7  
-ss_hot   35.3  10.3   -6.0    99.1   
+tt       37.3  9.1    -1.6    82.5   
+ss_cold  32.3  10.3   -7.8    70.9   
+ff_hot   46.0  8.8    8.3     93.7   
+ss_hot   39.3  8.9    0.9     95.3   
 =======  ====  =====  ======  =======

@@ -16,82 +16,87 @@ Keelgap is a trimmed, low-noise bandgap voltage reference for SKY130, meant as t
  kg_bias: vtap ──► flat bias ──► nflat (amplifier tail, buffer), pflat (amplifier cascode)
 ```
 
-The pnp array, the core resistors with their trim ladder and switch tree, and the error amplifier are drawn in Magic, DRC-clean and LVS-matched, and every row below is simulated with these three cells extracted (capacitance only). The start-up, the flat bias cell and the buffer are still schematics, simulated with junction areas and estimated wire loads, and the wires between the blocks are estimated loads in the SPICE top. The error amplifier and the buffer are compensated into the source of a cascode over their input pairs, so that their output devices' gates follow VDD and the output rejects supply ripple up to 10 MHz. The bias cell sets the amplifier's tail and the buffer's currents nearly flat in temperature, so that only the core branches stay PTAT.
+The pnp array, the core resistors with their trim ladder and switch tree, and the error amplifier are drawn in Magic, DRC-clean and LVS-matched, and every row below is simulated with these three cells extracted (capacitance only). The start-up, the flat bias cell and the buffer are still schematics, simulated with junction areas and estimated wire loads, and the wires between the blocks are estimated loads in the SPICE top. The error amplifier and the buffer are compensated into the source of a cascode over their input pairs, so that their output devices' gates follow VDD and the output rejects supply ripple up to 10 MHz. The bias cell sets the amplifier's tail and the buffer's currents nearly flat in temperature, so that only the core branches stay PTAT. The buffer's output stage is class AB: the loop turns the sink up as it turns the PMOS source down, so the sink follows the load and not the resistor corner. The start is ordered so that nothing drives vbg or VOUT ahead of the loops that hold them: the start-up holds the amplifier's output on a diode of the output device rather than at VSS, the amplifier's tail has a start unit that does not wait for the flat bias, and the buffer holds VOUT at VSS until its own bias is up.
 
 ## Results
 
-The figures below come from `signoff run signoff/keelgap.toml -j 8` at commit a5e671d, with the core extracted, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors) and ss_hot (ss, 1.62 V, 125 C, low resistors and capacitors). The run took 13.6 minutes on 8 cores. Each row gives the worst value over the corners, and over 30 fixed-seed mismatch samples a corner where the row has samples. TC and accuracy figures are after trim unless marked untrimmed. The box TC is read from a sweep at 15 C steps from -40 C to 125 C. Every figure comes from the transistors except model_agreement, which compares the model with them. The datasheet (`doc/datasheet.rst`) gives the same figures with their conditions. Only SIGNOFF PASS is signed off. In this run `signoff/keelgap.toml` ended SIGNOFF PASS, with the start-up, the bias and the buffer simulated from their schematics, and `signoff/keelgap_core.toml` ended SIGNOFF OPEN, so the design as a whole is not signed off.
+The figures below come from `signoff run signoff/keelgap.toml -j 8` at commit 0d6b565, with the core extracted, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors) and ss_hot (ss, 1.62 V, 125 C, low resistors and capacitors). The run took 27.1 minutes on 8 cores while the crossing runs shared the machine. Each row gives the worst value over the corners, and over 30 fixed-seed mismatch samples at every corner where the row has samples. TC and accuracy figures are after trim unless marked untrimmed. The box TC is read from a sweep at 15 C steps from -40 C to 125 C. Every figure comes from the transistors except model_agreement, which compares the model with them. The datasheet (`doc/datasheet.rst`) gives the same figures with their conditions. Only SIGNOFF PASS is signed off. In this run `signoff/keelgap.toml` ended SIGNOFF PASS, with the start-up, the bias and the buffer simulated from their schematics, and `signoff/keelgap_core.toml` ended SIGNOFF OPEN, so the design as a whole is not signed off.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical | 1.188 V to 1.212 V | 1.1983 V | tt | met |
-| function_1v2 | 1.164 V to 1.236 V | 1.1936 V | ff_hot | met |
-| function_0v9 | 0.873 V to 0.927 V | 0.8952 V | ff_hot | met |
-| tc_1v2 | at most 50 ppm/C | 20.5 ppm/C | ff_hot | met |
-| tc_0v9 | at most 50 ppm/C | 20.5 ppm/C | ff_hot | met |
-| accuracy_1v2 | within ±0.5 % (tt samples) | +0.358 % | tt, sample 1 | met |
-| accuracy_0v9 | within ±0.5 % (tt samples) | +0.383 % | tt, sample 17 | met |
-| noise_1v2 | at most 120 uV | 95.5 uV | ff_hot | met, 20 % margin |
-| psrr | at least 45 dB | 57.8 dB | ff_hot, 1.2 V range | met |
-| startup | at most 50 us | 2.07 us | ss_cold, 0.9 V range | met |
-| pm_amplifier | at least 55 deg | 89.0 deg | ss_hot | met |
-| pm_buffer | at least 55 deg | 63.8 deg | ff_hot, 1.2 V range | met |
-| supply_current | at most 200 uA | 173.9 uA | tt, 1.2 V range | met |
-| model_agreement | at most 1.5 mV | 0.23 mV | ss_cold | met (model against transistors) |
-| tc_1v2_stretch | at most 25 ppm/C at tt | 18.0 ppm/C | tt | met (stretch) |
-| noise_1v2_stretch | at most 60 uV at tt | 83.0 uV | tt | missed (stretch) |
-| tc_1v2_mismatch | at most 50 ppm/C (tt samples) | 39.0 ppm/C | tt, sample 26 | met (stretch) |
-| untrimmed_error_1v2 | reported | -1.01 % to +1.14 % | over 30 samples | reported |
-| untrimmed_tc_1v2 | reported | 17.5 to 45.7 ppm/C | over 30 samples | reported |
-
-signoff runs a row with samples and no corners at the typical corner alone, and the specification's sample rows list no corners, so the rows above with samples are judged at tt. The project's rows with `_corners` judge the same figures over the same 30 samples at every corner, and they are the ones that the datasheet gives.
+| function_typical | 1.188 V to 1.212 V | 1.1988 V | tt | met |
+| function_1v2 | 1.164 V to 1.236 V | 1.1958 V | ff_hot | met |
+| function_0v9 | 0.873 V to 0.927 V | 0.8969 V | ff_hot | met |
+| tc_1v2 | at most 50 ppm/C | 19.3 ppm/C | ff_hot | met |
+| tc_0v9 | at most 50 ppm/C | 19.4 ppm/C | ff_hot | met |
+| accuracy_1v2 | within ±0.5 % | -0.381 % | ff_hot, sample 18 | met |
+| accuracy_0v9 | within ±0.5 % | +0.395 % | ss_cold, sample 2 | met |
+| noise_1v2 | at most 120 uV | 95.2 uV | ff_hot | met, 21 % margin |
+| psrr | at least 45 dB | 63.1 dB | ss_hot, 1.2 V range | met |
+| startup | at most 50 us | 10.1 us | ss_cold, 0.9 V range | met |
+| pm_amplifier | at least 55 deg | 76.4 deg | ff_hot | met |
+| pm_buffer | at least 55 deg | 64.5 deg | ff_hot, 1.2 V range | met |
+| supply_current | at most 200 uA | 167.8 uA | tt, 1.2 V range | met |
+| model_agreement | at most 1.5 mV | 0.28 mV | ss_cold | met (model against transistors) |
+| tc_1v2_stretch | at most 25 ppm/C at tt | 16.3 ppm/C | tt | met (stretch) |
+| tc_0v9_stretch | at most 25 ppm/C at tt | 16.2 ppm/C | tt | met (stretch) |
+| noise_1v2_stretch | at most 60 uV at tt | 82.6 uV | tt | missed (stretch) |
+| tc_1v2_mismatch | at most 50 ppm/C | 32.3 ppm/C | ss_cold, sample 15 | met (stretch) |
+| untrimmed_error_1v2 | reported | -0.71 % to +1.18 % | over 120 samples | reported |
+| untrimmed_tc_1v2 | reported | 13.3 to 41.6 ppm/C | over 120 samples | reported |
 
 The project adds rows of its own, in the same run. Every one is met.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| accuracy_1v2_corners | within ±0.5 % | -0.385 % | ss_hot, sample 9 |
-| accuracy_0v9_corners | within ±0.5 % | +0.400 % | ss_cold, sample 17 |
-| tc_1v2_mismatch_corners | at most 50 ppm/C (stretch) | 40.8 ppm/C | ss_cold, sample 26 |
-| psrr_10k | at least 45 dB | 57.7 dB | ff_hot, 1.2 V range |
-| psrr_100k | at least 30 dB | 43.7 dB | ss_cold, 1.2 V range |
-| psrr_floor | at least 10 dB | 17.7 dB | ss_cold, 1.2 V range |
-| psrr_codes | at least 45 dB | 54.4 dB | ss_hot, code 31, 1.2 V range |
-| psrr_low_supply | at least 45 dB | 46.8 dB | ff_hot, code 31, 1.2 V range |
-| supply_step | at most 30 mV | 5.24 mV | ss_cold, 1.2 V range |
-| load_dc | at most 1 mV | 0.76 mV | ff_hot, 0.9 V range |
-| load_step | at most 40 mV | 8.04 mV | ss_cold, 1.2 V range |
-| load_step_settle | at most 2 us | 0.20 us | ff_hot, 0.9 V range |
-| supply_current_corners | at most 240 uA | 232.3 uA | ss_hot, code 31, 1.2 V range |
-| pm_amplifier_codes | at least 55 deg | 88.5 deg | ss_hot, code 0 |
-| pm_buffer_codes | at least 55 deg | 63.1 deg | ff_hot, code 31, 1.2 V range |
-| trim_step_min | at least 1.5 mV | 2.52 mV | ss_cold |
-| trim_step_max | at most 3.0 mV | 2.61 mV | ss_hot |
+| psrr_10k | at least 45 dB | 63.0 dB | ss_hot, 1.2 V range |
+| psrr_100k | at least 30 dB | 41.7 dB | ss_cold, 1.2 V range |
+| psrr_floor | at least 10 dB | 18.9 dB | ss_hot, 1.2 V range |
+| psrr_codes | at least 45 dB | 55.5 dB | ss_hot, code 31, 1.2 V range |
+| psrr_low_supply | at least 45 dB | 50.2 dB | ff_hot, code 31, 1.2 V range |
+| supply_step | at most 30 mV | 7.43 mV | ss_hot, 1.2 V range |
+| load_dc | at most 1 mV | 0.36 mV | ff_hot, 1.2 V range |
+| load_step | at most 40 mV | 4.78 mV | ss_hot, 1.2 V range |
+| load_step_settle | at most 2 us | 0.21 us | ff_hot, 0.9 V range |
+| overload_recovery | at most 10 us | 0.52 us | ss_cold, 1.2 V range |
+| supply_current_corners | at most 240 uA | 227.5 uA | ss_hot, code 31, 1.2 V range |
+| pm_amplifier_codes | at least 55 deg | 76.2 deg | ff_hot, code 0 |
+| pm_buffer_codes | at least 55 deg | 64.0 deg | ff_hot, code 31, 1.2 V range |
+| startup_overshoot | at most 5 % | 3.29 % | ss_hot, 0.9 V range |
+| startup_en | at most 50 us | 17.0 us | ss_cold, 0.9 V range |
+| startup_dip | at most 50 us | 3.45 us | ff_hot, 1.2 V range |
+| startup_slow | at most 50 us | 0 us | settled when the ramp ends, every corner |
+| trim_step_min | at least 1.5 mV | 2.53 mV | ss_cold |
+| trim_step_max | at most 3.0 mV | 2.62 mV | ss_hot |
 | trim_span_low | at most -3 % | -3.40 % | ss_cold |
-| trim_span_high | at least +3 % | +3.18 % | ss_cold |
-| trim_step_min_mismatch | at least 1.5 mV | 2.40 mV | ss_cold, sample 12 |
-| trim_step_max_mismatch | at most 3.0 mV | 2.76 mV | ss_hot, sample 8 |
-| trim_span_low_mismatch | at most -3 % | -3.35 % | ss_cold, sample 12 |
-| trim_span_high_mismatch | at least +3 % | +3.13 % | ss_cold, sample 3 |
-| trim_inflection_low | at most 315.65 K | 205.3 K | ff_hot |
-| trim_inflection_high | at least 315.65 K | 419.6 K | ff_hot |
-| disabled_output | at most 10 mV | 0.39 mV | ff_hot |
+| trim_span_high | at least +3 % | +3.19 % | ss_cold |
+| trim_step_min_mismatch | at least 1.5 mV | 2.42 mV | ss_cold, sample 3 |
+| trim_step_max_mismatch | at most 3.0 mV | 2.78 mV | ss_hot, sample 19 |
+| trim_span_low_mismatch | at most -3 % | -3.36 % | ss_cold, sample 12 |
+| trim_span_high_mismatch | at least +3 % | +3.14 % | ss_cold, sample 3 |
+| trim_inflection_low | at most 315.65 K | 187.5 K | ff_hot |
+| trim_inflection_high | at least 315.65 K | 455.9 K | ss_cold |
+| disabled_output | at most 10 mV | 0.37 mV | ff_hot |
+
+The start rows judge the events of one bench, `benches/startup_events.sp`: the 10 us supply ramp from 0 V, EN rising after 10 us low on a live supply, EN low for 0.5 us, a 10 us dip of the supply to 0.9 V with 1 us edges, and a 100 us ramp from 0 V. startup_overshoot is the largest rise of VOUT above its final value after any of them. The output stays within 0.1 % of its final value from the end of the 100 us ramp at every corner, so startup_slow is 0 us. The locked startup row counts 0 us where the output has settled before the 10 us ramp ends.
+
+The supply current is at most 227.5 uA at any corner, under the 238 uA that leaves room for the filter's comparator and delay (2 uA) within the 240 uA row.
 
 signoff notes that an operating point of the stability benches at codes 0 and 31 (stab_amp_codes, stab_buf_codes) converged only by ngspice's transient fallback, so a node may be unsettled there. Their margins are taken from that point, which each bench accepts only with the output within 5 % of the value expected at its code. Those benches do not use the trim search's seeds yet.
 
-The load rows are the output's limits: 20 uA drawn from VOUT or pushed into it, in DC and in steps with 100 ns edges. A larger load is not simulated.
+The load rows are the output's limits: 20 uA drawn from VOUT or pushed into it, in DC and in steps with 100 ns edges, and 60 uA either way for 20 us, after which VOUT is back within 0.1 % in 0.52 us at worst. The overload bench also ramps the load slowly to find where VOUT leaves 1 mV of its unloaded value: 63.7 uA drawn and 46.1 uA pushed in at worst, both at ff_hot on the 1.2 V range (the datasheet gives each corner).
 
-The trim search took 23.2 s to 47.6 s of CPU a search in this run, 30.8 s at its median, over its 124 searches, 1 of which needed the supply-ramp fallback for a seed.
+The trim search took 19.6 s to 37.4 s of CPU a search in this run, 25.8 s at its median, over its 124 searches, so every search met the 40 s aim; 1 search needed the supply-ramp fallback for a seed.
 
-The model of error and noise is fitted at each corner to runs of the blocks and compared with the whole reference at the code that the transistor search chose. In the same run it lies within 0.23 mV of the transistors from -40 C to 125 C, chooses the same code as the search at every corner, and predicts an untrimmed sigma of 6.38 mV to 6.70 mV and 74.8 uV to 95.5 uV of output noise.
+The model of error and noise is fitted at each corner to runs of the blocks and compared with the whole reference at the code that the transistor search chose. In the same run it lies within 0.28 mV of the transistors from -40 C to 125 C, chooses the search's code at three corners and one code above it at ss_hot (16 against 15), and predicts an untrimmed sigma of 5.24 mV to 5.34 mV and 74.4 uV to 95.0 uV of output noise.
 
-Two planted circuit faults are caught in the same run. The error amplifier's inputs exchanged in the top fail the psrr row (0.33 dB to 15.1 dB). R2 drawn at the R1 units' length fails trim_inflection_low, because the core's inflection at code 0 rises to 488 K to 653 K (215 C to 380 C).
+Two planted circuit faults are caught in the same run. The error amplifier's inputs exchanged in the top fail the psrr row (the core never regulates, with VOUT at 0.09 V to 0.61 V at the operating point, so the psrr bench claims no rejection (0 dB) at every corner). R2 drawn at the R1 units' length fails trim_inflection_low, because the core's inflection at code 0 rises to 586 K to 747 K (313 C to 474 C).
 
-The drawn core has its own configuration, `signoff/keelgap_core.toml` (`signoff run signoff/keelgap_core.toml` at commit 6df1242, whose layouts are those of this commit). Its DRC (KLayout's deck and Magic's full rules), LVS and extraction pass for the three drawn cells, and a layout fault, an emitter strap drawn one pitch off, is refused by LVS. Its one row, function_1v2, is met at all four corners with the core extracted (1.1936 V to 1.1983 V), but the row stays open because the start-up, the bias and the buffer have no layout yet, so the configuration ends SIGNOFF OPEN.
+The drawn core has its own configuration, `signoff/keelgap_core.toml` (`signoff run signoff/keelgap_core.toml` at commit 3411402). Its DRC (KLayout's deck and Magic's full rules), LVS and extraction pass for the three drawn cells, and a layout fault, an emitter strap drawn one pitch off, is refused by LVS. Its one row, function_1v2, is met at all four corners with the core extracted (1.1958 V to 1.1988 V), but the row stays open because the start-up, the bias and the buffer have no layout yet, so the configuration ends SIGNOFF OPEN.
 
-The untrimmed output at code 16 has a model sigma of 6.38 mV to 6.70 mV (0.53 % to 0.56 %) at the four corners, 5.45 mV to 5.85 mV of it from the error amplifier, 3.09 mV to 3.16 mV from the core and 0.99 mV to 1.04 mV from the buffer (model bench, same run). `make review-spread` has not been run on the second cut. The narrowest trim span over mismatch, +3.13 %, covers 5.6 sigma.
+@SPREAD@
 
-`make crossings` at commit b921b65, outside CI, ran each block's shortest bench at eight crossings of the specification's ranges (listed in Crossings). 15 of its 354 figures miss their limit at three crossings outside the four sign-off corners: the buffer's phase margin (48.7 deg) and the least PSRR (6.3 dB) at ss, 1.62 V, -40 C with passives low, load regulation (3.16 mV) at ff, 1.98 V, 125 C with passives high, and PSRR at 1 kHz and 10 kHz (40.9 dB) at fs, 1.62 V, 125 C. Their causes have not been analysed yet.
+`make crossings`, outside CI, ran each block's shortest bench at eight crossings of the specification's ranges (listed in Crossings), with the start-up events and the overload bench among them. It was started at commit b3da81c, whose circuits and benches are those of 0d6b565, and its PSRR runs at ss_cold and its function run at ff_reshigh_cold were made again at commit 3411402 (`scripts/crossings.py --reuse`), after a mid-run change of the PSRR bench and a fix of the function bench's check of its measures. All 420 of its figures meet their limits. At the three crossings that missed before, the buffer's margin is 60.3 deg and its least PSRR 16.2 dB at ss, 1.62 V, -40 C with passives low, 20 uA pushed in moves VOUT by 0.50 mV at ff, 1.98 V, 125 C with passives high, and PSRR at 1 kHz is 45.06 dB at fs, 1.62 V, 125 C (code 31, 1.2 V range), only 0.06 dB over its limit. The noise at ff, 1.98 V, 125 C with passives high, code 31, is 107.0 uV, under the 120 uV limit but over the 102 uV of the plan's margin.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints after every run.
 
@@ -103,7 +108,7 @@ Rows that are not met yet, and parts that are not built yet, are listed in `sign
 | kg_core_res | 261.0 um × 119.8 um | the R1 pair interleaved in one row of 5.73 um units with dummies at the ends, R2 beside it, the ladder with its segment in one block, the divider in one row |
 | kg_error_amp | 149.6 um × 116.3 um | the input pair as a common-centroid quad with dummies, the mirror load in four rows of alternating fingers (M3, M4, M4, M3) with end dummies, the cascodes as ABBA between dummies, the five flat tail units, the start unit M5f and the nbias diode in one row between dummies, the output device and its replica in one row, both MIM capacitors over the devices |
 
-The sizes are the drawn GDS files' extents, whose areas signoff reports in `signoff run signoff/keelgap_core.toml` at commit 6df1242 (1680.8, 31256 and 12013 um²). Each cell is drawn by one Magic Tcl script in `layout/`, and `make layout` writes the GDS files into `build/layout`. The plots in `doc/layout_*.png` are written by `make layout-plots`.
+The sizes are the drawn GDS files' extents, whose areas signoff reports in `signoff run signoff/keelgap_core.toml` at commit 3411402 (1680.8, 31256 and 17398 um²). Each cell is drawn by one Magic Tcl script in `layout/`, and `make layout` writes the GDS files into `build/layout`. The plots in `doc/layout_*.png` are written by `make layout-plots`.
 
 ## Pins
 
@@ -132,7 +137,7 @@ Inputs swing between vss and vdd. A high is at least 0.8·vdd and a low at most 
 
 The leaf cells are xschem schematics in `xschem/`. kg_error_amp, kg_startup, kg_bias and kg_buffer are drawn by hand, with the reason for each size beside the device. The regular cells, kg_pnp_array and kg_core_res, are typed out by `scripts/gen_core.py`, and each of their files says so. Change the script, run it, and commit both, because a test compares the committed schematics with what the script writes. `make netlist` turns the schematics into `build/netlist/CELL.spice` and checks their port order.
 
-The benches are plain ngspice decks in `benches/`. The trim search is a command bench, `benches/trim.py`, which runs the whole reference for each corner and mismatch sample. It takes a seed at the middle code (from the corner without mismatch for a sample), solves the 27 C points from it, and runs each temperature sweep in its own ngspice run from the middle code's -40 C solution with its own code's switch tree, so that every point that gives a figure converges by Newton at a tolerance of 1e-7. A search takes 23 s to 48 s of CPU with the core extracted, 31 s at the median over the 124 searches of the run above, against 156 s for the earlier search, which started every point from 0 V and failed on this circuit. Six of the 124 searches, all at ss_cold, take more than the 40 s aim (40.6 s to 47.6 s), and signoff/pending lists that. The bench prints its time and the number of points that fell back to gmin stepping or to the supply-ramp seed. On the first circuit, where the earlier search still worked, the new one takes 22.9 s against 75.1 s at tt and chooses the same code, with the TC figures within 0.002 ppm/C, every operating point within 0.01 uV and the 1.2 V curves within 0.01 uV, but one point of the 0.9 V curve (-40 C) moved by 0.29 uV, past the 0.1 uV aim, because the earlier search met only the default tolerance there (see the Design review, G8). The model bench, `benches/model.py`, fits the model to runs of the core and of the buffer, runs the trim search's rule on the whole reference, and compares the two; with `--fit` it fits the core alone. The spread bench, `benches/spread.py`, gives each block's share of the untrimmed spread. The measurement code (box TC, curvature fit, trim choice, PSRR and integrated noise) and the model of error and noise (`keelgap/model.py`) are the Python package `keelgap`.
+The benches are plain ngspice decks in `benches/`. The trim search is a command bench, `benches/trim.py`, which runs the whole reference for each corner and mismatch sample. It takes a seed at the middle code (from the corner without mismatch for a sample), solves the 27 C points from it, and runs each temperature sweep in its own ngspice run from the middle code's -40 C solution with its own code's switch tree, so that every point that gives a figure converges by Newton at a tolerance of 1e-7. A search takes 19.6 s to 37.4 s of CPU with the core extracted, 25.8 s at the median over the 124 searches of the run above, against 156 s for the earlier search, which started every point from 0 V and failed on this circuit. Every search of that run meets the 40 s aim, which the second cut before its repairs missed at ss_cold (up to 47.6 s, in the records Trim search CPU, attempts 1 to 3). The bench prints its time and the number of points that fell back to gmin stepping or to the supply-ramp seed. On the first circuit, where the earlier search still worked, the new one takes 22.9 s against 75.1 s at tt and chooses the same code, with the TC figures within 0.002 ppm/C, every operating point within 0.01 uV and the 1.2 V curves within 0.01 uV, but one point of the 0.9 V curve (-40 C) moved by 0.29 uV, past the 0.1 uV aim, because the earlier search met only the default tolerance there (see the Design review, G8). The model bench, `benches/model.py`, fits the model to runs of the core and of the buffer, runs the trim search's rule on the whole reference, and compares the two; with `--fit` it fits the core alone. The spread bench, `benches/spread.py`, gives each block's share of the untrimmed spread and of the TC left after a trim at 27 C, from each block's curve at the middle code solved with the trim search's seeds. The measurement code (box TC, curvature fit, trim choice, PSRR and integrated noise) and the model of error and noise (`keelgap/model.py`) are the Python package `keelgap`.
 
 ## Sign-off
 
