@@ -385,7 +385,10 @@ it, the core resistors and the pnp array together 3.10 mV to 3.17 mV, and the bu
 1.08 mV to 1.14 mV (model bench, signoff run at commit 0d6b565). Over the 120 samples of
 that run, the untrimmed output lies between -0.71 % and +1.18 % of nominal.
 The narrowest span of the trim over mismatch, at every corner, is +3.14 %,
-which covers about 7.1 sigma. @SPREADDS@
+which covers about 7.1 sigma. The spread bench (``make review-spread`` at commit 0d6b565) gives each
+block's share, and shows that the error amplifier's offset, nearly constant in
+temperature, leaves the largest share of the TC after trim (see the Design
+review, T6).
 
 Trimming
 --------

@@ -879,4 +879,80 @@ ngspice deck that is not kept) gave 3.8 mV for the input pair and 3.6 mV for
 the mirror load. The sigma of 5.75 mV (0.48 %) puts the narrowest
 span over mismatch in the CI run, +3.145 % at ss_cold (sample 3), at 6.5 sigma, against the 4 sigma asked for.
 
-@T6@
+T6, spread by block on the repaired second cut (``make review-spread`` at
+commit 0d6b565, the spread bench over 30 fixed-seed samples at each
+corner). The bench solves the 1.2 V output at code 16 from
+-40 C to 125 C with the trim search's seeds, with mismatch in every block and
+then in one block alone, and trims each curve at 27 C to the nominal output
+along the PTAT shape of a code step, the shape that the trim search predicts
+with. Each figure is a sigma over the samples: of the untrimmed output at
+27 C in mV, and of the box TC after that trim in ppm/C. The start-up and the
+bias add under 0.1 ppm/C and 0.03 mV and are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output, all (mV)
+     - pnp (mV)
+     - Resistors (mV)
+     - Amplifier (mV)
+     - Buffer (mV)
+     - TC, all (ppm/C)
+     - pnp (ppm/C)
+     - Resistors (ppm/C)
+     - Amplifier (ppm/C)
+     - Buffer (ppm/C)
+   * - tt
+     - 5.44
+     - 0.47
+     - 3.05
+     - 4.18
+     - 0.95
+     - 5.75
+     - 4.09
+     - 1.17
+     - 5.60
+     - 1.61
+   * - ss_cold
+     - 5.51
+     - 0.44
+     - 3.03
+     - 4.27
+     - 0.98
+     - 7.28
+     - 4.73
+     - 1.21
+     - 7.05
+     - 1.72
+   * - ff_hot
+     - 5.38
+     - 0.52
+     - 3.09
+     - 4.11
+     - 0.91
+     - 4.30
+     - 3.24
+     - 0.97
+     - 4.35
+     - 1.77
+   * - ss_hot
+     - 5.51
+     - 0.44
+     - 3.09
+     - 4.24
+     - 0.96
+     - 3.81
+     - 2.34
+     - 0.78
+     - 4.06
+     - 1.28
+
+The amplifier still carries most of the trimmed TC spread (4.1 to 7.1 ppm/C),
+while its untrimmed TC moves by a sigma of only 0.3 to 0.6 ppm/C, so its
+offset stays nearly constant in temperature and the trim turns it into slope
+(H5). Its share fell from 8.99 ppm/C to 7.05 ppm/C at ss_cold with the longer
+mirror, and its untrimmed sigma at the output from 5.2 mV to 4.3 mV. The pnp
+array changes the TC by 2.3 to 4.7 ppm/C whether trimmed or not, and the
+resistors' error is trimmed out to about 1 ppm/C. Over the CI run's samples the
+trim search's TC after trim is at most 32.3 ppm/C.

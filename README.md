@@ -94,7 +94,7 @@ Two planted circuit faults are caught in the same run. The error amplifier's inp
 
 The drawn core has its own configuration, `signoff/keelgap_core.toml` (`signoff run signoff/keelgap_core.toml` at commit 3411402). Its DRC (KLayout's deck and Magic's full rules), LVS and extraction pass for the three drawn cells, and a layout fault, an emitter strap drawn one pitch off, is refused by LVS. Its one row, function_1v2, is met at all four corners with the core extracted (1.1958 V to 1.1988 V), but the row stays open because the start-up, the bias and the buffer have no layout yet, so the configuration ends SIGNOFF OPEN.
 
-@SPREAD@
+The untrimmed output at code 16 has a model sigma of 5.24 mV to 5.34 mV (0.44 % to 0.45 %) at the four corners, 4.04 mV to 4.18 mV of it from the error amplifier, 3.10 mV to 3.17 mV from the core and 1.08 mV to 1.14 mV from the buffer (model bench, same run). The narrowest trim span over mismatch, +3.14 %, covers 7.1 sigma. `make review-spread` at commit 0d6b565 gives each block's share of the TC after trim too: the error amplifier's offset is nearly constant in temperature, so the trim turns it into slope, and it carries 4.1 to 7.1 ppm/C of sigma of the trimmed TC against 2.3 to 4.7 ppm/C for the pnp array (Design review, H5 and T6).
 
 `make crossings`, outside CI, ran each block's shortest bench at eight crossings of the specification's ranges (listed in Crossings), with the start-up events and the overload bench among them. It was started at commit b3da81c, whose circuits and benches are those of 0d6b565, and its PSRR runs at ss_cold and its function run at ff_reshigh_cold were made again at commit 3411402 (`scripts/crossings.py --reuse`), after a mid-run change of the PSRR bench and a fix of the function bench's check of its measures. All 420 of its figures meet their limits. At the three crossings that missed before, the buffer's margin is 60.3 deg and its least PSRR 16.2 dB at ss, 1.62 V, -40 C with passives low, 20 uA pushed in moves VOUT by 0.50 mV at ff, 1.98 V, 125 C with passives high, and PSRR at 1 kHz is 45.06 dB at fs, 1.62 V, 125 C (code 31, 1.2 V range), only 0.06 dB over its limit. The noise at ff, 1.98 V, 125 C with passives high, code 31, is 107.0 uV, under the 120 uV limit but over the 102 uV of the plan's margin.
 
