@@ -82,7 +82,7 @@ The start rows judge the events of one bench, `benches/startup_events.sp`: the 1
 
 The supply current is at most 227.5 uA at any corner, under the 238 uA that leaves room for the filter's comparator and delay (2 uA) within the 240 uA row.
 
-signoff notes that an operating point of the stability benches at codes 0 and 31 (stab_amp_codes, stab_buf_codes) converged only by ngspice's transient fallback, so a node may be unsettled there. Their margins are taken from that point, which each bench accepts only with the output within 5 % of the value expected at its code. Those benches do not use the trim search's seeds yet.
+In this run no operating point of the stability benches fell back to ngspice's transient operating point (their run logs were searched for it, and signoff printed no note of it), as some at codes 0 and 31 did before the repairs. Those benches still start from 0 V, not from the trim search's seeds.
 
 The load rows are the output's limits: 20 uA drawn from VOUT or pushed into it, in DC and in steps with 100 ns edges, and 60 uA either way for 20 us, after which VOUT is back within 0.1 % in 0.52 us at worst. The overload bench also ramps the load slowly to find where VOUT leaves 1 mV of its unloaded value: 63.7 uA drawn and 46.1 uA pushed in at worst, both at ff_hot on the 1.2 V range (the datasheet gives each corner).
 
