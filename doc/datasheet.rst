@@ -94,7 +94,7 @@ Operating conditions
    * - Temperature
      - -40 C to 125 C
    * - Load on vout
-     - up to 10 pF, no DC load
+     - up to 10 pF, and up to 20 uA drawn or pushed in
    * - Process corners simulated
      - tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high),
        ff_hot (ff, 1.98 V, 125 C, passives low), ss_hot (ss, 1.62 V, 125 C,
