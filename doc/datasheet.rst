@@ -434,7 +434,13 @@ RANGE selects the buffer's feedback tap. One trim code serves both ranges,
 because the ranges differ only in the buffer's gain, 1.4999 and 1.1250 in the
 model's buffer runs of the signoff run at commit 0d6b565 (a ratio of 0.7500). The search's rule checks both ranges
 at 27 C, and the 0.9 V output after trim lies within the same ±0.4 % window.
-The time to settle after a change of RANGE has not been simulated.
+When RANGE falls from the 1.2 V to the 0.9 V range on a running reference, VOUT
+undershoots its new value by at most 2.0 % and is within 0.1 % of it in at
+most 1.31 us (the func bench with its waveform written, run through ``signoff
+sim`` at tt, ss_cold, ff_hot, ss_hot and four crossings of the ranges at commit
+b298f13; the copied deck is not kept). The change from the 0.9 V to the
+1.2 V range has not been simulated on its own, because that bench disables the
+reference at the same moment.
 
 Enable and start-up
 -------------------
