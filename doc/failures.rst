@@ -253,3 +253,6 @@ in the README.
    * - The function bench failed at ff, 1.98 V, -40 C with passives high with "a measure failed".
      - With EN low the output read -46 nV, and the deck took any negative measure for the start value of a failed one.
      - The deck treats only values below -0.5 V, near its start value of -1, as failed measures.
+   * - A comparator that clamped kick against pflat during a supply dip kept the reference from starting at ss_cold.
+     - pflat comes from kg_bias, which is not up at the start, so the clamp held kick while the core still needed the kick.
+     - The clamp is MKA, a plain lvt diode from vbg to kick, which needs no bias. A clamp powered from a mirror of pflat worked too, but needed new ports on the amplifier and the start-up.
