@@ -68,7 +68,8 @@ Pins
      - 1.2 V or 0.9 V, up to 10 pF
    * - en
      - input
-     - high: on; low: every current off and vout pulled to vss
+     - high: on; low: every bias current off (leakage remains) and vout
+       pulled to vss
    * - range
      - input
      - high: 1.2 V range (gain 1.5); low: 0.9 V range (gain 1.125)
@@ -94,7 +95,8 @@ Operating conditions
    * - Temperature
      - -40 C to 125 C
    * - Load on vout
-     - up to 10 pF, and up to 20 uA drawn or pushed in
+     - up to 10 pF, and up to 20 uA drawn; current pushed in only with
+       10 pF on vout
    * - Process corners simulated
      - tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high),
        ff_hot (ff, 1.98 V, 125 C, passives low), ss_hot (ss, 1.62 V, 125 C,
@@ -201,22 +203,22 @@ of error and noise described below.
      - 7.43 mV
      - transistors, ss_hot, 1.2 V range
    * - Load regulation
-     - ±20 uA DC, both ranges
+     - ±20 uA DC, 10 pF on vout, both ranges
      - at most 1 mV
      - 0.36 mV
      - transistors, ff_hot, 1.2 V range
    * - Load step, 0 to 20 uA, 100 ns edges
-     - sourced and sunk, both ranges
+     - sourced and sunk, 10 pF on vout, both ranges
      - at most 40 mV
      - 4.78 mV
      - transistors, ss_hot, 1.2 V range
    * - Load step settling to 0.1 %
-     - sourced and sunk, both ranges
+     - sourced and sunk, 10 pF on vout, both ranges
      - at most 2 us
      - 0.21 us
      - transistors, ff_hot, 0.9 V range
    * - Recovery from overload to 0.1 %
-     - 60 uA pushed in or drawn for 20 us, both ranges
+     - 60 uA pushed in or drawn for 20 us, 10 pF on vout, both ranges
      - at most 10 us
      - 0.52 us
      - transistors, ss_cold, 1.2 V range
@@ -327,7 +329,10 @@ VOUT or pushed into it moves it by at most 0.36 mV (ff_hot, 1.2 V range). A
 0 to 20 uA step with 100 ns edges, drawn or pushed in, moves VOUT by at most
 4.78 mV (ss_hot, 1.2 V range), and it is back within 0.1 % of its settled
 value 0.21 us after the edge at worst. After 60 uA pushed in or drawn for
-20 us, VOUT is back within 0.1 % 0.52 us after the release at worst.
+20 us, VOUT is back within 0.1 % 0.52 us after the release at worst. Each of
+these figures is with 10 pF on vout. With less than 10 pF on vout, current
+pushed into it makes the output oscillate for as long as it flows, worst at
+ss_cold, so push current in only with 10 pF on vout.
 
 The largest load with which VOUT stays within 1 mV of its unloaded value, from
 slow load ramps in the overload bench of the same run, is:
@@ -464,8 +469,8 @@ none of these starts, nor after EN is low for 0.5 us, does VOUT rise more
 than 3.29 % above its final value (ss_hot, 0.9 V range). The start-up events
 plot below shows each start with the peak of VOUT marked.
 
-With EN low every current is off and VOUT is pulled to vss, to at most
-0.37 mV (ff_hot).
+With EN low every bias current is off, and only leakage flows. VOUT is pulled
+to vss, to at most 0.37 mV (ff_hot).
 
 Model of error and noise
 ------------------------

@@ -483,6 +483,13 @@ commit 3411402), unless an entry names another run.
        H5 itself. With the repairs the TC over mismatch is at most 32.3 ppm/C (ss_cold),
        and the spread run on the repaired circuit is in Review runs (T6).
      - row tc_1v2_mismatch (stretch); make review-spread
+   * - H6
+     - With under 10 pF on VOUT, current pushed in makes it oscillate
+       (ss_cold worst); EN low leaves leakage.
+     - moderate
+     - Documents: push current in only with 10 pF; EN low turns bias
+       currents off.
+     - datasheet, README
 
 Review runs
 -----------
@@ -810,6 +817,7 @@ R6, core loop phase margin (``make review-stab``, stab_amp at codes 0, 16 and
      - 77.4
      - 78.7
      - 547 kHz
+
 The least margin is at code 0 at every corner, by at most 1.6 deg, and it is
 at least 76.2 deg (ff_hot), against 75.2 deg on the first cut (ss_hot, code
 16).

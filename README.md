@@ -84,7 +84,7 @@ The supply current is at most 227.5 uA at any corner, under the 238 uA that leav
 
 In this run no operating point of the stability benches fell back to ngspice's transient operating point (their run logs were searched for it, and signoff printed no note of it), as some at codes 0 and 31 did before the repairs. Those benches still start from 0 V, not from the trim search's seeds.
 
-The load rows are the output's limits: 20 uA drawn from VOUT or pushed into it, in DC and in steps with 100 ns edges, and 60 uA either way for 20 us, after which VOUT is back within 0.1 % in 0.52 us at worst. The overload bench also ramps the load slowly to find where VOUT leaves 1 mV of its unloaded value: 63.7 uA drawn and 46.1 uA pushed in at worst, both at ff_hot on the 1.2 V range (the datasheet gives each corner).
+The load rows are the output's limits, each with 10 pF on VOUT: 20 uA drawn from VOUT or pushed into it, in DC and in steps with 100 ns edges, and 60 uA either way for 20 us, after which VOUT is back within 0.1 % in 0.52 us at worst. The overload bench also ramps the load slowly to find where VOUT leaves 1 mV of its unloaded value: 63.7 uA drawn and 46.1 uA pushed in at worst, both at ff_hot on the 1.2 V range (the datasheet gives each corner). Push current into VOUT only with 10 pF on it: with less, the output oscillates for as long as the current flows, worst at ss_cold.
 
 The trim search took 19.6 s to 37.4 s of CPU a search in this run, 25.8 s at its median, over its 124 searches, so every search met the 40 s aim; 1 search needed the supply-ramp fallback for a seed.
 
@@ -116,7 +116,7 @@ The sizes are the drawn GDS files' extents, whose areas signoff reports in `sign
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | vout | output | 1.2 V or 0.9 V, up to 10 pF |
-| en | input | high: on; low: every current off and vout pulled to vss |
+| en | input | high: on; low: every bias current off (leakage remains) and vout pulled to vss |
 | range | input | high: 1.2 V (gain 1.5); low: 0.9 V (gain 1.125) |
 | trim4 to trim0 | input | binary trim code; code 16 is the centre, and a higher code gives a higher output |
 
