@@ -329,10 +329,10 @@ VOUT or pushed into it moves it by at most 0.36 mV (ff_hot, 1.2 V range). A
 0 to 20 uA step with 100 ns edges, drawn or pushed in, moves VOUT by at most
 4.78 mV (ss_hot, 1.2 V range), and it is back within 0.1 % of its settled
 value 0.21 us after the edge at worst. After 60 uA pushed in or drawn for
-20 us, VOUT is back within 0.1 % 0.52 us after the release at worst. Each of
-these figures is with 10 pF on vout. With less than 10 pF on vout, current
-pushed into it makes the output oscillate for as long as it flows, worst at
-ss_cold, so push current in only with 10 pF on vout.
+20 us, VOUT is back within 0.1 % 0.52 us after the release at worst. With
+less than 10 pF on vout, current pushed into it makes the output oscillate for
+as long as it flows, worst at ss_cold, so push current in only with 10 pF on
+vout.
 
 The largest load with which VOUT stays within 1 mV of its unloaded value, from
 slow load ramps in the overload bench of the same run, is:

@@ -484,12 +484,12 @@ commit 3411402), unless an entry names another run.
        and the spread run on the repaired circuit is in Review runs (T6).
      - row tc_1v2_mismatch (stretch); make review-spread
    * - H6
-     - With under 10 pF on VOUT, current pushed in makes it oscillate
-       (ss_cold worst); EN low leaves leakage.
+     - No capacitor on VOUT, 20 uA pushed in, ss_cold: VOUT rang 146 mV
+       (finding's run, not repeated). EN low leaves leakage.
      - moderate
      - Documents: push current in only with 10 pF; EN low turns bias
        currents off.
-     - datasheet, README
+     - no row or run
 
 Review runs
 -----------

@@ -256,3 +256,6 @@ in the README.
    * - A comparator that clamped kick against pflat during a supply dip kept the reference from starting at ss_cold.
      - pflat comes from kg_bias, which is not up at the start, so the clamp held kick while the core still needed the kick.
      - The clamp is MKA, a plain lvt diode from vbg to kick, which needs no bias. A clamp powered from a mirror of pflat worked too, but needed new ports on the amplifier and the start-up.
+   * - With no capacitor on VOUT, 20 uA pushed in made the output ring at about 1.7 MHz, 146 mV peak to peak at ss_cold, for as long as it flowed (runs of the finding, not repeated here); with 10 pF it was quiet.
+     - With current pushed in, the output PMOS is nearly off and the inner loop through Cc and the class-AB sink relies on the load capacitance. The buffer's stability bench breaks the loop at fb, which does not see that loop, and every load bench has 10 pF on VOUT.
+     - No circuit change: the documents allow current pushed into VOUT only with 10 pF on it.
